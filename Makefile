@@ -14,10 +14,17 @@ corner := $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
 COSIM := build/rtl/harcap_seq_cosim.vvp
+PYDEPS := build/python.stamp
 
 .PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model clean
 
 all: rtl
+
+# install the Python packages that the scripts and tests import
+$(PYDEPS): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
 
 rtl: $(COSIM)
 
@@ -25,17 +32,17 @@ $(COSIM): rtl/harcap_seq.sv tb/harcap_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ tb/harcap_seq_cosim.sv rtl/harcap_seq.sv
 
-sim: rtl
+sim: rtl $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(corner) $(at_temp)
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30
 
-pytest:
+pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -v tests
 
 # run every configuration whole, then show what stays open
-signoff: rtl
+signoff: rtl $(PYDEPS)
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
