@@ -23,7 +23,7 @@ all: rtl
 # install the Python packages that the scripts and tests import
 $(PYDEPS): requirements.txt
 	mkdir -p $(dir $@)
-	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
 	touch $@
 
 rtl: $(COSIM)
