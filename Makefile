@@ -50,7 +50,14 @@ pending:
 
 test: pytest signoff
 
-layout extract selftest model:
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/harcap_core.tcl
+
+extract: layout
+	$(SIGNOFF) extract signoff/harcap_amp.toml
+	$(SIGNOFF) extract signoff/harcap_replica.toml
+
+selftest model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -151,19 +151,4 @@ XCCM1 VX VB sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ 2C_CM
 XCCM2 VX VB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCCM3 VX VB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCCM4 VX VB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* wire loads, estimated
-CWINP INP VSS 350f    $ ten bottom plates
-CWINN INN VSS 350f
-CWOUTP OUTP VSS 185f    $ five bottom plates and the output wire
-CWOUTN OUTN VSS 185f
-CWVB VB VSS 140f
-CWSUMP SUMP VSS 10f
-CWSUMN SUMN VSS 10f
-CWVX VX VSS 5f
-CWTAIL TAIL VSS 10f
-CWFOLDP FOLDP VSS 15f
-CWFOLDN FOLDN VSS 15f
-CWSINKP SINKP VSS 5f
-CWSINKN SINKN VSS 5f
 .ends

@@ -70,16 +70,4 @@ XCVB1 VB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCVB2 VB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCVB3 VB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCVB4 VB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* wire loads, estimated
-CWBPMID BPMID VSS 5f
-CWCNREF CNREF VSS 5f
-CWRTAIL RTAIL VSS 5f
-CWRFOLD RFOLD VSS 10f
-CWRSINK RSINK VSS 5f
-CWVBN VBN VSS 30f    $ bias lines run the length of the core
-CWVBP VBP VSS 30f
-CWVCP VCP VSS 30f
-CWVCN VCN VSS 30f
-CWVB VB VSS 10f
 .ends

@@ -61,21 +61,7 @@ def amp(p):
     L += ['', '* feedback capacitors'] + caps('XCFP', 2, 'SUMP', 'OUTP') + caps('XCFN', 2, 'SUMN', 'OUTN')
     L += ['', '* common-mode sense'] + caps('XCSP', 3, 'VX', 'OUTP') + caps('XCSN', 3, 'VX', 'OUTN')
     L += ['', '* common-mode reference'] + caps('XCCM', 4, 'VX', 'VB', '2C_CM')
-    L += ['', '* wire loads, estimated',
-          'CWINP INP VSS 350f    $ ten bottom plates',
-          'CWINN INN VSS 350f',
-          'CWOUTP OUTP VSS 185f    $ five bottom plates and the output wire',
-          'CWOUTN OUTN VSS 185f',
-          'CWVB VB VSS 140f',
-          'CWSUMP SUMP VSS 10f',
-          'CWSUMN SUMN VSS 10f',
-          'CWVX VX VSS 5f',
-          'CWTAIL TAIL VSS 10f',
-          'CWFOLDP FOLDP VSS 15f',
-          'CWFOLDN FOLDN VSS 15f',
-          'CWSINKP SINKP VSS 5f',
-          'CWSINKN SINKN VSS 5f',
-          '.ends']
+    L += ['.ends']
     return '\n'.join(L) + '\n'
 
 def replica(p):
@@ -126,11 +112,7 @@ def replica(p):
     n, w, l = half('sink')
     L += group('XRSINK', n, 'RSINK', 'VB', 'VSS', 'VSS', NF, w, l)
     L += ['', '* VB decoupling'] + caps('XCVB', p['vbcaps'], 'VB', 'VSS')
-    L += ['', '* wire loads, estimated',
-          'CWBPMID BPMID VSS 5f', 'CWCNREF CNREF VSS 5f', 'CWRTAIL RTAIL VSS 5f', 'CWRFOLD RFOLD VSS 10f', 'CWRSINK RSINK VSS 5f',
-          'CWVBN VBN VSS 30f    $ bias lines run the length of the core',
-          'CWVBP VBP VSS 30f', 'CWVCP VCP VSS 30f', 'CWVCN VCN VSS 30f', 'CWVB VB VSS 10f',
-          '.ends']
+    L += ['.ends']
     return '\n'.join(L) + '\n'
 
 # write both netlists into the folder given

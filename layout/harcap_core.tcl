@@ -1,0 +1,288 @@
+# harcap core layout
+
+set out build/layout
+file mkdir $out
+set pitch 0.9
+set gap 0.6
+
+# paint a rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# draw a via with its landing pads
+proc via {cut x y} {
+    lassign [dict get {
+        mcon {0.17 locali 0.1 0.1 metal1 0.06 0.06}
+        via1 {0.26 metal1 0 0.03 metal2 0.03 0}
+        via2 {0.28 metal2 0.06 0.06 metal3 0.06 0.06}
+        via3 {0.32 metal3 0.06 0.06 metal4 0.06 0.06}
+        via4 {1.18 metal4 0 0 metal5 0.12 0.12}
+    } $cut] size low lx ly high hx hy
+    set h [expr {$size / 2.0}]
+    rect $low [expr {$x - $h - $lx}] [expr {$y - $h - $ly}] [expr {$x + $h + $lx}] [expr {$y + $h + $ly}]
+    rect $high [expr {$x - $h - $hx}] [expr {$y - $h - $hy}] [expr {$x + $h + $hx}] [expr {$y + $h + $hy}]
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# note a track piece for the spines
+proc reach {layer net y x} {
+    global tracks
+    dict lappend tracks [list $layer $net $y] $x
+}
+
+# place one kit device with its lower left corner at x y
+proc device {kind name w l nf x y} {
+    set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p topc 0
+    dict set p botc 1
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$p
+    select cell $name
+    set b [box values]
+    select clear
+    return [magic::i2u [expr {[lindex $b 2] - [lindex $b 0]}]]
+}
+
+# expand a matching pattern into devices
+proc pattern {letters map} {
+    global serial
+    set devices {}
+    foreach c [split $letters ""] {
+        set spec [lassign [dict get $map $c] prefix]
+        dict incr serial $prefix
+        lappend devices [list $prefix[dict get $serial $prefix] {*}$spec]
+    }
+    return $devices
+}
+
+# draw a row of devices in its own tap ring
+proc row {kind y devices rail} {
+    global pitch gap
+    set x 0
+    set gates {}
+    set drains {}
+    set w 0
+    foreach device $devices {
+        lassign $device name d g s size
+        set w [expr {max($w, $size)}]
+        if {$g ne $rail && $g ni $gates} {lappend gates $g}
+        foreach n [list $s $d] {if {$n ni $drains} {lappend drains $n}}
+    }
+    set bottom [expr {$y + 1.2 + [llength $gates] * $pitch + 0.6}]
+    set gb [expr {$bottom + 0.39}]
+    set top [expr {$gb + $w + 0.7}]
+    set lift [expr {$kind eq "nfet" ? 0.44 : 0.5}]
+    set pad [expr {$kind eq "nfet" ? 0.39 : 0.435}]
+
+    # devices, strips up to the drain tracks, gates down to the gate tracks
+    foreach device $devices {
+        lassign $device name d g s w l nf
+        set step [expr {$l + 0.29}]
+        set width [device $kind $name $w $l $nf $x [expr {$gb - $lift}]]
+        set center [expr {$x + $width / 2.0}]
+        set first [expr {$center - $nf * $step / 2.0}]
+        set last [expr {$center + $nf * $step / 2.0}]
+        if {$nf > 1 || ($d eq $g && $g eq $s)} {
+            rect metal1 [expr {$first + 0.165}] [expr {$gb - $pad}] [expr {$last - 0.165}] [expr {$gb - $pad + 0.23}]
+        }
+        if {$d eq $g && $g eq $s} {
+            rect metal1 [expr {$first - 0.115}] [expr {$gb - $pad}] [expr {$last + 0.115}] [expr {$gb + 0.3}]
+        } else {
+            set ty [expr {$y + 1.2 + [lsearch $gates $g] * $pitch}]
+            rect metal1 [expr {$center - 0.13}] [expr {$ty - 0.16}] [expr {$center + 0.13}] [expr {$gb - $pad + 0.2}]
+            via via1 $center $ty
+            reach metal2 $g $ty $center
+        }
+        for {set i 0} {$i <= $nf} {incr i} {
+            set n [expr {$i % 2 ? $d : $s}]
+            set sx [expr {$first + $i * $step}]
+            set ty [expr {$top + [lsearch $drains $n] * $pitch}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$gb + $w - 0.3}] [expr {$sx + 0.13}] [expr {$ty + 0.16}]
+            via via1 $sx $ty
+            reach metal2 $n $ty $sx
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+
+    # tap ring, tied to the rail at its right side
+    set ytop [expr {$top + [llength $drains] * $pitch + 0.3}]
+    set w [expr {$top - 0.7 - $gb}]
+    set right [expr {$x - $gap + 1.0}]
+    set p [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
+    if {$kind eq "nfet"} {
+        dict set p plus_diff_type psd
+        dict set p plus_contact_type psc
+        dict set p sub_type psub
+    } else {
+        dict set p plus_diff_type nsd
+        dict set p plus_contact_type nsc
+        dict set p sub_type nwell
+        rect nwell -1.6 [expr {$y - 0.8}] [expr {$right + 0.6}] [expr {$ytop + 0.8}]
+    }
+    box values [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]] \
+        [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]]
+    sky130::guard_ring [expr {$right + 1.0}] [expr {$ytop - $y}] $p
+    set ym [expr {$gb + $w / 2.0}]
+    via mcon $right $ym
+    via via1 $right $ym
+    reach metal2 $rail $ym $right
+    return [expr {$ytop + 1.5}]
+}
+
+# draw a capacitor array, one letter a unit, D a shorted dummy on VSS
+proc caps {x y rows map} {
+    global serial
+    set top {SUMP VX SUMN VB}
+    set bottom {INP INN OUTP OUTN VB VSS}
+    set cy $y
+    foreach line $rows {
+        set cx $x
+        foreach c [split $line ""] {
+            set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+            dict set p w 12
+            dict set p l 12
+            lassign [dict get $map $c] prefix t b
+            dict incr serial $prefix
+            box values [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $prefix[dict get $serial $prefix] {*}$p
+            set ox [expr {$cx + 6.93}]
+            set oy [expr {$cy + 6.2}]
+            if {$t eq $b} {
+                rect metal4 [expr {$ox + 5.0}] [expr {$oy - 5.8}] [expr {$ox + 6.5}] [expr {$oy + 5.8}]
+            } else {
+                set ty [expr {$oy + ([lsearch $top $t] % 3 - 1) * 3.2}]
+                via via4 [expr {$ox - 0.73}] $ty
+                reach metal5 $t $ty [expr {$ox - 0.73}]
+            }
+            set by [expr {$oy + ([lsearch $bottom $b] - 2.5) * 1.5}]
+            via via2 [expr {$ox + 5.75}] $by
+            reach metal2 $b $by [expr {$ox + 5.75}]
+            set cx [expr {$cx + 15.1}]
+        }
+        set cy [expr {$cy + 13.6}]
+    }
+    return $cx
+}
+
+# run the tracks into their spines and label the ports
+proc spines {x order ports} {
+    global tracks
+    set spine [dict create]
+    foreach item $order {
+        lassign $item layer net
+        set half [expr {$layer eq "metal3" ? 0.3 : 0.8}]
+        set x [expr {$x + $half}]
+        dict set spine $layer.$net $x
+        set x [expr {$x + $half + 0.6}]
+    }
+    set ends [dict create]
+    dict for {key xs} $tracks {
+        lassign $key layer net y
+        set up [expr {$layer eq "metal2" ? "metal3" : "metal4"}]
+        set sx [dict get $spine $up.$net]
+        set lo [tcl::mathfunc::min $sx {*}$xs]
+        set hi [tcl::mathfunc::max $sx {*}$xs]
+        set half [expr {$layer eq "metal2" ? 0.2 : 0.8}]
+        set end [expr {$layer eq "metal2" ? 0.3 : 1.0}]
+        rect $layer [expr {$lo - $end}] [expr {$y - $half}] [expr {$hi + $end}] [expr {$y + $half}]
+        via [expr {$layer eq "metal2" ? "via2" : "via4"}] $sx $y
+        dict lappend ends $up.$net $y
+    }
+    # a net on both spines is joined below the upper one
+    dict for {key ys} $ends {
+        lassign [split $key .] layer net
+        if {$layer eq "metal4" && [dict exists $ends metal3.$net]} {
+            set y [expr {[tcl::mathfunc::min {*}$ys] - 2.0}]
+            dict lappend ends $key $y
+            dict lappend ends metal3.$net $y
+            set x3 [dict get $spine metal3.$net]
+            set x4 [dict get $spine $key]
+            rect metal3 $x3 [expr {$y - 0.25}] $x4 [expr {$y + 0.25}]
+            via via3 $x4 $y
+        }
+    }
+    dict for {key ys} $ends {
+        lassign [split $key .] layer net
+        set sx [dict get $spine $key]
+        set half [expr {$layer eq "metal3" ? 0.3 : 0.8}]
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [tcl::mathfunc::max {*}$ys]
+        rect $layer [expr {$sx - $half}] [expr {$lo - 0.8}] [expr {$sx + $half}] [expr {$hi + 0.8}]
+        if {$net in $ports} {
+            box values [format %.3fum [expr {$sx - $half}]] [format %.3fum $hi] [format %.3fum [expr {$sx + $half}]] [format %.3fum [expr {$hi + 0.8}]]
+            label $net c $layer
+        }
+    }
+    return [expr {$x + 1.0}]
+}
+
+# amplifier transistors, NMOS then PMOS
+load harcap_amp
+set tracks [dict create]
+set serial [dict create]
+set y 0
+set n {D {XDSINK VSS VSS VSS 5 0.5 2} A {XSINKP SINKP VXG VSS 5 0.5 2} B {XSINKN SINKN VXG VSS 5 0.5 2}}
+set y [row nfet $y [pattern DABBAABBAABBAD $n] VSS]
+set n {D {XDNCAS VSS VSS VSS 12.5 1 2} A {XNCASP OUTP VCN SINKP 12.5 1 2} B {XNCASN OUTN VCN SINKN 12.5 1 2}}
+set y [row nfet $y [pattern DABBAABBAABBAD $n] VSS]
+set n {D {XDTAIL VSS VSS VSS 12.5 1 2} A {XTAIL TAIL VBN VSS 12.5 1 2}}
+set y [row nfet $y [pattern DAAAAAAAAAAAAAAAAD $n] VSS]
+set n {D {XDIN VSS VSS VSS 12.5 0.5 2} A {XINP FOLDP GP TAIL 12.5 0.5 2} B {XINN FOLDN GN TAIL 12.5 0.5 2}}
+set y [row nfet $y [pattern DABBAABBAD $n] VSS]
+set y [row nfet $y [pattern DBAABBAABD $n] VSS]
+set n {D {XDPCAS VDD VDD VDD 12.5 1 2} A {XPCASP OUTP VCP FOLDP 12.5 1 2} B {XPCASN OUTN VCP FOLDN 12.5 1 2}}
+set y [row pfet [expr {$y + 1.0}] [pattern DABBAABBAABBAD $n] VDD]
+set n {D {XDSRC VDD VDD VDD 12.5 1 2} A {XSRCP FOLDP VBP VDD 12.5 1 2} B {XSRCN FOLDN VBP VDD 12.5 1 2}}
+set y [row pfet $y [pattern DABBAABBAABBAABD $n] VDD]
+set y [row pfet $y [pattern DBAABBAABBAABBAD $n] VDD]
+
+# amplifier capacitors, common centroid in a ring of dummies
+set map {
+    A {XCIP SUMN INP} B {XCIN SUMP INN} F {XCFP SUMP OUTP} G {XCFN SUMN OUTN}
+    S {XCSP VX OUTP} T {XCSN VX OUTN} M {XCCM VX VB} D {XDCAP VSS VSS}
+}
+set x [caps 0 [expr {$y + 1.0}] {DDDDDDDD DABMSBAD DBAFGABD DABSTDMD DMDSTBAD DBAGFABD DABTMBAD DDDDDDDD} $map]
+
+# amplifier spines and ports
+set order {}
+foreach net {VSS VDD VBN VBP VCP VCN VXG TAIL GP GN FOLDP FOLDN SINKP SINKN OUTP OUTN INP INN VB} {lappend order [list metal3 $net]}
+foreach net {SUMP VX SUMN} {lappend order [list metal4 $net]}
+spines [expr {$x + 2.0}] $order {VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN}
+gds write $out/harcap_amp.gds
+
+# replica and bias transistors, NMOS then PMOS
+load harcap_replica
+set tracks [dict create]
+set y 0
+set n {
+    D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 11.5 1 2}
+    C {XCPSINK VCP VBN VSS 11.75 1 2} I {XDIODE IBIAS IBIAS VSS 11.75 1 2} N {XCNREFSINK CNREF VBN VSS 11.75 1 2}
+}
+set y [row nfet $y [pattern DTBCIBTNTBICBTD $n] VSS]
+set n {D {XDRIN VSS VSS VSS 12.5 0.5 2} R {XRIN RFOLD VREFCM RTAIL 12.5 0.5 2} P {XPASS VBN VDD IBIAS 4 0.15 1} K {XCNDIODE VCN VCN VSS 5 4 1}}
+set y [row nfet $y [pattern DRRRRDPK $n] VSS]
+set n {E {XDRCAS VSS VSS VSS 12.5 1 2} C {XRNCAS VB VCN RSINK 12.5 1 2} F {XDRSINK VSS VSS VSS 5 0.5 2} S {XRSINK RSINK VB VSS 5 0.5 2}}
+set y [row nfet $y [pattern ECCCEFSSSF $n] VSS]
+set n {D {XDRSRC VDD VDD VDD 12.5 1 2} R {XRSRC RFOLD VBP VDD 12.5 1 2} B {XBPSRC BPMID VBP VDD 12.5 1 2}}
+set y [row pfet [expr {$y + 1.0}] [pattern DRBRBRRRBRBRD $n] VDD]
+set n {D {XDRPCAS VDD VDD VDD 12.5 1 2} B {XBPCAS VBP VCP BPMID 12.5 1 2} R {XRPCAS VB VCP RFOLD 12.5 1 2}}
+set y [row pfet $y [pattern DBRBRBRBD $n] VDD]
+set n {D {XDCN VDD VDD VDD 12.5 1 2} N {XCNREF CNREF CNREF VDD 12.5 1 2} S {XCNSRC VCN CNREF VDD 12.5 1 2} P {XCPDIODE VCP VCP VDD 3.5 2 2}}
+set y [row pfet $y [pattern DNSDPP $n] VDD]
+
+# VB decoupling
+set x [caps 0 [expr {$y + 1.0}] {CC CC} {C {XCVB VB VSS}}]
+
+# replica spines and ports
+set order {}
+foreach net {VSS VDD IBIAS VBN VREFCM RTAIL RFOLD BPMID CNREF RSINK VBP VCP VCN VB} {lappend order [list metal3 $net]}
+lappend order {metal4 VB}
+spines [expr {max($x, 50.0) + 2.0}] $order {VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB}
+gds write $out/harcap_replica.gds
+quit -noprompt
