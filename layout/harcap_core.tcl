@@ -2,6 +2,8 @@
 
 set out build/layout
 file mkdir $out
+
+# track pitch and gap between devices
 set pitch 0.9
 set gap 0.6
 
@@ -26,7 +28,7 @@ proc via {cut x y} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# note a track piece for the spines
+# note a via that a track must reach
 proc reach {layer net y x} {
     global tracks
     dict lappend tracks [list $layer $net $y] $x
@@ -74,45 +76,48 @@ proc row {kind y devices rail} {
         if {$g ne $rail && $g ni $gates} {lappend gates $g}
         foreach n [list $s $d] {if {$n ni $drains} {lappend drains $n}}
     }
-    set bottom [expr {$y + 1.2 + [llength $gates] * $pitch + 0.6}]
-    set gb [expr {$bottom + 0.39}]
-    set top [expr {$gb + $w + 0.7}]
+    set base [expr {$y + 1.2 + [llength $gates] * $pitch + 0.99}]
+    set top [expr {$base + $w + 0.7}]
+
+    # Offsets of the generator's bounding box and gate contacts from the gate's lower edge
     set lift [expr {$kind eq "nfet" ? 0.44 : 0.5}]
     set pad [expr {$kind eq "nfet" ? 0.39 : 0.435}]
 
-    # devices, strips up to the drain tracks, gates down to the gate tracks
+    # place the devices, run strips up to the drain tracks and gates down
     foreach device $devices {
         lassign $device name d g s w l nf
         set step [expr {$l + 0.29}]
-        set width [device $kind $name $w $l $nf $x [expr {$gb - $lift}]]
+        set width [device $kind $name $w $l $nf $x [expr {$base - $lift}]]
         set center [expr {$x + $width / 2.0}]
         set first [expr {$center - $nf * $step / 2.0}]
         set last [expr {$center + $nf * $step / 2.0}]
+        # join the fingers' gate contacts
         if {$nf > 1 || ($d eq $g && $g eq $s)} {
-            rect metal1 [expr {$first + 0.165}] [expr {$gb - $pad}] [expr {$last - 0.165}] [expr {$gb - $pad + 0.23}]
+            rect metal1 [expr {$first + 0.165}] [expr {$base - $pad}] [expr {$last - 0.165}] [expr {$base - $pad + 0.23}]
         }
+        # A dummy has every terminal on the rail, so that LVS drops it.
         if {$d eq $g && $g eq $s} {
-            rect metal1 [expr {$first - 0.115}] [expr {$gb - $pad}] [expr {$last + 0.115}] [expr {$gb + 0.3}]
+            rect metal1 [expr {$first - 0.115}] [expr {$base - $pad}] [expr {$last + 0.115}] [expr {$base + 0.3}]
         } else {
-            set ty [expr {$y + 1.2 + [lsearch $gates $g] * $pitch}]
-            rect metal1 [expr {$center - 0.13}] [expr {$ty - 0.16}] [expr {$center + 0.13}] [expr {$gb - $pad + 0.2}]
-            via via1 $center $ty
-            reach metal2 $g $ty $center
+            set at [expr {$y + 1.2 + [lsearch $gates $g] * $pitch}]
+            rect metal1 [expr {$center - 0.13}] [expr {$at - 0.16}] [expr {$center + 0.13}] [expr {$base - $pad + 0.2}]
+            via via1 $center $at
+            reach metal2 $g $at $center
         }
         for {set i 0} {$i <= $nf} {incr i} {
             set n [expr {$i % 2 ? $d : $s}]
             set sx [expr {$first + $i * $step}]
-            set ty [expr {$top + [lsearch $drains $n] * $pitch}]
-            rect metal1 [expr {$sx - 0.13}] [expr {$gb + $w - 0.3}] [expr {$sx + 0.13}] [expr {$ty + 0.16}]
-            via via1 $sx $ty
-            reach metal2 $n $ty $sx
+            set at [expr {$top + [lsearch $drains $n] * $pitch}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$base + $w - 0.3}] [expr {$sx + 0.13}] [expr {$at + 0.16}]
+            via via1 $sx $at
+            reach metal2 $n $at $sx
         }
         set x [expr {$x + $width + $gap}]
     }
 
-    # tap ring, tied to the rail at its right side
+    # ring the row with taps and tie them to the rail
     set ytop [expr {$top + [llength $drains] * $pitch + 0.3}]
-    set w [expr {$top - 0.7 - $gb}]
+    set w [expr {$top - 0.7 - $base}]
     set right [expr {$x - $gap + 1.0}]
     set p [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
     if {$kind eq "nfet"} {
@@ -128,10 +133,10 @@ proc row {kind y devices rail} {
     box values [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]] \
         [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]]
     sky130::guard_ring [expr {$right + 1.0}] [expr {$ytop - $y}] $p
-    set ym [expr {$gb + $w / 2.0}]
-    via mcon $right $ym
-    via via1 $right $ym
-    reach metal2 $rail $ym $right
+    set middle [expr {$base + $w / 2.0}]
+    via mcon $right $middle
+    via via1 $right $middle
+    reach metal2 $rail $middle $right
     return [expr {$ytop + 1.5}]
 }
 
@@ -153,16 +158,21 @@ proc caps {x y rows map} {
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $prefix[dict get $serial $prefix] {*}$p
             set ox [expr {$cx + 6.93}]
             set oy [expr {$cy + 6.2}]
+
+            # short a dummy's top plate to its bottom plate contact
             if {$t eq $b} {
                 rect metal4 [expr {$ox + 5.0}] [expr {$oy - 5.8}] [expr {$ox + 6.5}] [expr {$oy + 5.8}]
             } else {
-                set ty [expr {$oy + ([lsearch $top $t] % 3 - 1) * 3.2}]
-                via via4 [expr {$ox - 0.73}] $ty
-                reach metal5 $t $ty [expr {$ox - 0.73}]
+                set at [expr {$oy + ([lsearch $top $t] % 3 - 1) * 3.2}]
+                via via4 [expr {$ox - 0.73}] $at
+                reach metal5 $t $at [expr {$ox - 0.73}]
             }
+
+            # Via2 must keep 0.1 um from the MiM (capm.8), so the bottom plate is tapped beside it.
             set by [expr {$oy + ([lsearch $bottom $b] - 2.5) * 1.5}]
             via via2 [expr {$ox + 5.75}] $by
             reach metal2 $b $by [expr {$ox + 5.75}]
+            # Bottom plates keep 1.2 um apart (capm.2b) and 1.34 um from other MiMs (capm.11).
             set cx [expr {$cx + 15.1}]
         }
         set cy [expr {$cy + 13.6}]
@@ -194,7 +204,7 @@ proc spines {x order ports} {
         via [expr {$layer eq "metal2" ? "via2" : "via4"}] $sx $y
         dict lappend ends $up.$net $y
     }
-    # a net on both spines is joined below the upper one
+    # join a net's two spines below the upper one
     dict for {key ys} $ends {
         lassign [split $key .] layer net
         if {$layer eq "metal4" && [dict exists $ends metal3.$net]} {
@@ -222,67 +232,85 @@ proc spines {x order ports} {
     return [expr {$x + 1.0}]
 }
 
-# amplifier transistors, NMOS then PMOS
-load harcap_amp
-set tracks [dict create]
-set serial [dict create]
-set y 0
-set n {D {XDSINK VSS VSS VSS 5 0.5 2} A {XSINKP SINKP VXG VSS 5 0.5 2} B {XSINKN SINKN VXG VSS 5 0.5 2}}
-set y [row nfet $y [pattern DABBAABBAABBAD $n] VSS]
-set n {D {XDNCAS VSS VSS VSS 12.5 1 2} A {XNCASP OUTP VCN SINKP 12.5 1 2} B {XNCASN OUTN VCN SINKN 12.5 1 2}}
-set y [row nfet $y [pattern DABBAABBAABBAD $n] VSS]
-set n {D {XDTAIL VSS VSS VSS 12.5 1 2} A {XTAIL TAIL VBN VSS 12.5 1 2}}
-set y [row nfet $y [pattern DAAAAAAAAAAAAAAAAD $n] VSS]
-set n {D {XDIN VSS VSS VSS 12.5 0.5 2} A {XINP FOLDP GP TAIL 12.5 0.5 2} B {XINN FOLDN GN TAIL 12.5 0.5 2}}
-set y [row nfet $y [pattern DABBAABBAD $n] VSS]
-set y [row nfet $y [pattern DBAABBAABD $n] VSS]
-set n {D {XDPCAS VDD VDD VDD 12.5 1 2} A {XPCASP OUTP VCP FOLDP 12.5 1 2} B {XPCASN OUTN VCP FOLDN 12.5 1 2}}
-set y [row pfet [expr {$y + 1.0}] [pattern DABBAABBAABBAD $n] VDD]
-set n {D {XDSRC VDD VDD VDD 12.5 1 2} A {XSRCP FOLDP VBP VDD 12.5 1 2} B {XSRCN FOLDN VBP VDD 12.5 1 2}}
-set y [row pfet $y [pattern DABBAABBAABBAABD $n] VDD]
-set y [row pfet $y [pattern DBAABBAABBAABBAD $n] VDD]
+# draw harcap_amp
+proc amplifier {} {
+    global out tracks serial
+    load harcap_amp
+    set tracks [dict create]
+    set serial [dict create]
 
-# amplifier capacitors, common centroid in a ring of dummies
-set map {
-    A {XCIP SUMN INP} B {XCIN SUMP INN} F {XCFP SUMP OUTP} G {XCFN SUMN OUTN}
-    S {XCSP VX OUTP} T {XCSN VX OUTN} M {XCCM VX VB} D {XDCAP VSS VSS}
+    # draw the amplifier transistors, NMOS then PMOS
+    set y 0
+    set map {D {XDSINK VSS VSS VSS 5 0.5 2} A {XSINKP SINKP VXG VSS 5 0.5 2} B {XSINKN SINKN VXG VSS 5 0.5 2}}
+    set y [row nfet $y [pattern DABBAABBAABBAD $map] VSS]
+    set map {D {XDNCAS VSS VSS VSS 12.5 1 2} A {XNCASP OUTP VCN SINKP 12.5 1 2} B {XNCASN OUTN VCN SINKN 12.5 1 2}}
+    set y [row nfet $y [pattern DABBAABBAABBAD $map] VSS]
+    set map {D {XDTAIL VSS VSS VSS 12.5 1 2} A {XTAIL TAIL VBN VSS 12.5 1 2}}
+    set y [row nfet $y [pattern DAAAAAAAAAAAAAAAAD $map] VSS]
+    set map {D {XDIN VSS VSS VSS 12.5 0.5 2} A {XINP FOLDP GP TAIL 12.5 0.5 2} B {XINN FOLDN GN TAIL 12.5 0.5 2}}
+    set y [row nfet $y [pattern DABBAABBAD $map] VSS]
+    set y [row nfet $y [pattern DBAABBAABD $map] VSS]
+    set map {D {XDPCAS VDD VDD VDD 12.5 1 2} A {XPCASP OUTP VCP FOLDP 12.5 1 2} B {XPCASN OUTN VCP FOLDN 12.5 1 2}}
+    set y [row pfet [expr {$y + 1.0}] [pattern DABBAABBAABBAD $map] VDD]
+    set map {D {XDSRC VDD VDD VDD 12.5 1 2} A {XSRCP FOLDP VBP VDD 12.5 1 2} B {XSRCN FOLDN VBP VDD 12.5 1 2}}
+    set y [row pfet $y [pattern DABBAABBAABBAABD $map] VDD]
+    set y [row pfet $y [pattern DBAABBAABBAABBAD $map] VDD]
+
+    # draw the capacitors in common centroid, ringed by dummies
+    set map {
+        A {XCIP SUMN INP} B {XCIN SUMP INN} F {XCFP SUMP OUTP} G {XCFN SUMN OUTN}
+        S {XCSP VX OUTP} T {XCSN VX OUTN} M {XCCM VX VB} D {XDCAP VSS VSS}
+    }
+    set x [caps 0 [expr {$y + 1.0}] {DDDDDDDD DABMSBAD DBAFGABD DABSTDMD DMDSTBAD DBAGFABD DABTMBAD DDDDDDDD} $map]
+
+    # wire the amplifier spines and ports
+    set order {}
+    foreach net {VSS VDD VBN VBP VCP VCN VXG TAIL GP GN FOLDP FOLDN SINKP SINKN OUTP OUTN INP INN VB} {lappend order [list metal3 $net]}
+    foreach net {SUMP VX SUMN} {lappend order [list metal4 $net]}
+    spines [expr {$x + 2.0}] $order {VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN}
+    gds write $out/harcap_amp.gds
 }
-set x [caps 0 [expr {$y + 1.0}] {DDDDDDDD DABMSBAD DBAFGABD DABSTDMD DMDSTBAD DBAGFABD DABTMBAD DDDDDDDD} $map]
 
-# amplifier spines and ports
-set order {}
-foreach net {VSS VDD VBN VBP VCP VCN VXG TAIL GP GN FOLDP FOLDN SINKP SINKN OUTP OUTN INP INN VB} {lappend order [list metal3 $net]}
-foreach net {SUMP VX SUMN} {lappend order [list metal4 $net]}
-spines [expr {$x + 2.0}] $order {VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN}
-gds write $out/harcap_amp.gds
+# draw harcap_replica
+proc replica {} {
+    global out tracks serial
+    load harcap_replica
+    set tracks [dict create]
+    set serial [dict create]
 
-# replica and bias transistors, NMOS then PMOS
-load harcap_replica
-set tracks [dict create]
-set y 0
-set n {
-    D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 11.5 1 2}
-    C {XCPSINK VCP VBN VSS 11.75 1 2} I {XDIODE IBIAS IBIAS VSS 11.75 1 2} N {XCNREFSINK CNREF VBN VSS 11.75 1 2}
+    # draw the replica and bias transistors, NMOS then PMOS
+    set y 0
+    set map {
+        D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 11.5 1 2}
+        C {XCPSINK VCP VBN VSS 11.75 1 2} I {XDIODE IBIAS IBIAS VSS 11.75 1 2} N {XCNREFSINK CNREF VBN VSS 11.75 1 2}
+    }
+    set y [row nfet $y [pattern DTBCIBTNTBICBTD $map] VSS]
+    set map {D {XDRIN VSS VSS VSS 12.5 0.5 2} R {XRIN RFOLD VREFCM RTAIL 12.5 0.5 2} P {XPASS VBN VDD IBIAS 4 0.15 1} K {XCNDIODE VCN VCN VSS 5 4 1}}
+    set y [row nfet $y [pattern DRRRRDPK $map] VSS]
+    set map {E {XDRCAS VSS VSS VSS 12.5 1 2} C {XRNCAS VB VCN RSINK 12.5 1 2} F {XDRSINK VSS VSS VSS 5 0.5 2} S {XRSINK RSINK VB VSS 5 0.5 2}}
+    set y [row nfet $y [pattern ECCCEFSSSF $map] VSS]
+    set map {D {XDRSRC VDD VDD VDD 12.5 1 2} R {XRSRC RFOLD VBP VDD 12.5 1 2} B {XBPSRC BPMID VBP VDD 12.5 1 2}}
+    set y [row pfet [expr {$y + 1.0}] [pattern DRBRBRRRBRBRD $map] VDD]
+    set map {D {XDRPCAS VDD VDD VDD 12.5 1 2} B {XBPCAS VBP VCP BPMID 12.5 1 2} R {XRPCAS VB VCP RFOLD 12.5 1 2}}
+    set y [row pfet $y [pattern DBRBRBRBD $map] VDD]
+    set map {D {XDCN VDD VDD VDD 12.5 1 2} N {XCNREF CNREF CNREF VDD 12.5 1 2} S {XCNSRC VCN CNREF VDD 12.5 1 2} P {XCPDIODE VCP VCP VDD 3.5 2 2}}
+    set y [row pfet $y [pattern DNSDPP $map] VDD]
+
+    # add the VB decoupling
+    set x [caps 0 [expr {$y + 1.0}] {CC CC} {C {XCVB VB VSS}}]
+
+    # wire the replica spines and ports
+    set order {}
+    foreach net {VSS VDD IBIAS VBN VREFCM RTAIL RFOLD BPMID CNREF RSINK VBP VCP VCN VB} {lappend order [list metal3 $net]}
+    lappend order {metal4 VB}
+    spines [expr {max($x, 50.0) + 2.0}] $order {VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB}
+    gds write $out/harcap_replica.gds
 }
-set y [row nfet $y [pattern DTBCIBTNTBICBTD $n] VSS]
-set n {D {XDRIN VSS VSS VSS 12.5 0.5 2} R {XRIN RFOLD VREFCM RTAIL 12.5 0.5 2} P {XPASS VBN VDD IBIAS 4 0.15 1} K {XCNDIODE VCN VCN VSS 5 4 1}}
-set y [row nfet $y [pattern DRRRRDPK $n] VSS]
-set n {E {XDRCAS VSS VSS VSS 12.5 1 2} C {XRNCAS VB VCN RSINK 12.5 1 2} F {XDRSINK VSS VSS VSS 5 0.5 2} S {XRSINK RSINK VB VSS 5 0.5 2}}
-set y [row nfet $y [pattern ECCCEFSSSF $n] VSS]
-set n {D {XDRSRC VDD VDD VDD 12.5 1 2} R {XRSRC RFOLD VBP VDD 12.5 1 2} B {XBPSRC BPMID VBP VDD 12.5 1 2}}
-set y [row pfet [expr {$y + 1.0}] [pattern DRBRBRRRBRBRD $n] VDD]
-set n {D {XDRPCAS VDD VDD VDD 12.5 1 2} B {XBPCAS VBP VCP BPMID 12.5 1 2} R {XRPCAS VB VCP RFOLD 12.5 1 2}}
-set y [row pfet $y [pattern DBRBRBRBD $n] VDD]
-set n {D {XDCN VDD VDD VDD 12.5 1 2} N {XCNREF CNREF CNREF VDD 12.5 1 2} S {XCNSRC VCN CNREF VDD 12.5 1 2} P {XCPDIODE VCP VCP VDD 3.5 2 2}}
-set y [row pfet $y [pattern DNSDPP $n] VDD]
 
-# VB decoupling
-set x [caps 0 [expr {$y + 1.0}] {CC CC} {C {XCVB VB VSS}}]
-
-# replica spines and ports
-set order {}
-foreach net {VSS VDD IBIAS VBN VREFCM RTAIL RFOLD BPMID CNREF RSINK VBP VCP VCN VB} {lappend order [list metal3 $net]}
-lappend order {metal4 VB}
-spines [expr {max($x, 50.0) + 2.0}] $order {VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB}
-gds write $out/harcap_replica.gds
+# Magic goes on after a script error, so any failure must end it with an error.
+file delete $out/harcap_amp.gds $out/harcap_replica.gds
+if {[catch {amplifier; replica} message]} {
+    puts stderr "harcap_core: $message"
+    exit 1
+}
 quit -noprompt
