@@ -268,6 +268,9 @@ proc amplifier {} {
     foreach net {VSS VDD VBN VBP VCP VCN VXG TAIL GP GN FOLDP FOLDN SINKP SINKN OUTP OUTN INP INN VB} {lappend order [list metal3 $net]}
     foreach net {SUMP VX SUMN} {lappend order [list metal4 $net]}
     spines [expr {$x + 2.0}] $order {VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN}
+
+    # The MiM generator leaves a fixed bounding box on this cell, which GDS would carry as a boundary.
+    property FIXED_BBOX {}
     gds write $out/harcap_amp.gds
 }
 
@@ -304,6 +307,9 @@ proc replica {} {
     foreach net {VSS VDD IBIAS VBN VREFCM RTAIL RFOLD BPMID CNREF RSINK VBP VCP VCN VB} {lappend order [list metal3 $net]}
     lappend order {metal4 VB}
     spines [expr {max($x, 50.0) + 2.0}] $order {VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB}
+
+    # The MiM generator leaves a fixed bounding box on this cell, which GDS would carry as a boundary.
+    property FIXED_BBOX {}
     gds write $out/harcap_replica.gds
 }
 
