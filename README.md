@@ -92,7 +92,8 @@ make test               # the project's own tests, then signoff run on every con
 | `make sim CORNER=ss TEMP=-40` | wake bench on transistors at a corner (tt; ss with TEMP -40 or 125; ff) |
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
-| `make layout`, `make extract` | not built yet |
+| `make layout` | draws harcap_amp and harcap_replica with Magic (layout/harcap_core.tcl) into build/layout/ |
+| `make extract` | extracts both and matches them against their schematics (build/extracted/) |
 | `make selftest` | not built yet |
 | `make model` | not built yet |
 
