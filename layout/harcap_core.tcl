@@ -22,10 +22,10 @@ proc via {cut x y} {
         via3 {0.32 metal3 0.06 0.06 metal4 0.06 0.06}
         via4 {1.18 metal4 0 0 metal5 0.12 0.12}
     } $cut] size low lx ly high hx hy
-    set h [expr {$size / 2.0}]
-    rect $low [expr {$x - $h - $lx}] [expr {$y - $h - $ly}] [expr {$x + $h + $lx}] [expr {$y + $h + $ly}]
-    rect $high [expr {$x - $h - $hx}] [expr {$y - $h - $hy}] [expr {$x + $h + $hx}] [expr {$y + $h + $hy}]
-    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set half [expr {$size / 2.0}]
+    rect $low [expr {$x - $half - $lx}] [expr {$y - $half - $ly}] [expr {$x + $half + $lx}] [expr {$y + $half + $ly}]
+    rect $high [expr {$x - $half - $hx}] [expr {$y - $half - $hy}] [expr {$x + $half + $hx}] [expr {$y + $half + $hy}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # note a via that a track must reach
@@ -36,27 +36,27 @@ proc reach {layer net y x} {
 
 # place one kit device with its lower left corner at x y
 proc device {kind name w l nf x y} {
-    set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p topc 0
-    dict set p botc 1
+    set params [sky130::sky130_fd_pr__${kind}_01v8_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params guard 0
+    dict set params topc 0
+    dict set params botc 1
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$p
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$params
     select cell $name
-    set b [box values]
+    set bounds [box values]
     select clear
-    return [magic::i2u [expr {[lindex $b 2] - [lindex $b 0]}]]
+    return [magic::i2u [expr {[lindex $bounds 2] - [lindex $bounds 0]}]]
 }
 
 # expand a matching pattern into devices
 proc pattern {letters map} {
     global serial
     set devices {}
-    foreach c [split $letters ""] {
-        set spec [lassign [dict get $map $c] prefix]
+    foreach letter [split $letters ""] {
+        set spec [lassign [dict get $map $letter] prefix]
         dict incr serial $prefix
         lappend devices [list $prefix[dict get $serial $prefix] {*}$spec]
     }
@@ -106,11 +106,11 @@ proc row {kind y devices rail} {
         }
         for {set i 0} {$i <= $nf} {incr i} {
             set n [expr {$i % 2 ? $d : $s}]
-            set sx [expr {$first + $i * $step}]
+            set strip_x [expr {$first + $i * $step}]
             set at [expr {$top + [lsearch $drains $n] * $pitch}]
-            rect metal1 [expr {$sx - 0.13}] [expr {$base + $w - 0.3}] [expr {$sx + 0.13}] [expr {$at + 0.16}]
-            via via1 $sx $at
-            reach metal2 $n $at $sx
+            rect metal1 [expr {$strip_x - 0.13}] [expr {$base + $w - 0.3}] [expr {$strip_x + 0.13}] [expr {$at + 0.16}]
+            via via1 $strip_x $at
+            reach metal2 $n $at $strip_x
         }
         set x [expr {$x + $width + $gap}]
     }
@@ -119,20 +119,20 @@ proc row {kind y devices rail} {
     set ytop [expr {$top + [llength $drains] * $pitch + 0.3}]
     set w [expr {$top - 0.7 - $base}]
     set right [expr {$x - $gap + 1.0}]
-    set p [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
+    set params [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
     if {$kind eq "nfet"} {
-        dict set p plus_diff_type psd
-        dict set p plus_contact_type psc
-        dict set p sub_type psub
+        dict set params plus_diff_type psd
+        dict set params plus_contact_type psc
+        dict set params sub_type psub
     } else {
-        dict set p plus_diff_type nsd
-        dict set p plus_contact_type nsc
-        dict set p sub_type nwell
+        dict set params plus_diff_type nsd
+        dict set params plus_contact_type nsc
+        dict set params sub_type nwell
         rect nwell -1.6 [expr {$y - 0.8}] [expr {$right + 0.6}] [expr {$ytop + 0.8}]
     }
     box values [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]] \
         [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]]
-    sky130::guard_ring [expr {$right + 1.0}] [expr {$ytop - $y}] $p
+    sky130::guard_ring [expr {$right + 1.0}] [expr {$ytop - $y}] $params
     set middle [expr {$base + $w / 2.0}]
     via mcon $right $middle
     via via1 $right $middle
@@ -143,35 +143,37 @@ proc row {kind y devices rail} {
 # draw a capacitor array, one letter a unit, D a shorted dummy on VSS
 proc caps {x y rows map} {
     global serial
-    set top {SUMP VX SUMN VB}
+    # track rows over and under each unit
+    set top {SUMP -1 VX 0 SUMN 1 VB 0}
     set bottom {INP INN OUTP OUTN VB VSS}
     set cy $y
     foreach line $rows {
         set cx $x
-        foreach c [split $line ""] {
-            set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-            dict set p w 12
-            dict set p l 12
-            lassign [dict get $map $c] prefix t b
+        foreach letter [split $line ""] {
+            set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+            dict set params w 12
+            dict set params l 12
+            lassign [dict get $map $letter] prefix upper lower
             dict incr serial $prefix
             box values [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $prefix[dict get $serial $prefix] {*}$p
-            set ox [expr {$cx + 6.93}]
-            set oy [expr {$cy + 6.2}]
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $prefix[dict get $serial $prefix] {*}$params
+            set plate_x [expr {$cx + 6.93}]
+            set plate_y [expr {$cy + 6.2}]
 
             # short a dummy's top plate to its bottom plate contact
-            if {$t eq $b} {
-                rect metal4 [expr {$ox + 5.0}] [expr {$oy - 5.8}] [expr {$ox + 6.5}] [expr {$oy + 5.8}]
+            if {$upper eq $lower} {
+                rect metal4 [expr {$plate_x + 5.0}] [expr {$plate_y - 5.8}] [expr {$plate_x + 6.5}] [expr {$plate_y + 5.8}]
             } else {
-                set at [expr {$oy + ([lsearch $top $t] % 3 - 1) * 3.2}]
-                via via4 [expr {$ox - 0.73}] $at
-                reach metal5 $t $at [expr {$ox - 0.73}]
+                set at [expr {$plate_y + [dict get $top $upper] * 3.2}]
+                via via4 [expr {$plate_x - 0.73}] $at
+                reach metal5 $upper $at [expr {$plate_x - 0.73}]
             }
 
             # Via2 must keep 0.1 um from the MiM (capm.8), so the bottom plate is tapped beside it.
-            set by [expr {$oy + ([lsearch $bottom $b] - 2.5) * 1.5}]
-            via via2 [expr {$ox + 5.75}] $by
-            reach metal2 $b $by [expr {$ox + 5.75}]
+            set at [expr {$plate_y + ([lsearch $bottom $lower] - 2.5) * 1.5}]
+            via via2 [expr {$plate_x + 5.75}] $at
+            reach metal2 $lower $at [expr {$plate_x + 5.75}]
+
             # Bottom plates keep 1.2 um apart (capm.2b) and 1.34 um from other MiMs (capm.11).
             set cx [expr {$cx + 15.1}]
         }
@@ -195,13 +197,13 @@ proc spines {x order ports} {
     dict for {key xs} $tracks {
         lassign $key layer net y
         set up [expr {$layer eq "metal2" ? "metal3" : "metal4"}]
-        set sx [dict get $spine $up.$net]
-        set lo [tcl::mathfunc::min $sx {*}$xs]
-        set hi [tcl::mathfunc::max $sx {*}$xs]
+        set spine_x [dict get $spine $up.$net]
+        set lo [tcl::mathfunc::min $spine_x {*}$xs]
+        set hi [tcl::mathfunc::max $spine_x {*}$xs]
         set half [expr {$layer eq "metal2" ? 0.2 : 0.8}]
         set end [expr {$layer eq "metal2" ? 0.3 : 1.0}]
         rect $layer [expr {$lo - $end}] [expr {$y - $half}] [expr {$hi + $end}] [expr {$y + $half}]
-        via [expr {$layer eq "metal2" ? "via2" : "via4"}] $sx $y
+        via [expr {$layer eq "metal2" ? "via2" : "via4"}] $spine_x $y
         dict lappend ends $up.$net $y
     }
     # join a net's two spines below the upper one
@@ -219,13 +221,13 @@ proc spines {x order ports} {
     }
     dict for {key ys} $ends {
         lassign [split $key .] layer net
-        set sx [dict get $spine $key]
+        set spine_x [dict get $spine $key]
         set half [expr {$layer eq "metal3" ? 0.3 : 0.8}]
         set lo [tcl::mathfunc::min {*}$ys]
         set hi [tcl::mathfunc::max {*}$ys]
-        rect $layer [expr {$sx - $half}] [expr {$lo - 0.8}] [expr {$sx + $half}] [expr {$hi + 0.8}]
+        rect $layer [expr {$spine_x - $half}] [expr {$lo - 0.8}] [expr {$spine_x + $half}] [expr {$hi + 0.8}]
         if {$net in $ports} {
-            box values [format %.3fum [expr {$sx - $half}]] [format %.3fum $hi] [format %.3fum [expr {$sx + $half}]] [format %.3fum [expr {$hi + 0.8}]]
+            box values [format %.3fum [expr {$spine_x - $half}]] [format %.3fum $hi] [format %.3fum [expr {$spine_x + $half}]] [format %.3fum [expr {$hi + 0.8}]]
             label $net c $layer
         }
     }
