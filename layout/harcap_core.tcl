@@ -91,10 +91,12 @@ proc row {kind y devices rail} {
         set center [expr {$x + $width / 2.0}]
         set first [expr {$center - $nf * $step / 2.0}]
         set last [expr {$center + $nf * $step / 2.0}]
+
         # join the fingers' gate contacts
         if {$nf > 1 || ($d eq $g && $g eq $s)} {
             rect metal1 [expr {$first + 0.165}] [expr {$base - $pad}] [expr {$last - 0.165}] [expr {$base - $pad + 0.23}]
         }
+
         # A dummy has every terminal on the rail, so that LVS drops it.
         if {$d eq $g && $g eq $s} {
             rect metal1 [expr {$first - 0.115}] [expr {$base - $pad}] [expr {$last + 0.115}] [expr {$base + 0.3}]
@@ -104,6 +106,8 @@ proc row {kind y devices rail} {
             via via1 $center $at
             reach metal2 $g $at $center
         }
+
+        # run each strip up to its track
         for {set i 0} {$i <= $nf} {incr i} {
             set n [expr {$i % 2 ? $d : $s}]
             set strip_x [expr {$first + $i * $step}]
@@ -115,7 +119,7 @@ proc row {kind y devices rail} {
         set x [expr {$x + $width + $gap}]
     }
 
-    # ring the row with taps and tie them to the rail
+    # ring the row with taps
     set ytop [expr {$top + [llength $drains] * $pitch + 0.3}]
     set w [expr {$top - 0.7 - $base}]
     set right [expr {$x - $gap + 1.0}]
@@ -133,6 +137,8 @@ proc row {kind y devices rail} {
     box values [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]] \
         [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]]
     sky130::guard_ring [expr {$right + 1.0}] [expr {$ytop - $y}] $params
+
+    # tie the ring to the rail beside the devices
     set middle [expr {$base + $w / 2.0}]
     via mcon $right $middle
     via via1 $right $middle
