@@ -2,6 +2,8 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIG := signoff/harcap.toml
 CORNER ?= tt
 TEMP ?=
@@ -42,7 +44,7 @@ pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -v tests
 
 # run every configuration whole, then show what stays open
-signoff: rtl $(PYDEPS)
+signoff: rtl layout $(PYDEPS)
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
