@@ -2,6 +2,9 @@ comparator offset against THDL
 .include ../ip/harcap.spice
 
 * references and thresholds
+* The bench keeps its own sources rather than tb/references.inc, which also brings the
+* amplifier's bias source. Its references see 200 Ohm, twice the shared value, which is
+* the slower case for settling after the input capacitors switch.
 .param vrefcm=0.80 thdlp=1.275 thdln=0.325 thdhp=1.325 thdhn=0.275 thcl=0.76 thch=0.84
 .param rref=200
 
