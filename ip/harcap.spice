@@ -11,11 +11,11 @@
 * amplifier and its bias
 XAMP VDD VSS INP INN SUMP SUMN SUMP SUMN OUTP OUTN VX VX VB VBN VBP VCP VCN
 + harcap_amp
-XREP VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB harcap_replica
+XREP VDD VSS IBIAS_REP VREFCM VBN VBP VCP VCN VB harcap_replica
 
 * reset and power-down gates
 XSW VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI
-+ VBN VBP VCP VCN harcap_switch
++ VBN VBP VCP VCN IBIAS IBIAS_REP harcap_switch
 
 * test charge and comparator
 XINJ VDD VSS SUMP SUMN VTL VTH INJ harcap_inject

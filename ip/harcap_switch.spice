@@ -1,5 +1,6 @@
 * harcap_switch
 .subckt harcap_switch VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN
++ IBIAS IBIAS_REP
 
 * power-down drivers
 XPD1N PD_INV PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -12,6 +13,12 @@ XPBN VBN PD_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XPCN VCN PD_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBP VBP PD_INV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCP VCP PD_INV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias input gate, isolated well on the replica side
+* The replica's diode sits on IBIAS_REP, so the drop across this gate moves only the IBIAS pin
+* and not the bias. Asleep, the gate opens and the bias source stops at its compliance, while
+* the replica's always-on pass device and the VBN pull hold IBIAS_REP at VSS.
+XIB IBIAS PD_INV IBIAS_REP IBIAS_REP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 40 mV at 10 uA at ss_cold, 0.2 nA open at ff_hot
 
 * VX gate drivers
 XRX1N RSTX_INV RSTX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -81,4 +88,5 @@ CWOUG OUT_GATE VSS 8f
 CWOUO OUT_OPEN VSS 2f
 CWINW IN_WELL VSS 10f
 CWOUW OUT_WELL VSS 30f
+CWIBR IBIAS_REP VSS 5f
 .ends

@@ -4,9 +4,18 @@
 .param thdlp=1.275 thdln=0.325 thdhp=1.325 thdhn=0.275 thcl=0.76 thch=0.84
 .param rref=100
 
-* supply and bias
+* supply
 VDD vdd 0 {vdd}
-IBIAS vdd ibias {ibias}
+
+* bias source, a PMOS mirror
+* Its reference branch takes the bench's 10 uA from a supply of its own, so VDD carries
+* harcap and the mirror's output branch alone. The output has a real compliance, so an
+* open IBIAS input stops the current rather than forcing the pin.
+VBIAS vdd_bias 0 {vdd}
+IBIASREF bias_gate 0 {ibias}
+XBIASREF bias_gate bias_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBIASOUT ibias bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+CBIAS ibias 0 0.2p
 
 * references through their source resistance
 VREFCM vrefcm_s 0 {vrefcm}

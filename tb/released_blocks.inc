@@ -11,9 +11,9 @@ VCSEL1 csel1 0 0
 VCFIRE cfire 0 0
 
 * replica, gates, injector and comparator
-XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb harcap_replica
+XREP vdd 0 ibias_rep vrefcm vbn vbp vcp vcn vb harcap_replica
 XSW vdd 0 pd rst rstx vx vb outp outn sump sumn inp inn vrefcm vcmi
-+ vbn vbp vcp vcn harcap_switch
++ vbn vbp vcp vcn ibias ibias_rep harcap_switch
 XINJ vdd 0 sump sumn vtl vth inj harcap_inject
 XCMP vdd 0 vrefcm outp outn thdlp thdln thdhp thdhn thcl thch
 + ctrk csel0 csel1 cfire cq harcap_comp

@@ -1,26 +1,17 @@
 switch_leak: open-gate leakage and closed-gate resistance of the reset gates and the injector
 .include ../ip/harcap.spice
 
-* references and forced levels
-.param vref=0.8 vcmi=0.6 vtl=0.3 vth=1.3 vb=0.55
+.include references.inc
+
+* forced levels
+.param vb=0.55
 .param out_high=1.3 out_low=0.3 vsum=0.8
 .param dout=0.01 dvx=0.01
+VVB VB_SRC 0 {vb}
+RVB VB_SRC VB 100
 
 * replica levels, approximate
 .param vbn=0.6 vcn=0.9 vbp=1.0 vcp=0.7
-
-* supply and references
-VDD VDD 0 {vdd}
-VREF VREF_SRC 0 {vref}
-RREF VREF_SRC VREFCM 100
-VCMI VCMI_SRC 0 {vcmi}
-RCMI VCMI_SRC VCMI 100
-VVTL VTL_SRC 0 {vtl}
-RVTL VTL_SRC VTL 100
-VVTH VTH_SRC 0 {vth}
-RVTH VTH_SRC VTH 100
-VVB VB_SRC 0 {vb}
-RVB VB_SRC VB 100
 
 * bias lines from the replica
 VBN VBN_SRC 0 {vbn}
@@ -31,6 +22,9 @@ VBP VBP_SRC 0 {vbp}
 RBP VBP_SRC VBP 10k
 VCP VCP_SRC 0 {vcp}
 RCP VCP_SRC VCP 10k
+
+* replica's bias diode on the gated bias input
+XBIASDIODE IBIAS_REP IBIAS_REP 0 0 sky130_fd_pr__nfet_01v8 w=47 l=1 ad=13.63 as=13.63 pd=95.16 ps=95.16
 
 * sequencer lines: reset to 0.45 us, VX gate released one cycle earlier, INJ raised for the second swing
 VPD PD_SRC 0 PWL(0 {vdd} 0.45u {vdd} 0.451u 0)
@@ -43,13 +37,13 @@ VINJ INJ_SRC 0 PWL(0 0 2.55u 0 2.551u {vdd})
 RINJ INJ_SRC INJ 1k
 
 * forced nodes: offsets across the closed gates, then each swing of the outputs
-VOP OUTP_SRC 0 PWL(0 {vref+dout} 0.5u {vref+dout} 0.6u {out_high} 2.5u {out_high} 2.6u {out_low})
+VOP OUTP_SRC 0 PWL(0 {vrefcm+dout} 0.5u {vrefcm+dout} 0.6u {out_high} 2.5u {out_high} 2.6u {out_low})
 ROP OUTP_SRC OUTP 100
-VON OUTN_SRC 0 PWL(0 {vref-dout} 0.5u {vref-dout} 0.6u {out_low} 2.5u {out_low} 2.6u {out_high})
+VON OUTN_SRC 0 PWL(0 {vrefcm-dout} 0.5u {vrefcm-dout} 0.6u {out_low} 2.5u {out_low} 2.6u {out_high})
 RON OUTN_SRC OUTN 100
-VSP SUMP_SRC 0 PWL(0 {vref+dout} 0.5u {vref+dout} 0.6u {vsum})
+VSP SUMP_SRC 0 PWL(0 {vrefcm+dout} 0.5u {vrefcm+dout} 0.6u {vsum})
 RSP SUMP_SRC SUMP 100
-VSN SUMN_SRC 0 PWL(0 {vref-dout} 0.5u {vref-dout} 0.6u {vsum})
+VSN SUMN_SRC 0 PWL(0 {vrefcm-dout} 0.5u {vrefcm-dout} 0.6u {vsum})
 RSN SUMN_SRC SUMN 100
 VVX VX_SRC 0 PWL(0 {vb+dvx} 0.5u {vb+dvx} 0.6u {vb})
 RVX VX_SRC VX 100
@@ -59,12 +53,13 @@ VIN INN_SRC 0 {vcmi}
 RIN INN_SRC INN 100
 
 * blocks under test
-XSW VDD 0 PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN harcap_switch
+XSW VDD 0 PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN
++ IBIAS IBIAS_REP harcap_switch
 XINJ VDD 0 SUMP SUMN VTL VTH INJ harcap_inject
 
 .control
 set num_threads=1
-save i(vop) i(von) i(vsp) i(vsn) i(vvx) v(outp) v(vrefcm) v(vx) v(vb)
+save i(vop) i(von) i(vsp) i(vsn) i(vvx) v(outp) v(vrefcm) v(vx) v(vb) v(ibias) v(ibias_rep)
 tran 2n 4.5u
 
 * measure the closed gates near the end of the reset
@@ -74,6 +69,10 @@ meas tran closed_out_v avg out_drop from=0.30u to=0.40u
 meas tran closed_out_i avg i(vop) from=0.30u to=0.40u
 meas tran closed_vx_v avg vx_drop from=0.30u to=0.38u
 meas tran closed_vx_i avg i(vvx) from=0.30u to=0.38u
+
+* measure the closed bias input gate after power-down is released
+let ibias_drop = v(ibias)-v(ibias_rep)
+meas tran closed_ibias_v avg ibias_drop from=1.5u to=2.5u
 
 * average each node current late in both swings
 meas tran op_a avg i(vop) from=1.5u to=2.5u
@@ -130,5 +129,7 @@ echo "leak_sum_na = $&leak_sum_na"
 echo "leak_vx_na = $&leak_vx_na"
 echo "ron_out_ohm = $&ron_out_ohm"
 echo "ron_vx_kohm = $&ron_vx_kohm"
+let ibias_drop_mv = closed_ibias_v*1e3
+echo "ibias_drop_mv = $&ibias_drop_mv"
 .endc
 .end
