@@ -22,7 +22,7 @@ class FigureError(Exception):
     pass
 
 
-def read_waveforms(path):
+def read_waveforms(path, names=COLUMNS):
     """Return time and the named columns of a wrdata file.
 
     The deck writes it with wr_singlescale and wr_vecnames set, so the first
@@ -38,7 +38,7 @@ def read_waveforms(path):
             raise FigureError(f"unreadable waveform line in {path}: {error}")
     if not header or header[0] != "time":
         raise FigureError(f"{path} does not start with a time column")
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in names if name not in header]
     if missing:
         raise FigureError(f"{path} lacks {', '.join(missing)}")
     if data.shape[0] < 10 or data.shape[1] != len(header):
@@ -48,7 +48,7 @@ def read_waveforms(path):
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise FigureError(f"{path} has time running backwards")
-    return time, {name: data[:, header.index(name)] for name in COLUMNS}
+    return time, {name: data[:, header.index(name)] for name in names}
 
 
 def window_mean(time, values, start, stop):
