@@ -13,8 +13,8 @@ ASEQ [SEQ_EN SEQ_TM SEQ_RSTN SEQ_CLK SEQ_CQ]
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/harcap_seq_cosim.vvp"] delay=1e-11
 
 * logic outputs
-* An unknown output reads as high, so the registers that are unknown before the first RSTN edge
-* (PD, RST, RSTX) hold the sleep state at the operating point.
+* The initial transient solution has every output low, before d_cosim has run, so harcap
+* starts released and the RSTN pulse puts it to sleep. Benches measure after that pulse.
 ASEQOUT [SEQ_PD SEQ_RST SEQ_RSTX SEQ_INJ SEQ_CTRK SEQ_CSEL0 SEQ_CSEL1 SEQ_CFIRE SEQ_READY SEQ_DONE SEQ_PASS]
 + [PD_CELL RST_CELL RSTX_CELL INJ_CELL CTRK_CELL CSEL0_CELL CSEL1_CELL CFIRE_CELL READY DONE PASS]
 + seq_output

@@ -13,8 +13,9 @@ harcap is a fully differential capacitive-gain front end for differential MEMS p
            | PD, RST, | INJ         | CTRK, CSEL[1:0], CFIRE | CQ
            | RSTX     |             |                        |
         +--v-------+  +--v-------------+            +--------+--------+
-IBIAS ->| replica  |  | inject         |  OUTP,OUTN>| comp            |<- THDxP/N, THCx
+        | replica  |  | inject         |  OUTP,OUTN>| comp            |<- THDxP/N, THCx
 VREFCM->| VB, bias |  | C_T on SUMP/N  |            | StrongARM, caps |
+        | IBIAS_REP|  |                |            |                 |
         +--+-------+  +--+-------------+            +-----------------+
            |             |
         +--v-------------v---------------------------------------+
@@ -23,15 +24,15 @@ INN  -->|                                                         |--> OUTN
         +--^------------------------------------------------------+
            |
         +--+------------------------------------------------------+
-        | switch: reset and power-down gates with their drivers   |<- VREFCM, VCMI
+        | switch: reset, power-down and IBIAS gates, drivers      |<- VREFCM, VCMI, IBIAS
         +---------------------------------------------------------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | Amplifier | ip/harcap_amp.spice | NMOS-input folded-cascode OTA, C_I, C_F, sense capacitors C to VX, 2C_CM to VB, as equal 0.3 pF MIM units |
-| Replica bias | ip/harcap_replica.spice | Bias lines from IBIAS, half-scale replica of one OTA half with its input at VREFCM, making VB |
-| Reset and power-down gates | ip/harcap_switch.spice | VX-VB gate with a half-size dummy, output, C_F and input gates in switched isolated p-wells, bias-line pulls, drivers |
+| Replica bias | ip/harcap_replica.spice | Bias lines from IBIAS_REP, half-scale replica of one OTA half with its input at VREFCM, making VB |
+| Reset and power-down gates | ip/harcap_switch.spice | VX-VB gate with a half-size dummy, output, C_F and input gates in switched isolated p-wells, bias-line pulls, IBIAS input gate (IBIAS to IBIAS_REP, open while PD is high), drivers |
 | Test-charge injector | ip/harcap_inject.spice | C_T = 0.3 pF on each summing node, bottom plates moved between VTL and VTH |
 | Comparator | ip/harcap_comp.spice | Switched-capacitor input network, StrongARM latch, SR latch output CQ |
 | Sequencer | rtl/harcap_seq.sv | Wake-up, reset and release, READY; tester-mode outputs held inactive in this release |
@@ -50,7 +51,7 @@ Every figure below comes from the schematic (transistor-level netlists with junc
 | Common-mode loop phase margin | at least 45 deg | 87.8 deg | ff_hot | cm_loop, schematic |
 | 0.5 V step settles to 0.1% | at most 1 us | 0.20 us | ff_hot | wake, schematic |
 | Output common mode settled after wake-up | at most 2 us (1 us stretch) | 0.83 us | ff_hot | wake, schematic |
-| Output common-mode error over mismatch, 3 sigma | at most 20 mV | 10.8 mV | tt | cm_mc, schematic |
+| Output common-mode error over mismatch, 3 sigma | at most 20 mV | 9.7 mV | tt | cm_mc, schematic |
 | Active supply current | at most 400 uA | 225 uA | tt | wake, schematic |
 | Closed-loop gain at typical | 4.95 to 5.02 | 4.989 | tt | wake, schematic |
 | Closed-loop gain | 4.90 to 5.05 | 4.988 to 4.989 | all | wake, schematic |
@@ -60,15 +61,20 @@ Every figure below comes from the schematic (transistor-level netlists with junc
 | THD, 1.6 Vpp at 50 kHz (stretch) | at most -60 dBc | not built yet | | |
 | Sequencer bench, reset test and flow | 0 failures, 0 unknowns, routed, slack 0 ns or more | not built yet | | |
 
-The project's own rows are judged in the same run.
+The project's own rows are judged in the same run. The mismatch figures moved (cm_error from 10.8 to 9.7 mV) with the PMOS mirror as the benches' bias source. Its two devices take mismatch draws too, so the 30 samples are not the earlier ones.
+
+The supply current asleep misses at ff_hot alone (0.017 uA at ss_cold, 0.028 uA at tt, 0.20 uA at ss_hot). At 125 C and the fast corner the minimum-length logic devices leak about 0.15 to 0.6 uA each. The comparator's latches and buffers draw about 6.1 uA, the gates' drivers 1.0 uA and the injector's 0.15 uA, while the amplifier and replica draw 0.04 uA. The comparator's state is undefined at power-up, which moves the figure between 7.0 and 7.4 uA. The bias source's 10 uA no longer flows while harcap sleeps, because the IBIAS input gate opens with PD.
 
 | Row | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|
-| VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.022 mV | tt | cm_mc, schematic |
-| Settled VX - VB after release, 3 sigma | within 6 mV | 5.27 mV | tt | cm_mc, schematic |
-| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.0082 mV | ss_cold | wake, schematic |
+| VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.020 mV | tt | cm_mc, schematic |
+| Settled VX - VB after release, 3 sigma | within 6 mV | 4.70 mV | tt | cm_mc, schematic |
+| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.0057 mV | ss_cold | wake, schematic |
 | Open-gate current into a summing node or VX | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
 | Open-gate current into an output | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
+| Supply current asleep, the bias source's output branch included | at most 2.25 uA (1% of the 225 uA active current) | 7.03 uA, missed and pending | ff_hot | sleep, schematic |
+| Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.82 us | ff_hot | modes, schematic |
+| Gain of a step after the second wake-up | 4.90 to 5.05 | 4.988 to 4.989 | all | modes, schematic |
 
 ![Output common mode and differential output of the wake bench at tt](doc/wake_tt.png)
 
@@ -106,7 +112,11 @@ Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENC
 | wake | whole circuit with the sequencer in d_cosim, EN from sleep, 0.5 V differential output step at 2 us | t_cm_us, t_settle_us, gain, idd_ua, vb_drift_mv |
 | cm_mc | amplifier, replica, gates and injector through a reset driven by the gates' own drivers | cm_err_mv, vx_err_mv, vx_settled_mv |
 | comp_os | comparator with its input network, binary search of the switching point | offset_mv |
-| switch_leak | reset gates and injector opened at full output swing | leak_hold_na, leak_out_na |
+| switch_leak | reset gates, bias input gate and injector, opened at full output swing | leak_hold_na, leak_out_na, ibias_drop_mv |
+| modes | whole circuit with the sequencer in d_cosim, EN dropped at 0.41 us within the reset and raised at 0.61 us, asleep from 2.51 to 3.51 us, 0.5 V differential output steps at 2 us and 5 us | t_cm_us, gain |
+| sleep | whole circuit with the sequencer in d_cosim, EN held low | idd_sleep_ua |
+
+Every bench but comp_os takes its supply, bias source and references from tb/references.inc. The bias current comes from a PMOS mirror whose reference branch takes the bench's 10 uA from a supply of its own, so the VDD current of a bench counts harcap and the mirror's output branch. ota_ac, dm_loop and cm_loop share the sensor, loads and reset paths of tb/ac_fixture.inc, and dm_loop and cm_loop the released blocks of tb/released_blocks.inc. comp_os keeps its own 200 Ohm sources and has no bias source.
 
 ## Documents
 
