@@ -61,20 +61,22 @@ Every figure below comes from the schematic (transistor-level netlists with junc
 | THD, 1.6 Vpp at 50 kHz (stretch) | at most -60 dBc | not built yet | | |
 | Sequencer bench, reset test and flow | 0 failures, 0 unknowns, routed, slack 0 ns or more | not built yet | | |
 
-The project's own rows are judged in the same run. The mismatch figures moved (cm_error from 10.8 to 9.7 mV) with the PMOS mirror as the benches' bias source. Its two devices take mismatch draws too, so the 30 samples are not the earlier ones.
-
-The supply current asleep misses at ff_hot alone (0.017 uA at ss_cold, 0.028 uA at tt, 0.20 uA at ss_hot). At 125 C and the fast corner the minimum-length logic devices leak about 0.15 to 0.6 uA each. The comparator's latches and buffers draw about 6.1 uA, the gates' drivers 1.0 uA and the injector's 0.15 uA, while the amplifier and replica draw 0.04 uA. The comparator's state is undefined at power-up, which moves the figure between 7.0 and 7.4 uA. The bias source's 10 uA no longer flows while harcap sleeps, because the IBIAS input gate opens with PD.
+The project's own rows are judged in the same run.
 
 | Row | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|
 | VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.020 mV | tt | cm_mc, schematic |
 | Settled VX - VB after release, 3 sigma | within 6 mV | 4.70 mV | tt | cm_mc, schematic |
-| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.0057 mV | ss_cold | wake, schematic |
+| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.0061 mV | ss_cold | wake, schematic |
 | Open-gate current into a summing node or VX | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
 | Open-gate current into an output | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
-| Supply current asleep, the bias source's output branch included | at most 2.25 uA (1% of the 225 uA active current) | 7.03 uA, missed and pending | ff_hot | sleep, schematic |
+| Supply current asleep, the bias source's output branch included | at most 2.25 uA (1% of the 225 uA active current) | 6.02 uA, missed and pending | ff_hot | sleep, schematic |
 | Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.82 us | ff_hot | modes, schematic |
 | Gain of a step after the second wake-up | 4.90 to 5.05 | 4.988 to 4.989 | all | modes, schematic |
+
+The mismatch figures moved (cm_error from 10.8 to 9.7 mV) with the PMOS mirror as the benches' bias source. Its two devices take mismatch draws too, so the 30 samples are not the earlier ones.
+
+The supply current asleep misses at ff_hot alone (0.017 uA at ss_cold, 0.027 uA at tt, 0.17 uA at ss_hot). At 125 C and the fast corner a 0.15 um PMOS leaks about 150 nA per um of width when off, and the comparator's logic, built from such devices, draws about 6 uA. The rest of harcap draws 0.19 uA, because the gates' drivers use 0.25 um PMOS, and the bias source's 10 uA no longer flows while harcap sleeps, because the IBIAS input gate opens with PD. The comparator's state is undefined at power-up, which moves the figure by about 0.3 uA.
 
 ![Output common mode and differential output of the wake bench at tt](doc/wake_tt.png)
 
