@@ -13,9 +13,9 @@ VDD vdd 0 {vdd}
 * open IBIAS input stops the current rather than forcing the pin.
 VBIAS vdd_bias 0 {vdd}
 IBIASREF bias_gate 0 {ibias}
-XBIASREF bias_gate bias_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBIASOUT ibias bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-CBIAS ibias 0 0.2p
+XBIASREF bias_gate bias_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ V_SG 1.29 V at ss_cold
+XBIASOUT ibias bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ within 2% of 10 uA up to 1.3 V at ss_cold, the pin sits near 0.7 V
+CBIAS ibias 0 0.2p    $ bias line from the generator, estimated
 
 * references through their source resistance
 VREFCM vrefcm_s 0 {vrefcm}
