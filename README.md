@@ -76,7 +76,7 @@ The project's own rows are judged in the same run.
 
 The mismatch figures moved (cm_error from 10.8 to 9.7 mV) with the PMOS mirror as the benches' bias source. Its two devices take mismatch draws too, so the 30 samples are not the earlier ones.
 
-The supply current asleep misses at ff_hot alone (0.017 uA at ss_cold, 0.027 uA at tt, 0.17 uA at ss_hot). At 125 C and the fast corner a 0.15 um PMOS leaks about 150 nA per um of width when off, and the comparator's logic, built from such devices, draws about 6 uA. The rest of harcap draws 0.19 uA, because the gates' drivers use 0.25 um PMOS, and the bias source's 10 uA no longer flows while harcap sleeps, because the IBIAS input gate opens with PD. The comparator's state is undefined at power-up, which moves the figure by about 0.3 uA.
+The supply current asleep misses at ff_hot alone (0.017 uA at ss_cold, 0.027 uA at tt, 0.17 uA at ss_hot). At 125 C and the fast corner a 0.15 um PMOS leaks about 150 nA per um of width when off, and the comparator's logic, built from such devices, draws about 6 uA. The rest of harcap draws 0.19 uA, because the gates' drivers use 0.25 um PMOS, and the bias source's 10 uA no longer flows while harcap sleeps, because the IBIAS input gate opens with PD. The comparator's state is undefined at power-up, and the figure moves between 5.7 and 6.3 uA with the level at which CQ settles.
 
 ![Output common mode and differential output of the wake bench at tt](doc/wake_tt.png)
 
