@@ -27,3 +27,25 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **SR latch loading the StrongARM.** A NAND SR latch on the StrongARM outputs added about 3 mV of offset that depended on its own state. Buffer inverters in front of a NOR latch removed it.
 - **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at every corner.
 - **A `>` in a control-block `let` is read as a redirection.** The bench uses `gt`.
+
+## Sleep current
+
+- **10 uA drawn while asleep.** In power-down the bench bias current still flowed through the replica's always-on pass device into the VBN pull, so harcap drew 10.03 uA with EN low (sleep bench at tt, old netlist). The IBIAS pin now reaches the replica's diode only through a gate in harcap_switch that opens with PD, and the benches feed IBIAS from a PMOS mirror whose output stops at its compliance. The sleep bench gives 0.027 uA at tt.
+- **A plain NMOS bias gate drops 0.49 V at ss_cold.** With its body on VSS, the IBIAS gate left the pin at 1.12 V and the mirror 1.3% short of its current at ss_cold (operating point of a scratch deck). The gate sits in an isolated p-well with its body on the replica side, and drops 39.9 mV there (switch_leak.ibias_drop_mv).
+- **Off-state leakage of 0.15 um PMOS at ff_hot.** A 0.15 um PMOS leaks about 150 nA per um of width when off at 125 C, where a 0.25 um one leaks about 0.06 nA. The gate drivers of harcap_switch drew 1.03 uA of the 7.03 uA asleep at ff_hot (sleep bench). Their PMOS are now 0.25 um long with the same W/L, which leaves 8 nA.
+- **A planted fault aimed at a failing row is refused.** The first re-aimed circuit fault strapped the IBIAS gate to VDD, to be caught by the sleep row, but that row already failed at ff_hot, so the fault could not turn a passing item into a failing one. The fault now straps the P-side C_F gate to VDD and is caught by open_gate_leakage at every corner.
+
+## Layout
+
+- **N-well spacing.** The PMOS rows' wells were drawn 0.3 um apart (nwell.2a in both decks). The wells now extend 0.8 um, so neighbouring PMOS rows share one well.
+- **MIM spacing.** Bottom plates 0.54 to 0.6 um apart gave 56 capm.2b errors in the KLayout deck and 7,538 in Magic. The array pitch is now 15.1 by 13.6 um.
+- **Vias under the MIM.** A via2 under a capacitor breaks capm.8 (403 errors in Magic). Each bottom plate is tapped beside its capacitor, 5.75 um from its centre.
+- **Narrow metal5 at the track ends.** The via4 landing pads stood out past the ends of the top-plate tracks (96 m5.1 errors). The tracks now run 1 um past the last via.
+- **Notches in the gate straps.** The PMOS generator places its gate contacts 0.045 um lower than the NMOS one, so a strap drawn at the NMOS offset left metal1 notches (80 m1.2 errors in KLayout, 400 in Magic). The offset is set for each device type.
+- **A stale layout after a script error.** Magic exits 0 after a Tcl error and leaves the old GDS in place, so a broken script would have had an old layout judged. The script now deletes its outputs first and exits 1 on any error.
+- **Area inflated by the MIM generator.** The generator leaves a FIXED_BBOX property on the cell being edited, which Magic wrote as a 125 by 39 um boundary, so the area figure read 50,669 um2 for harcap_amp (42,174 um2 drawn). The script clears the property before writing.
+
+## Benches and tools
+
+- **A signoff deck run by hand gives other figures.** signoff runs its decks with `set ngbehavior=hsa`, so a deck copied out of build/signoff/ must set it too.
+- **A parameter named `ln` clashes with the kit's models.** Bench parameters avoid the names of functions in the model files.
