@@ -56,3 +56,46 @@ layout extract selftest model:
 
 clean:
 	rm -rf build
+
+# Corner crossings and mismatch away from typical, outside CI
+JOBS ?= 2
+CROSSINGS_CONFIG := corners/crossings.toml
+CROSSINGS := ff_1v62_hot ss_1v98_cold ff_cold_rc_high ss_hot_rc_low sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake
+MISMATCH_CORNERS := ss_cold ff_hot
+MISMATCH_BENCHES := cm_mc comp_os
+MISMATCH_SAMPLES := 30
+CROSSINGS_DIR := build/crossings
+CROSSING_TIMEOUT ?= 900
+MISMATCH_TIMEOUT ?= 1800
+comma := ,
+space := $(subst ,, )
+join_commas = $(subst $(space),$(comma),$(strip $(1)))
+
+.PHONY: crossings
+
+# A run that misses a row exits 1 and is still recorded; corner_table.py
+# rejects any other status, a time-out included.
+crossings: rtl
+	rm -rf $(CROSSINGS_DIR)
+	mkdir -p $(CROSSINGS_DIR)
+	@for corner in $(CROSSINGS); do \
+	  command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out $(CROSSINGS_DIR)/crossing_$$corner"; \
+	  echo "$$command"; echo "$$command" > $(CROSSINGS_DIR)/crossing_$$corner.cmd; \
+	  start=$$(date +%s); \
+	  timeout $(CROSSING_TIMEOUT) $$command > $(CROSSINGS_DIR)/crossing_$$corner.log 2>&1; \
+	  echo $$? > $(CROSSINGS_DIR)/crossing_$$corner.rc; \
+	  echo "  exit $$(cat $(CROSSINGS_DIR)/crossing_$$corner.rc) after $$(( $$(date +%s) - start )) s"; \
+	done
+	@for corner in $(MISMATCH_CORNERS); do \
+	  command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(MISMATCH_BENCHES) --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(CROSSINGS_DIR)/mismatch_$$corner"; \
+	  echo "$$command"; echo "$$command" > $(CROSSINGS_DIR)/mismatch_$$corner.cmd; \
+	  start=$$(date +%s); \
+	  timeout $(MISMATCH_TIMEOUT) $$command > $(CROSSINGS_DIR)/mismatch_$$corner.log 2>&1; \
+	  echo $$? > $(CROSSINGS_DIR)/mismatch_$$corner.rc; \
+	  echo "  exit $$(cat $(CROSSINGS_DIR)/mismatch_$$corner.rc) after $$(( $$(date +%s) - start )) s"; \
+	done
+	$(PYTHON) scripts/corner_table.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
+	  --crossings $(call join_commas,$(CROSSINGS)) --benches $(call join_commas,$(CROSSING_BENCHES)) \
+	  --mismatch $(call join_commas,$(MISMATCH_CORNERS)) --mismatch-benches $(call join_commas,$(MISMATCH_BENCHES)) \
+	  --samples $(MISMATCH_SAMPLES) --analysis corners/analysis.md --command "make crossings" --out doc/corners.md
