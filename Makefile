@@ -68,14 +68,15 @@ MISMATCH_SAMPLES := 30
 CROSSINGS_DIR := build/crossings
 CROSSING_TIMEOUT ?= 900
 MISMATCH_TIMEOUT ?= 1800
+empty :=
+space := $(empty) $(empty)
 comma := ,
-space := $(subst ,, )
 join_commas = $(subst $(space),$(comma),$(strip $(1)))
 
 .PHONY: crossings
 
-# A run that misses a row exits 1 and is still recorded; corner_table.py
-# rejects any other status, a time-out included.
+# signoff sim exits 1 when a row is missed, and that run is still recorded.
+# corner_table.py rejects any other status, a time-out included.
 crossings: rtl
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)

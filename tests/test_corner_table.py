@@ -162,6 +162,7 @@ def test_page_with_known_figures(project):
     assert "| cm_mc.cm_err_mv | cold | 30 | -4.1 | 3 sigma about the mean | -10.4 to 2.2 | at least -20, at most 20 mV | met |" in text
     assert "cm_error_mean |" not in text
     assert "| cold | ss | 1.98 | -40 | res high, cap high |" in text
+    assert "signed off at tt. " in text and "the mismatch rows at cold. " in text
     assert "View: schematic." in text
     assert "signoff sim crossings.toml --corner crossing_cold" in text
 
