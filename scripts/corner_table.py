@@ -261,6 +261,7 @@ def write_document(config, crossings, mismatch, make_command, analysis, root="."
     misses = []
     outside = []
 
+    # describe the crossings
     signed = [name for name in corners if name not in crossings["corners"]]
     mismatch_where = listing(mismatch["corners"])
     lines += [
@@ -284,6 +285,7 @@ def write_document(config, crossings, mismatch, make_command, analysis, root="."
             raise RunError(f"crossing {name} is not a corner of {config}")
         lines.append(corner_text(corners[name]))
 
+    # read every run
     runs = {}
     for name in crossings["corners"]:
         runs[name] = load_run(crossings["folder"], f"crossing_{name}", name, crossings["benches"], rows)
@@ -293,7 +295,7 @@ def write_document(config, crossings, mismatch, make_command, analysis, root="."
         run["values"] = read_values(os.path.join(mismatch["folder"], f"mismatch_{name}", "spec", "values.csv"))
         mismatch_runs[name] = run
 
-    # tables per bench
+    # tabulate each bench over the crossings
     bench_lines = []
     for bench in crossings["benches"]:
         bench_lines += [f"### {bench}", ""]
@@ -330,7 +332,7 @@ def write_document(config, crossings, mismatch, make_command, analysis, root="."
                 failures.append(f"{bench} at {name}: the run failed ({run['faults'][bench]})")
         bench_lines.append("")
 
-    # mismatch
+    # tabulate the mismatch rows
     mismatch_lines = [
         "| Row | Figure | Corner | Samples | Mean | Statistic | Value | Limit | Status |",
         "|---" * 9 + "|",
@@ -359,7 +361,7 @@ def write_document(config, crossings, mismatch, make_command, analysis, root="."
                 f"{STATISTIC_WORDS[row['statistic']]} | {'**' + value + '**' if status == 'missed' else value} | "
                 f"{limit_text(row)} {row.get('unit', '')} | {status} |")
 
-    # headline
+    # list the misses ahead of the tables
     lines += ["", "## Headline", ""]
     if misses:
         lines.append("These binding rows are missed:")
