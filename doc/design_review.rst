@@ -178,3 +178,47 @@ by hand calculation and small ngspice decks of single switches at the worst corn
        the fall of RST stays, because it bounds the charge that the VX gate leaves.
      - vx_settled_error row (cm_mc.vx_settled_mv), vb_drift row (wake.vb_drift_mv),
        vx_reset_error row
+
+Review of the sleep-current change
+----------------------------------
+
+The IBIAS input gate, the bench's PMOS mirror, the longer driver PMOS of the reset gates,
+the sleep row and the mode-change bench were reviewed with only the specification, the
+first plan and a description of the change as input. Figures come from hand calculation
+on the standard-cell library's Liberty files and from small ngspice decks of single
+devices and of one flip-flop from the cell library's SPICE netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - While EN is low the 20 MHz clock keeps running into the sequencer, because a rising EN
+       must release PD at the next edge. One sky130_fd_sc_hd__dfrtp_1 with a toggling clock
+       takes about 46 fJ a cycle at tt, 0.51 uA at 20 MHz (0.19 uA in a deck of the cell's
+       SPICE netlist without wiring), so a sequencer of five or more flip-flops draws more
+       than the 2.25 uA sleep limit on its own. The sleep bench cannot see it, because the
+       sequencer runs in Icarus and draws nothing from VDD in ngspice.
+     - serious
+     - Planned with the sequencer's flow: gate its clock while asleep with a clock-gate cell
+       enabled by EN or by the sequencer not yet being back in its sleep state, so a falling
+       EN still reaches the next edge. Only the clock gate's own pin then toggles (0.29 uA at
+       tt by hand). The logic's sleep current is then taken from the flow's power report
+       with that activity and added to the sleep row. Until then the row counts the analog
+       blocks and the bias source alone.
+     - sleep row (analog part, every corner); the logic's share stands in ``signoff/pending``
+       as ``sleep_logic_current``
+
+The review found no fault in the rest of the change. The 0.25 um driver PMOS leak 0.01 to
+0.85 nA per um of width at ff, 1.98 V and 125 C, against 37 to 224 nA for 0.15 um. The
+IBIAS gate drops 57 mV at worst (fs, 1.62 V, -40 C), which moves only the pin, and leaks
+0.22 nA when open at ff_hot. The 0.2 pF bias pin, charged to VDD asleep, only speeds up the
+bias when it is released, and no junction is forward biased on entering or leaving sleep.
+The mode-change sequence keeps the normal wake margin after its last rising EN. The bias
+settling with the real gate load, the deep n-well junctions and the CI time of the new
+benches were not checked in this review.
