@@ -269,7 +269,7 @@ proc amplifier {} {
         A {XCIP SUMN INP} B {XCIN SUMP INN} F {XCFP SUMP OUTP} G {XCFN SUMN OUTN}
         S {XCSP VX OUTP} T {XCSN VX OUTN} M {XCCM VX VB} D {XDCAP VSS VSS}
     }
-    set x [caps 0 [expr {$y + 1.0}] {DDDDDDDD DABMSBAD DBAFGABD DABSTDMD DMDSTBAD DBAGFABD DABTMBAD DDDDDDDD} $map]
+    set x [caps 0 [expr {$y + 1.0}] {DDDDDDDD DABMSBAD DBAFGABD DABSTDMD DMDTTBAD DBAGFABD DABSMBAD DDDDDDDD} $map]
 
     # wire the amplifier spines and ports
     set order {}
