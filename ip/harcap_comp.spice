@@ -2,20 +2,21 @@
 .subckt harcap_comp VDD VSS VREFCM OUTP OUTN THDLP THDLN THDHP THDHN THCL THCH CTRK CSEL0 CSEL1 CFIRE CQ
 * CQ is high when GATEP ends above GATEN, that is when the differential output
 * is below THDxP - THDxN or when the output common mode is above THCx.
-* Every logic PMOS is 0.25 um long, because an off 0.15 um PMOS leaks about 0.2 uA per
-* um at ff_hot while the logic holds its state asleep. The widths keep the W/L of the
-* 0.15 um devices, except in the SR latch, whose PMOS only hold the state. The precharge
-* PMOS stay at 0.15 um, because CFIRE is low asleep and they conduct.
+* The logic PMOS are 0.25 um long, because an off 0.15 um PMOS leaks about 0.2 uA per
+* um at ff_hot while the logic holds its state asleep. Most keep the W/L of their 0.15 um
+* originals. The latch buffers' PMOS are 0.18 um (8 nA per um at ff_hot), because a
+* 0.25 um PMOS turns on late on the falling latch node and costs 0.2 ns of decision time.
+* The precharge PMOS stay at 0.15 um, because CFIRE is low asleep and they conduct.
 
 * input buffers
 XBTRK1 TRKB CTRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBTRK2 TRKB CTRK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XBTRK3 TRK TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBTRK4 TRK TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
-XBFIRE1 FIREB CFIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBFIRE1 FIREB CFIRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives the 8 um FIRE and FIREC PMOS
 XBFIRE2 FIREB CFIRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XBFIRE3 FIRE FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives the tail and four precharge gates
-XBFIRE4 FIRE FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.25 ad=1.94 as=1.94 pd=13.98 ps=13.98    $ 0.25 um against sleep leakage
+XBFIRE4 FIRE FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 0.25 um against sleep leakage, wide to keep the FIRE edge
 XBSEL1 DIFF CSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBSEL2 DIFF CSEL1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XBSEL3 CM DIFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -189,7 +190,7 @@ XTAIL TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * the gate common mode hardly moves and the unequal plate impedances (PMOS on
 * the P plate, NMOS on the N plate) cause no offset.
 XBCMP1 FIREC FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBCMP2 FIREC FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.25 ad=1.94 as=1.94 pd=13.98 ps=13.98    $ 0.25 um against sleep leakage
+XBCMP2 FIREC FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ same as the FIRE driver, so the compensation keeps pace
 XCMPP1 FIREC GATEP FIREC VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 6 um2 a side against 8 um2 of input pair
 XCMPP2 FIREC GATEP FIREC VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCMPN1 FIREC GATEN FIREC VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -209,16 +210,16 @@ XPRDN DRAINN FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * latch buffers, so the state of CQ never loads LATCHP and LATCHN unequally
 XSBP1 SETP LATCHP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSBP2 SETP LATCHP VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XSBP2 SETP LATCHP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.35 as=0.35 pd=2.98 ps=2.98    $ 0.18 um turns on early as LATCHP falls
 XSBN1 SETN LATCHN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSBN2 SETN LATCHN VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XSBN2 SETN LATCHN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.35 as=0.35 pd=2.98 ps=2.98    $ 0.18 um turns on early as LATCHN falls
 
 * SR latch holds CQ between firings
-XSRP1 QB SETP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSRP1 QB SETP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ wide for a fast set against the longer PMOS
 XSRP2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSRP3 SRS1 SETP VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage, only holds the state
 XSRP4 QB Q SRS1 VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage, only holds the state
-XSRN1 Q SETN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSRN1 Q SETN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ wide for a fast set against the longer PMOS
 XSRN2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSRN3 SRS2 SETN VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage, only holds the state
 XSRN4 Q QB SRS2 VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage, only holds the state
