@@ -25,14 +25,16 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 
 - **Kickback through unequal plate impedances.** When CFIRE rises, the input pair's channels pull the gates down by about 90 mV. The positive plate, behind a w = 4 um PMOS, recovered more slowly than the negative one, which gave a mean offset of -16 mV and a sigma of 3.8 mV (comp_os, tt). Compensation devices now return that charge as CFIRE rises, and the PMOS plate switches are w = 12 um.
 - **SR latch loading the StrongARM.** A NAND SR latch on the StrongARM outputs added about 3 mV of offset that depended on its own state. Buffer inverters in front of a NOR latch removed it.
-- **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at every corner.
+- **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at tt, ss_hot and ff_hot. At ss_cold the THCL and THCH comparisons still sit 5.1 and 6.2 mV off (copies of the comp_os deck with CSEL set for those modes, schematic). The cause has not been traced, and the tester-mode bench that will judge these comparisons is not built yet.
 - **A `>` in a control-block `let` is read as a redirection.** The bench uses `gt`.
+- **6.0 uA asleep at ff_hot from the comparator's logic.** At ff, 1.98 V and 125 C an off PMOS leaks 220 nA per um of width at l = 0.15 um, 8.2 nA at 0.18 um, 1.15 nA at 0.20 um and 0.029 nA at 0.25 um, while an off NMOS of 0.15 um leaks 0.2 nA per um (single-device decks). Per-device currents of the sleep bench at ff_hot put 6.14 uA on the comparator's PMOS and 0.146 uA on the injector's, where the bench read 6.01 uA in all. Every logic PMOS of the comparator and the injector's driver PMOS are now 0.25 um long, and the sleep bench gives 0.065 uA at ff_hot. The precharge PMOS stay at 0.15 um, because they conduct while CFIRE is low, and the plate-switch PMOS leak towards the references, not VDD.
+- **Longer PMOS slowed the decision.** With every logic PMOS at 0.25 um and the same W/L, the decision time (comp_os.tcmp_ns) grew from 1.34 to 1.79 ns at tt and from 1.62 to 2.25 ns at ss_hot. The FIRE edge came 0.12 ns later behind 2.8 times the gate area, and the latch buffers turned on 0.2 to 0.3 ns later. The FIRE and FIREC drivers are now 8/0.25 um PMOS with a 1 um input NMOS, the latch buffers 1.2/0.18 um, the SR latch PMOS 1.7/0.25 um with 1 um set NMOS, which gives 1.28 ns at tt and 1.66 ns at ss_hot for 0.065 uA asleep at ff_hot instead of 0.042 uA.
 
 ## Sleep current
 
 - **10 uA drawn while asleep.** In power-down the bench bias current still flowed through the replica's always-on pass device into the VBN pull, so harcap drew 10.03 uA with EN low (sleep bench at tt, old netlist). The IBIAS pin now reaches the replica's diode only through a gate in harcap_switch that opens with PD, and the benches feed IBIAS from a PMOS mirror whose output stops at its compliance. The sleep bench gives 0.027 uA at tt.
 - **A plain NMOS bias gate drops 0.49 V at ss_cold.** With its body on VSS, the IBIAS gate left the pin at 1.12 V and the mirror 1.3% short of its current at ss_cold (operating point of a scratch deck). The gate sits in an isolated p-well with its body on the replica side, and drops 39.9 mV there (switch_leak.ibias_drop_mv).
-- **Off-state leakage of 0.15 um PMOS at ff_hot.** A 0.15 um PMOS leaks about 150 nA per um of width when off at 125 C, where a 0.25 um one leaks about 0.06 nA. The gate drivers of harcap_switch drew 1.03 uA of the 7.03 uA asleep at ff_hot (sleep bench). Their PMOS are now 0.25 um long with the same W/L, which leaves 8 nA.
+- **Off-state leakage of 0.15 um PMOS at ff_hot.** A 0.15 um PMOS leaks about 150 nA per um of width when off at 125 C, where a 0.25 um one leaks about 0.06 nA. The gate drivers of harcap_switch drew 1.03 uA of the 7.03 uA asleep at ff_hot (sleep bench). Their PMOS are now 0.25 um long with the same W/L, which leaves 8 nA. The comparator's share is described under Comparator.
 - **A planted fault aimed at a failing row is refused.** The first re-aimed circuit fault strapped the IBIAS gate to VDD, to be caught by the sleep row, but that row already failed at ff_hot, so the fault could not turn a passing item into a failing one. The fault now straps the P-side C_F gate to VDD and is caught by open_gate_leakage at every corner.
 
 ## Layout
