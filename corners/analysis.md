@@ -1,15 +1,15 @@
-The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures are from the schematic.
+The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with harcap_amp and harcap_replica extracted from their layout and the other blocks simulated from their schematics.
 
-**Common-mode wake-up at 1.98 V.** t_cm_us is 0.83 us at ss_1v98_cold, against 0.41 to 0.44 us at the other crossings. In the wake waveform of that run the output common mode sits within 0.05 mV of its final value just before RST falls at 0.825 us, then dips by 10.8 mV at 0.828 us and is back within 0.1 mV by 0.87 us. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply: it is 8.9 mV at ff_cold_rc_high and 9.1 mV at fs_cold, both at 1.8 V. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself. The sign-off corner ff_hot, also at 1.98 V, behaves the same way: `signoff sim signoff/harcap.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0` gives 0.83 us there, against 0.43 to 0.49 us at tt, ss_cold and ss_hot. Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.17 us, is set by the length of the reset (16 clock cycles) and not by the loop.
+**Common-mode wake-up at 1.98 V.** t_cm_us is 0.83 us at ss_1v98_cold, against 0.40 to 0.45 us at the other crossings. In the wake waveform of that run the output common mode sits within 0.06 mV of its final value just before RST falls at 0.825 us, then dips by 10.9 mV at 0.829 us and is back within 0.1 mV by 0.87 us. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply and the temperature: it is 7.8 mV at ff_1v62_hot, 8.8 to 9.2 mV at the cold crossings at 1.8 V and 9.5 to 9.9 mV at the hot ones. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself. The sign-off corner ff_hot, also at 1.98 V, behaves the same way (0.83 us in `signoff run signoff/harcap.toml`). Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.17 us, is set by the length of the reset (16 clock cycles) and not by the loop, and at 1.8 V and 125 C the dip stays inside the band by only 0.15 mV (fs_hot).
 
-**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -4.52 to 5.39 mV at ss_cold and -4.51 to 5.25 mV at ff_hot, against 6 mV. Sigma is 1.65 and 1.63 mV, and the means (0.43 and 0.37 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.3 mV). A second draw of 30 samples (`--seed 1`, cm_mc alone) gives -4.59 to 4.24 mV at ss_cold and -4.58 to 4.14 mV at ff_hot, with means of -0.17 and -0.22 mV. With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws.
+**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -4.57 to 4.01 mV at ss_cold and -4.55 to 3.90 mV at ff_hot, against 6 mV. Sigma is 1.43 and 1.41 mV, and the means (-0.28 and -0.33 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.26 mV). With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws.
 
-**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.87 mV at sf_cold, against 0.27 to 1.46 mV at the other cold crossings and at most 1.02 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.40 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. A copy of the sf_cold run's deck with the cycle time doubled (tcycle = 100 ns, run directly in ngspice) gives 3.64 mV, so slow settling of the input switches is not the cause. The offset follows the skew between the two device types (0.27 mV at fs_cold, 3.87 mV at sf_cold). The most likely cause is therefore an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
+**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.44 mV at sf_cold, against 0.18 to 1.47 mV at the other cold crossings and at most 1.40 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.42 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. Before the comparator's logic PMOS were lengthened, the same crossing gave 3.87 mV, and a copy of that run's deck with the cycle time doubled (tcycle = 100 ns, run directly in ngspice) gave 3.64 mV, so slow settling of the input switches is not the cause. The offset follows the skew between the two device types (0.18 mV at fs_cold, 3.44 mV at sf_cold). The most likely cause is therefore an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
 
-**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C.
+**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C. The supply current asleep stays at or below 0.057 uA at every crossing (ff_1v62_hot), against 2.25 uA.
 
-**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gain at 4.988. The absolute value moves vod_step_v (0.454 V with cap high, 0.504 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
+**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gain at 4.987. The absolute value moves vod_step_v (0.448 V with cap high, 0.496 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
 
-**Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.527 V at sf_hot and 0.588 V at fs_hot.
+**Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.526 V at sf_hot and 0.590 V at fs_hot.
 
 **Not covered here.** The tester-mode bench is not built, so the selftest row and the comparator's input-switch dead band at ss_cold (both on the pending list) are not run at these crossings.

@@ -25,62 +25,62 @@ Every binding row is met at every crossing and over mismatch at ss_cold and ff_h
 
 The analysis is written by hand from the figures on this page, so a rerun that moves them needs it revised.
 
-The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures are from the schematic.
+The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with harcap_amp and harcap_replica extracted from their layout and the other blocks simulated from their schematics.
 
-**Common-mode wake-up at 1.98 V.** t_cm_us is 0.83 us at ss_1v98_cold, against 0.41 to 0.44 us at the other crossings. In the wake waveform of that run the output common mode sits within 0.05 mV of its final value just before RST falls at 0.825 us, then dips by 10.8 mV at 0.828 us and is back within 0.1 mV by 0.87 us. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply: it is 8.9 mV at ff_cold_rc_high and 9.1 mV at fs_cold, both at 1.8 V. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself. The sign-off corner ff_hot, also at 1.98 V, behaves the same way: `signoff sim signoff/harcap.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0` gives 0.83 us there, against 0.43 to 0.49 us at tt, ss_cold and ss_hot. Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.17 us, is set by the length of the reset (16 clock cycles) and not by the loop.
+**Common-mode wake-up at 1.98 V.** t_cm_us is 0.83 us at ss_1v98_cold, against 0.40 to 0.45 us at the other crossings. In the wake waveform of that run the output common mode sits within 0.06 mV of its final value just before RST falls at 0.825 us, then dips by 10.9 mV at 0.829 us and is back within 0.1 mV by 0.87 us. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply and the temperature: it is 7.8 mV at ff_1v62_hot, 8.8 to 9.2 mV at the cold crossings at 1.8 V and 9.5 to 9.9 mV at the hot ones. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself. The sign-off corner ff_hot, also at 1.98 V, behaves the same way (0.83 us in `signoff run signoff/harcap.toml`). Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.17 us, is set by the length of the reset (16 clock cycles) and not by the loop, and at 1.8 V and 125 C the dip stays inside the band by only 0.15 mV (fs_hot).
 
-**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -4.52 to 5.39 mV at ss_cold and -4.51 to 5.25 mV at ff_hot, against 6 mV. Sigma is 1.65 and 1.63 mV, and the means (0.43 and 0.37 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.3 mV). A second draw of 30 samples (`--seed 1`, cm_mc alone) gives -4.59 to 4.24 mV at ss_cold and -4.58 to 4.14 mV at ff_hot, with means of -0.17 and -0.22 mV. With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws.
+**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -4.57 to 4.01 mV at ss_cold and -4.55 to 3.90 mV at ff_hot, against 6 mV. Sigma is 1.43 and 1.41 mV, and the means (-0.28 and -0.33 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.26 mV). With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws.
 
-**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.87 mV at sf_cold, against 0.27 to 1.46 mV at the other cold crossings and at most 1.02 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.40 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. A copy of the sf_cold run's deck with the cycle time doubled (tcycle = 100 ns, run directly in ngspice) gives 3.64 mV, so slow settling of the input switches is not the cause. The offset follows the skew between the two device types (0.27 mV at fs_cold, 3.87 mV at sf_cold). The most likely cause is therefore an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
+**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.44 mV at sf_cold, against 0.18 to 1.47 mV at the other cold crossings and at most 1.40 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.42 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. Before the comparator's logic PMOS were lengthened, the same crossing gave 3.87 mV, and a copy of that run's deck with the cycle time doubled (tcycle = 100 ns, run directly in ngspice) gave 3.64 mV, so slow settling of the input switches is not the cause. The offset follows the skew between the two device types (0.18 mV at fs_cold, 3.44 mV at sf_cold). The most likely cause is therefore an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
 
-**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C.
+**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C. The supply current asleep stays at or below 0.057 uA at every crossing (ff_1v62_hot), against 2.25 uA.
 
-**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gain at 4.988. The absolute value moves vod_step_v (0.454 V with cap high, 0.504 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
+**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gain at 4.987. The absolute value moves vod_step_v (0.448 V with cap high, 0.496 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
 
-**Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.527 V at sf_hot and 0.588 V at fs_hot.
+**Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.526 V at sf_hot and 0.590 V at fs_hot.
 
 **Not covered here.** The tester-mode bench is not built, so the selftest row and the comparator's input-switch dead band at ss_cold (both on the pending list) are not run at these crossings.
 
 ## Figures at the crossings
 
-Each bench ran once at each crossing, without mismatch. View: schematic. A bold figure misses its binding row. A figure marked outside is past a limit that does not bind at that crossing. The figures of cm_mc and comp_os are nominal, and their rows are judged over mismatch below.
+Each bench ran once at each crossing, without mismatch. View: schematic, with the extracted layout of harcap_amp, harcap_replica. A bold figure misses its binding row. A figure marked outside is past a limit that does not bind at that crossing. The figures of cm_mc and comp_os are nominal, and their rows are judged over mismatch below.
 
 ### ota_ac
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_dc_mv |  |  | -0.20938 | -0.081507 | -0.11508 | -0.16332 | -0.1248 | -0.20534 | -0.075056 | -0.15503 |
-| idd_ua |  |  | 226.86 | 225.59 | 221.87 | 229.22 | 220.5 | 229.91 | 221.23 | 230.15 |
-| a0_db | dc_gain | at least 60 | 70.388 | 70.722 | 70.577 | 71.108 | 70.866 | 71.037 | 70.566 | 70.851 |
+| cm_dc_mv |  |  | -0.22606 | -0.085122 | -0.12488 | -0.17077 | -0.13448 | -0.21692 | -0.079321 | -0.16357 |
+| idd_ua |  |  | 227.19 | 225.57 | 221.71 | 229.74 | 220.28 | 230.53 | 220.91 | 230.79 |
+| a0_db | dc_gain | at least 60 | 69.532 | 69.887 | 69.573 | 70.483 | 69.932 | 70.358 | 69.581 | 70.15 |
 
 ### dm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_diff | at least 60 | 85.683 | 85.474 | 85.361 | 85.691 | 85.203 | 85.619 | 85.48 | 85.835 |
-| ugf_mhz |  |  | 5.3365 | 7.2316 | 7.4133 | 5.2183 | 7.3719 | 5.3613 | 7.2013 | 5.2483 |
+| pm_deg | pm_diff | at least 60 | 85.67 | 85.568 | 85.39 | 85.753 | 85.3 | 85.64 | 85.543 | 85.833 |
+| ugf_mhz |  |  | 4.7759 | 6.4114 | 6.5822 | 4.6662 | 6.5088 | 4.8077 | 6.3745 | 4.7196 |
 
 ### cm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_cm | at least 45 | 88.331 | 87.527 | 88.225 | 87.447 | 87.834 | 88.387 | 87.561 | 87.868 |
-| ugf_mhz |  |  | 12.406 | 18.439 | 17.777 | 12.757 | 17.51 | 12.804 | 17.821 | 12.863 |
+| pm_deg | pm_cm | at least 45 | 88.526 | 87.99 | 88.586 | 87.736 | 88.228 | 88.585 | 88.008 | 88.14 |
+| ugf_mhz |  |  | 12.152 | 17.735 | 17.138 | 12.483 | 16.837 | 12.56 | 17.124 | 12.626 |
 
 ### cm_mc
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_late |  |  | 0.79979 | 0.79995 | 0.7999 | 0.79986 | 0.79988 | 0.7998 | 0.79996 | 0.79987 |
+| cm_late |  |  | 0.79982 | 0.8 | 0.79993 | 0.79992 | 0.79992 | 0.79983 | 0.80001 | 0.79992 |
 | ref_late |  |  | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
 | t_rst |  |  | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 |
-| vx_at_rst |  |  | 0.53837 | 0.68541 | 0.65008 | 0.57461 | 0.63561 | 0.52726 | 0.69753 | 0.58839 |
-| vb_at_rst |  |  | 0.53837 | 0.68541 | 0.65008 | 0.57462 | 0.6356 | 0.52726 | 0.69753 | 0.58839 |
-| vx_late |  |  | 0.53827 | 0.68539 | 0.65004 | 0.57455 | 0.63555 | 0.52716 | 0.69751 | 0.58832 |
-| vb_late |  |  | 0.53837 | 0.68541 | 0.65008 | 0.57462 | 0.6356 | 0.52726 | 0.69753 | 0.58839 |
-| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.2061 | -0.0474 | -0.1013 | -0.1358 | -0.1199 | -0.2029 | -0.0366 | -0.1271 |
-| vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0021 | -0.0049 | 0.0002 | -0.006 | 0.0033 | 0.0046 | -0.0061 | -0.0053 |
-| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.0978 | -0.026 | -0.0482 | -0.0711 | -0.0533 | -0.0952 | -0.0218 | -0.0671 |
+| vx_at_rst |  |  | 0.53735 | 0.68991 | 0.65263 | 0.57563 | 0.63798 | 0.52623 | 0.70212 | 0.58952 |
+| vb_at_rst |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63798 | 0.52623 | 0.70212 | 0.58952 |
+| vx_late |  |  | 0.53724 | 0.68988 | 0.65257 | 0.57555 | 0.63792 | 0.52612 | 0.7021 | 0.58945 |
+| vb_late |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
+| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.1829 | 0.0046 | -0.0733 | -0.0821 | -0.0849 | -0.1671 | 0.0082 | -0.084 |
+| vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0021 | -0.0045 | 0.0001 | -0.0054 | 0.003 | 0.0043 | -0.0056 | -0.0046 |
+| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.1071 | -0.029 | -0.054 | -0.076 | -0.059 | -0.1018 | -0.0252 | -0.0724 |
 
 ### switch_leak
 
@@ -90,45 +90,56 @@ Each bench ran once at each crossing, without mismatch. View: schematic. A bold 
 | closed_out_i |  |  | -3.8216e-05 | -6.577e-05 | -6.6756e-05 | -4.9364e-05 | -6.2114e-05 | -5.5069e-05 | -5.5701e-05 | -5.0111e-05 |
 | closed_vx_v |  |  | 0.009252 | 0.0086382 | 0.0085416 | 0.0092683 | 0.0085977 | 0.0090432 | 0.0089124 | 0.0092419 |
 | closed_vx_i |  |  | -3.7398e-06 | -6.8088e-06 | -7.2921e-06 | -3.6586e-06 | -7.0114e-06 | -4.7839e-06 | -5.4381e-06 | -3.7905e-06 |
-| op_a |  |  | -1.1299e-10 | -2.6002e-12 | -2.6002e-12 | -1.1299e-10 | -2.6001e-12 | -1.1299e-10 | -2.6002e-12 | -1.1299e-10 |
-| on_a |  |  | -1.1079e-10 | -5.9971e-13 | -5.998e-13 | -1.1082e-10 | -5.9981e-13 | -1.1077e-10 | -5.9976e-13 | -1.1085e-10 |
-| sp_a |  |  | -9.4502e-12 | -8e-13 | -7.9999e-13 | -9.4501e-12 | -8e-13 | -9.4502e-12 | -7.9999e-13 | -9.4502e-12 |
-| sn_a |  |  | -9.5162e-12 | -8.0001e-13 | -8.0001e-13 | -9.4515e-12 | -8.0001e-13 | -9.4772e-12 | -8.0001e-13 | -9.4536e-12 |
-| vx_a |  |  | 1.3414e-19 | -2.9086e-20 | -1.5628e-20 | -9.7589e-19 | 7.2063e-20 | -6.49e-19 | -1.0792e-18 | -1.1461e-18 |
-| op_b |  |  | -1.1079e-10 | -5.995e-13 | -5.9962e-13 | -1.1082e-10 | -5.9966e-13 | -1.1077e-10 | -5.9946e-13 | -1.1085e-10 |
+| closed_ibias_v |  |  | 0.018356 | 0.0115 | 0.010605 | 0.020117 | 0.010819 | 0.014507 | 0.017362 | 0.01957 |
+| op_a |  |  | -1.1299e-10 | -2.6003e-12 | -2.6002e-12 | -1.1299e-10 | -2.6002e-12 | -1.1299e-10 | -2.6001e-12 | -1.1299e-10 |
+| on_a |  |  | -1.1079e-10 | -5.9978e-13 | -5.9984e-13 | -1.1082e-10 | -5.9988e-13 | -1.1077e-10 | -5.997e-13 | -1.1085e-10 |
+| sp_a |  |  | -9.4502e-12 | -7.9999e-13 | -7.9999e-13 | -9.4501e-12 | -8.0001e-13 | -9.4502e-12 | -8e-13 | -9.4502e-12 |
+| sn_a |  |  | -9.5159e-12 | -8e-13 | -8e-13 | -9.4515e-12 | -8.0003e-13 | -9.4772e-12 | -8.0002e-13 | -9.4536e-12 |
+| vx_a |  |  | -2.1055e-19 | 6.7722e-20 | -1.3501e-19 | -1.094e-18 | -3.1473e-19 | 5.8171e-20 | -6.9762e-19 | -9.9716e-19 |
+| op_b |  |  | -1.1079e-10 | -5.995e-13 | -5.9962e-13 | -1.1082e-10 | -5.9965e-13 | -1.1077e-10 | -5.9946e-13 | -1.1085e-10 |
 | on_b |  |  | -1.1299e-10 | -2.6004e-12 | -2.6003e-12 | -1.1299e-10 | -2.6003e-12 | -1.1299e-10 | -2.6004e-12 | -1.1299e-10 |
-| sp_b |  |  | -9.5162e-12 | -7.9813e-13 | -7.9759e-13 | -9.4518e-12 | -7.9803e-13 | -9.4778e-12 | -8.0025e-13 | -9.4545e-12 |
-| sn_b |  |  | -9.45e-12 | -8.0124e-13 | -8.0045e-13 | -9.4509e-12 | -8.0035e-13 | -9.4502e-12 | -8.01e-13 | -9.4495e-12 |
-| vx_b |  |  | -3.2168e-19 | 3.143e-19 | 7.8879e-19 | -1.5372e-18 | -8.6823e-21 | -2.5713e-18 | -1.3284e-18 | -1.9058e-18 |
-| leak_hold_na | open_gate_leakage | at most 0.05 | 0.0095163 | 0.00080124 | 0.00080045 | 0.0094518 | 0.00080035 | 0.0094778 | 0.000801 | 0.0094545 |
+| sp_b |  |  | -9.5162e-12 | -7.9826e-13 | -7.9754e-13 | -9.452e-12 | -7.9812e-13 | -9.4775e-12 | -8.0054e-13 | -9.4539e-12 |
+| sn_b |  |  | -9.4501e-12 | -8.0131e-13 | -8.0046e-13 | -9.451e-12 | -8.0044e-13 | -9.4503e-12 | -8.0072e-13 | -9.4505e-12 |
+| vx_b |  |  | -2.5483e-19 | -1.2129e-18 | 4.2456e-19 | -9.3465e-19 | -1.7886e-19 | -1.186e-18 | 4.3411e-22 | -2.2895e-18 |
+| leak_hold_na | open_gate_leakage | at most 0.05 | 0.0095162 | 0.00080131 | 0.00080046 | 0.009452 | 0.00080044 | 0.0094775 | 0.00080072 | 0.0094539 |
 | leak_out_na | open_output_leakage | at most 1 | 0.11299 | 0.0026004 | 0.0026003 | 0.11299 | 0.0026003 | 0.11299 | 0.0026004 | 0.11299 |
-| leak_sum_na |  |  | 0.0095163 | 0.00080124 | 0.00080045 | 0.0094518 | 0.00080035 | 0.0094778 | 0.000801 | 0.0094545 |
-| leak_vx_na |  |  | 3.2168e-10 | 3.143e-10 | 7.8879e-10 | 1.5372e-09 | 7.2063e-11 | 2.5713e-09 | 1.3284e-09 | 1.9058e-09 |
+| leak_sum_na |  |  | 0.0095162 | 0.00080131 | 0.00080046 | 0.009452 | 0.00080044 | 0.0094775 | 0.00080072 | 0.0094539 |
+| leak_vx_na |  |  | 2.5483e-10 | 1.2129e-09 | 4.2456e-10 | 1.094e-09 | 3.1473e-10 | 1.186e-09 | 6.9762e-10 | 2.2895e-09 |
 | ron_out_ohm |  |  | 163.09 | 52.285 | 50.164 | 103.09 | 61.407 | 81.941 | 80.24 | 100.09 |
 | ron_vx_kohm |  |  | 2.4739 | 1.2687 | 1.1714 | 2.5333 | 1.2263 | 1.8904 | 1.6389 | 2.4382 |
+| ibias_drop_mv |  |  | 18.356 | 11.5 | 10.605 | 20.117 | 10.819 | 14.507 | 17.362 | 19.57 |
 
 ### comp_os
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset_mv | comp_offset | at most 5, judged on the sigma over mismatch | -1.0181 | 1.4575 | 1.1499 | -0.52002 | 3.8745 | -0.036621 | 0.271 | -0.84228 |
-| tcmp_ns |  |  | 1.22 | 1.62 | 1.08 | 1.46 | 1.21 | 1.18 | 1.73 | 1.43 |
+| offset_mv | comp_offset | at most 5, judged on the sigma over mismatch | -1.3989 | 1.4722 | 1.2085 | -0.65185 | 3.4351 | 0.065918 | 0.1831 | -0.87158 |
+| tcmp_ns |  |  | 1.25 | 1.69 | 1.24 | 1.49 | 1.33 | 1.19 | 1.79 | 1.46 |
+
+### sleep
+
+| Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| idd_sleep |  |  | 5.6668e-08 | 1.8904e-08 | 1.7231e-08 | 3.8869e-08 | 1.7149e-08 | 4.4374e-08 | 1.8836e-08 | 5.2091e-08 |
+| pin_sleep |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
+| idd_sleep_ua | idd_sleep | at most 2.25 | 0.056668 | 0.018904 | 0.017231 | 0.038869 | 0.017149 | 0.044374 | 0.018836 | 0.052091 |
+| ibias_pin_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
 
 ### wake
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
 | t_open |  |  | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 |
-| vb_open |  |  | 0.53837 | 0.68541 | 0.65009 | 0.57462 | 0.6356 | 0.52726 | 0.69753 | 0.5884 |
-| vb_end |  |  | 0.53837 | 0.68541 | 0.65008 | 0.57462 | 0.6356 | 0.52726 | 0.69753 | 0.58839 |
-| vb_drift_mv | vb_drift | at least -3, at most 3 | -0.0041 | -0.0009 | -0.0014 | -0.0035 | -0.0003 | -0.0016 | -0.0026 | -0.0078 |
-| t_cm_us | wake_cm | at most 2 | 0.40614 | 0.8292 | 0.41459 | 0.41655 | 0.42292 | 0.41031 | 0.44291 | 0.41996 |
-| t_cm_us | wake_1us | at most 1, stretch | 0.40614 | 0.8292 | 0.41459 | 0.41655 | 0.42292 | 0.41031 | 0.44291 | 0.41996 |
-| t_settle_us | settle | at most 1 | 0.20174 | 0.15157 | 0.14709 | 0.20645 | 0.14819 | 0.20012 | 0.15216 | 0.20464 |
-| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9872 | 4.9885 | 4.9884 | 4.9882 | 4.9885 | 4.9884 | 4.9881 | 4.9882 |
-| gain | gain | at least 4.9, at most 5.05 | 4.9872 | 4.9885 | 4.9884 | 4.9882 | 4.9885 | 4.9884 | 4.9881 | 4.9882 |
-| idd_ua | idd | at most 400, at tt only | 230.05 | 225.59 | 221.87 | 229.39 | 220.5 | 230.16 | 221.23 | 232.77 |
-| vod_step_v |  |  | 0.47832 | 0.47841 | 0.45411 | 0.50358 | 0.47843 | 0.47841 | 0.47839 | 0.47838 |
+| vb_open |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
+| vb_end |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
+| vb_drift_mv | vb_drift | at least -3, at most 3 | -0.0009 | -0.0001 | -0.0002 | -0.0012 | -0.0001 | -0.0006 | 0 | -0.0027 |
+| t_cm_us | wake_cm | at most 2 | 0.40069 | 0.82949 | 0.40703 | 0.40908 | 0.41866 | 0.4043 | 0.44584 | 0.41227 |
+| t_cm_us | wake_1us | at most 1, stretch | 0.40069 | 0.82949 | 0.40703 | 0.40908 | 0.41866 | 0.4043 | 0.44584 | 0.41227 |
+| t_settle_us | settle | at most 1 | 0.22347 | 0.16927 | 0.16383 | 0.22913 | 0.16605 | 0.22137 | 0.1701 | 0.2264 |
+| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9854 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
+| gain | gain | at least 4.9, at most 5.05 | 4.9854 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
+| idd_ua | idd | at most 400, at tt only | 226.77 | 225.54 | 221.68 | 229.67 | 220.25 | 230.47 | 220.86 | 230.5 |
+| vod_step_v |  |  | 0.47172 | 0.47183 | 0.44816 | 0.49631 | 0.47184 | 0.47185 | 0.47178 | 0.47181 |
 
 ## Mismatch away from typical
 
@@ -136,28 +147,28 @@ cm_mc and comp_os ran 30 fixed-seed mismatch samples at each corner. Value is th
 
 | Row | Figure | Corner | Samples | Mean | Statistic | Value | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | 0.94506 | 3 sigma about the mean | -10.119 to 12.009 | at least -20, at most 20 mV | met |
-| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | 0.74933 | 3 sigma about the mean | -9.244 to 10.743 | at least -20, at most 20 mV | met |
-| comp_offset | comp_os.offset_mv | ss_cold | 30 | 0.37207 | sigma | 2.1036 | at most 5 mV | met |
-| comp_offset | comp_os.offset_mv | ff_hot | 30 | -0.65478 | sigma | 2.3976 | at most 5 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.00257 | 3 sigma about the mean | -0.045513 to 0.050653 | at least -3, at most 3 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.0020967 | 3 sigma about the mean | -0.021762 to 0.025956 | at least -3, at most 3 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | 0.43455 | 3 sigma about the mean | -4.5177 to 5.3868 | at least -6, at most 6 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | 0.37077 | 3 sigma about the mean | -4.5128 to 5.2543 | at least -6, at most 6 mV | met |
+| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -0.65637 | 3 sigma about the mean | -10.399 to 9.0864 | at least -20, at most 20 mV | met |
+| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.62391 | 3 sigma about the mean | -9.5504 to 8.3026 | at least -20, at most 20 mV | met |
+| comp_offset | comp_os.offset_mv | ss_cold | 30 | 0.20801 | sigma | 2.0994 | at most 5 mV | met |
+| comp_offset | comp_os.offset_mv | ff_hot | 30 | -0.68164 | sigma | 2.4195 | at most 5 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.019957 | 3 sigma about the mean | -0.082993 to 0.12291 | at least -3, at most 3 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.00042 | 3 sigma about the mean | -0.019931 to 0.020771 | at least -3, at most 3 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.28201 | 3 sigma about the mean | -4.5707 to 4.0067 | at least -6, at most 6 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.32879 | 3 sigma about the mean | -4.5539 to 3.8963 | at least -6, at most 6 mV | met |
 
 ## Commands
 
 `make crossings` ran these, in this order:
 
 ```
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner ff_1v62_hot --samples 0 -j 2 --out build/crossings/crossing_ff_1v62_hot
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner ss_1v98_cold --samples 0 -j 2 --out build/crossings/crossing_ss_1v98_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner ff_cold_rc_high --samples 0 -j 2 --out build/crossings/crossing_ff_cold_rc_high
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner ss_hot_rc_low --samples 0 -j 2 --out build/crossings/crossing_ss_hot_rc_low
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner sf_cold --samples 0 -j 2 --out build/crossings/crossing_sf_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner sf_hot --samples 0 -j 2 --out build/crossings/crossing_sf_hot
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner fs_cold --samples 0 -j 2 --out build/crossings/crossing_fs_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os wake --corner fs_hot --samples 0 -j 2 --out build/crossings/crossing_fs_hot
-signoff sim corners/crossings.toml cm_mc comp_os --corner ss_cold --samples 30 -j 2 --out build/crossings/mismatch_ss_cold
-signoff sim corners/crossings.toml cm_mc comp_os --corner ff_hot --samples 30 -j 2 --out build/crossings/mismatch_ff_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ff_1v62_hot --samples 0 -j 6 --out build/crossings/crossing_ff_1v62_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ss_1v98_cold --samples 0 -j 6 --out build/crossings/crossing_ss_1v98_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ff_cold_rc_high --samples 0 -j 6 --out build/crossings/crossing_ff_cold_rc_high
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ss_hot_rc_low --samples 0 -j 6 --out build/crossings/crossing_ss_hot_rc_low
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner sf_cold --samples 0 -j 6 --out build/crossings/crossing_sf_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner sf_hot --samples 0 -j 6 --out build/crossings/crossing_sf_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner fs_cold --samples 0 -j 6 --out build/crossings/crossing_fs_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner fs_hot --samples 0 -j 6 --out build/crossings/crossing_fs_hot
+signoff sim corners/crossings.toml cm_mc comp_os --corner ss_cold --samples 30 -j 6 --out build/crossings/mismatch_ss_cold
+signoff sim corners/crossings.toml cm_mc comp_os --corner ff_hot --samples 30 -j 6 --out build/crossings/mismatch_ff_hot
 ```
