@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 # Mode-change bench figures
-import math
-import os
 import sys
 
 import numpy as np
 
-from wake_figures import FigureError, last_exit, read_waveforms, window_mean
+from wake_figures import FigureError, last_exit, print_figures, window_mean
 
 COLUMNS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(en)")
 
@@ -62,21 +60,7 @@ def modes_figures(time, columns):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "modes.dat")
-    print(f"reading {path}", file=sys.stderr)
-    try:
-        time, columns = read_waveforms(path, COLUMNS)
-        figures = modes_figures(time, columns)
-    except FigureError as error:
-        print(f"modes_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"modes_figures: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(argv, "modes", COLUMNS, modes_figures)
 
 
 if __name__ == "__main__":

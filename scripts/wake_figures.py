@@ -112,22 +112,31 @@ def wake_figures(time, columns):
     }
 
 
-def main(argv):
+def print_figures(argv, bench, names, measure):
+    """Read a bench's waveform file, print its figures and return the exit status.
+
+    The file is the first argument, or BENCH.dat in the run folder that signoff
+    gives in SIGNOFF_DIR.
+    """
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "wake.dat")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, f"{bench}.dat")
     print(f"reading {path}", file=sys.stderr)
     try:
-        time, columns = read_waveforms(path)
-        figures = wake_figures(time, columns)
+        time, columns = read_waveforms(path, names)
+        figures = measure(time, columns)
     except FigureError as error:
-        print(f"wake_figures: {error}", file=sys.stderr)
+        print(f"{bench}_figures: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"wake_figures: {name} is not finite", file=sys.stderr)
+            print(f"{bench}_figures: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return print_figures(argv, "wake", COLUMNS, wake_figures)
 
 
 if __name__ == "__main__":

@@ -115,8 +115,9 @@ def test_garbled_line_fails(tmp_path):
     write(path, *synthetic())
     with open(path, "a") as handle:
         handle.write("7.1e-06 0.8 0.8 nonsense 0.6 1.8\n")
-    with pytest.raises(FigureError):
-        mf.read_waveforms(str(path), mf.COLUMNS)
+    result = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gain" not in result.stdout
 
 
 def test_en_that_never_rises_fails():
