@@ -42,49 +42,66 @@ The amplifier and replica netlists are typed out by ip/type_amp.py from its size
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads), from the spec check of `signoff run signoff/harcap.toml` in `make test`, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Mismatch rows use 30 fixed-seed samples at tt. Nothing has been drawn or extracted yet.
+Every figure below comes from the spec check of `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Mismatch rows use 30 fixed-seed samples at tt. In these benches harcap_amp and harcap_replica are the netlists extracted from their layout (capacitance only), and the reset gates, the injector and the comparator are their schematics with junction areas and estimated wire loads. "Extracted core" in the tables means that mix, and "schematic" means a bench with no drawn block in it.
 
 | Row | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|
-| Open-loop DC gain | at least 60 dB | 70.7 dB | ss_hot | ota_ac, schematic |
-| Differential loop phase margin | at least 60 deg | 85.1 deg | ss_cold | dm_loop, schematic |
-| Common-mode loop phase margin | at least 45 deg | 87.8 deg | ff_hot | cm_loop, schematic |
-| 0.5 V step settles to 0.1% | at most 1 us | 0.20 us | ff_hot | wake, schematic |
-| Output common mode settled after wake-up | at most 2 us (1 us stretch) | 0.83 us | ff_hot | wake, schematic |
-| Output common-mode error over mismatch, 3 sigma | at most 20 mV | 9.7 mV | tt | cm_mc, schematic |
-| Active supply current | at most 400 uA | 225 uA | tt | wake, schematic |
-| Closed-loop gain at typical | 4.95 to 5.02 | 4.989 | tt | wake, schematic |
-| Closed-loop gain | 4.90 to 5.05 | 4.988 to 4.989 | all | wake, schematic |
-| Comparator offset sigma | at most 5 mV | 2.23 mV | tt | comp_os, schematic |
+| Open-loop DC gain | at least 60 dB | 69.9 dB | ss_cold | ota_ac, extracted core |
+| Differential loop phase margin | at least 60 deg | 85.2 deg | ss_cold | dm_loop, extracted core |
+| Common-mode loop phase margin | at least 45 deg | 88.0 deg | ff_hot | cm_loop, extracted core |
+| 0.5 V step settles to 0.1% | at most 1 us | 0.23 us | ff_hot | wake, extracted core |
+| Output common mode settled after wake-up | at most 2 us (1 us stretch) | 0.83 us | ff_hot | wake, extracted core |
+| Output common-mode error over mismatch, 3 sigma | at most 20 mV | 9.5 mV | tt | cm_mc, extracted core |
+| Active supply current | at most 400 uA | 225 uA | tt | wake, extracted core |
+| Closed-loop gain at typical | 4.95 to 5.02 | 4.987 | tt | wake, extracted core |
+| Closed-loop gain | 4.90 to 5.05 | 4.987 | all | wake, extracted core |
+| Comparator offset sigma | at most 5 mV | 2.24 mV | tt | comp_os, schematic |
 | Tester mode raises PASS | PASS = 1 | not built yet | | |
 | Model settling against transistors | within 15% | not built yet | | |
 | THD, 1.6 Vpp at 50 kHz (stretch) | at most -60 dBc | not built yet | | |
 | Sequencer bench, reset test and flow | 0 failures, 0 unknowns, routed, slack 0 ns or more | not built yet | | |
 
-The project's own rows are judged in the same run.
+The drawn blocks are signed off on their own in configurations of kind analog, which simulate the one block extracted and everything else from its schematic. Both end in SIGNOFF PASS.
+
+| Configuration | Checks | Row | Worst | Where |
+|---|---|---|---|---|
+| signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 85.4 deg | ss_cold |
+| signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction | output common mode settled after wake-up, at most 2 us | 0.83 us | ss_cold |
+
+Two planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails.
+
+The project's own rows are judged in the same run as the specification's.
 
 | Row | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|
-| VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.020 mV | tt | cm_mc, schematic |
-| Settled VX - VB after release, 3 sigma | within 6 mV | 4.70 mV | tt | cm_mc, schematic |
-| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.0061 mV | ss_cold | wake, schematic |
+| VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.020 mV | tt | cm_mc, extracted core |
+| Settled VX - VB after release, 3 sigma | within 6 mV | 4.51 mV | tt | cm_mc, extracted core |
+| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.017 mV | ss_cold | wake, extracted core |
 | Open-gate current into a summing node or VX | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
 | Open-gate current into an output | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
-| Supply current asleep, the bias source's output branch included | at most 2.25 uA (1% of the 225 uA active current) | 6.02 uA, missed and pending | ff_hot | sleep, schematic |
-| Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.82 us | ff_hot | modes, schematic |
-| Gain of a step after the second wake-up | 4.90 to 5.05 | 4.988 to 4.989 | all | modes, schematic |
+| Supply current asleep, the bias source's output branch included | at most 2.25 uA (1% of the 225 uA active current) | 0.065 uA | ff_hot | sleep, extracted core |
+| Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.82 us | ff_hot | modes, extracted core |
+| Gain of a step after the second wake-up | 4.90 to 5.05 | 4.987 | tt | modes, extracted core |
 
-The mismatch figures moved (cm_error from 10.8 to 9.7 mV) with the PMOS mirror as the benches' bias source. Its two devices take mismatch draws too, so the 30 samples are not the earlier ones.
+The sleep row counts the analog blocks and the bench's bias source. The sequencer runs in Icarus and draws nothing in ngspice, and while EN is low its clock still runs, so its flip-flops' clock current (about 0.5 uA each at 20 MHz, estimated from the cell library's Liberty) is not in the figure. Gating that clock asleep, and taking the logic's share from the flow's power report, stands in `signoff/pending`.
 
-The supply current asleep misses at ff_hot alone (0.017 uA at ss_cold, 0.027 uA at tt, 0.17 uA at ss_hot). At 125 C and the fast corner a 0.15 um PMOS leaks about 150 nA per um of width when off, and the comparator's logic, built from such devices, draws about 6 uA. The rest of harcap draws 0.19 uA, because the gates' drivers use 0.25 um PMOS, and the bias source's 10 uA no longer flows while harcap sleeps, because the IBIAS input gate opens with PD. The comparator's state is undefined at power-up, and the figure moves between 5.7 and 6.3 uA with the level at which CQ settles.
+The benches were also run at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, the passives against the transistors, and the skewed processes), and cm_mc and comp_os over mismatch at ss_cold and ff_hot. Every row is met there, and doc/corners.md gives the figures.
 
 ![Output common mode and differential output of the wake bench at tt](doc/wake_tt.png)
 
-The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim signoff/harcap.toml wake --corner tt`.
+The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim signoff/harcap.toml wake --corner tt` (extracted core).
+
+## Layout
+
+The drawn core is harcap_amp (153.4 by 274.9 um, 42,174 um2) and harcap_replica (72.2 by 165.6 um, 11,953 um2), both placed by one Magic script, layout/harcap_core.tcl, from the PDK's device generators. Every transistor sits in a row with its own tap ring, and its P and N halves are interdigitated with dummies at both ends. The input pair is drawn in common centroid over two rows, and the PMOS sources over two rows in mirrored order. The 34 capacitor units of the amplifier form one 6 by 6 common-centroid array with two inner dummies, ringed by 28 dummy units. The summing nodes and VX are on the top plates and run on metal5 over every unit, and the bottom plates are wired on metal2. Each net runs from its row tracks into a vertical spine at the right of the cell, where its port is labelled.
+
+![harcap_amp and harcap_replica as drawn](doc/harcap_core.png)
+
+The picture is drawn by scripts/draw_core.py (run with `$PYTHON_EXE`, which has the klayout module) from the GDS files that `make layout` writes.
 
 ## Set-up and use
 
-harcap needs ngspice 45 with XSPICE and its Icarus Verilog co-simulation, Icarus Verilog, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+harcap needs ngspice 45 with XSPICE and its Icarus Verilog co-simulation, Icarus Verilog, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT` (sky130A, /opt/pdk by default), Python 3, and `signoff`, the project's sign-off command. The Python packages that the scripts and tests import are listed in requirements.txt, and `make sim` and `make test` install them once through the stamp file build/python.stamp. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 The two commands that do all the set-up are:
 
@@ -93,7 +110,7 @@ make sim CORNER=tt      # builds the sequencer and runs the gain-of-5 wake bench
 make test               # the project's own tests, then signoff run on every configuration
 ```
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, and calls `make test`, which draws the core before its sign-off runs.
 
 | Target | What it does |
 |---|---|
@@ -102,7 +119,7 @@ make test               # the project's own tests, then signoff run on every con
 | `make crossings JOBS=2` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (about 22 minutes with JOBS=2, 12 with JOBS=6) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws harcap_amp and harcap_replica with Magic (layout/harcap_core.tcl) into build/layout/ |
-| `make extract` | extracts both and matches them against their schematics (build/extracted/) |
+| `make extract` | draws the core, then `signoff extract` on both analog configurations, which matches each cell against its schematic and writes build/extracted/ |
 | `make selftest` | not built yet |
 | `make model` | not built yet |
 
