@@ -91,26 +91,26 @@ join_commas = $(subst $(space),$(comma),$(strip $(1)))
 
 .PHONY: crossings
 
+# run one signoff sim under a time limit, keeping its command, log and exit status
+define timed_sim
+command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(2) -j $(JOBS) --out $(CROSSINGS_DIR)/$(1)"; \
+	  echo "$$command"; echo "$$command" > $(CROSSINGS_DIR)/$(1).cmd; \
+	  start=$$(date +%s); \
+	  timeout $(3) $$command > $(CROSSINGS_DIR)/$(1).log 2>&1; \
+	  echo $$? > $(CROSSINGS_DIR)/$(1).rc; \
+	  echo "  exit $$(cat $(CROSSINGS_DIR)/$(1).rc) after $$(( $$(date +%s) - start )) s"
+endef
+
 # signoff sim exits 1 when a row is missed, and that run is still recorded.
 # corner_table.py rejects any other status, a time-out included.
 crossings: rtl
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)
 	@for corner in $(CROSSINGS); do \
-	  command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out $(CROSSINGS_DIR)/crossing_$$corner"; \
-	  echo "$$command"; echo "$$command" > $(CROSSINGS_DIR)/crossing_$$corner.cmd; \
-	  start=$$(date +%s); \
-	  timeout $(CROSSING_TIMEOUT) $$command > $(CROSSINGS_DIR)/crossing_$$corner.log 2>&1; \
-	  echo $$? > $(CROSSINGS_DIR)/crossing_$$corner.rc; \
-	  echo "  exit $$(cat $(CROSSINGS_DIR)/crossing_$$corner.rc) after $$(( $$(date +%s) - start )) s"; \
+	  $(call timed_sim,crossing_$$corner,$(CROSSING_BENCHES) --corner $$corner --samples 0,$(CROSSING_TIMEOUT)); \
 	done
 	@for corner in $(MISMATCH_CORNERS); do \
-	  command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(MISMATCH_BENCHES) --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(CROSSINGS_DIR)/mismatch_$$corner"; \
-	  echo "$$command"; echo "$$command" > $(CROSSINGS_DIR)/mismatch_$$corner.cmd; \
-	  start=$$(date +%s); \
-	  timeout $(MISMATCH_TIMEOUT) $$command > $(CROSSINGS_DIR)/mismatch_$$corner.log 2>&1; \
-	  echo $$? > $(CROSSINGS_DIR)/mismatch_$$corner.rc; \
-	  echo "  exit $$(cat $(CROSSINGS_DIR)/mismatch_$$corner.rc) after $$(( $$(date +%s) - start )) s"; \
+	  $(call timed_sim,mismatch_$$corner,$(MISMATCH_BENCHES) --corner $$corner --samples $(MISMATCH_SAMPLES),$(MISMATCH_TIMEOUT)); \
 	done
 	$(PYTHON) scripts/corner_table.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
 	  --crossings $(call join_commas,$(CROSSINGS)) --benches $(call join_commas,$(CROSSING_BENCHES)) \

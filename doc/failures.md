@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures name the bench and corner that showed them; all are from the schematic.
+Each entry gives what failed, its cause and the fix. Figures name the bench and corner that showed them. Those met before harcap_amp and harcap_replica were drawn come from the schematic. The comparator entries on its leakage and decision time come from benches that simulated the extracted core with the other blocks schematic, and the layout entries are DRC counts of the drawn cells.
 
 ## Amplifier and replica
 
