@@ -30,9 +30,11 @@ $(PYDEPS): requirements.txt
 
 rtl: $(COSIM)
 
-$(COSIM): rtl/harcap_seq.sv tb/harcap_seq_cosim.sv
+RTL := rtl/harcap_seq.sv rtl/harcap_clock_gate.sv
+
+$(COSIM): $(RTL) tb/harcap_seq_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ tb/harcap_seq_cosim.sv rtl/harcap_seq.sv
+	iverilog -g2012 -o $@ tb/harcap_seq_cosim.sv $(RTL)
 
 sim: rtl $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(corner) $(at_temp)

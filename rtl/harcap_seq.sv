@@ -18,51 +18,155 @@ module harcap_seq (
     output logic       PASS
 );
 
-    localparam int ResetCycles = 16;
+    // Counts of cycles from the release of power-down
+    localparam int ResetCycles  = 16;
+    localparam int InjectAt     = ResetCycles + 1;
+    localparam int SettleCycles = 20;
+    localparam int CompareAt    = InjectAt + SettleCycles;
+    localparam int CompareCycles = 4;
+    localparam int DoneAt       = CompareAt + 4 * CompareCycles;
 
-    logic [4:0] count;
-    logic [4:0] count_next;
+    // Comparator answers of a good part: above 0.95 V, below 1.05 V, above THCL, below THCH
+    localparam logic [3:0] Expected = 4'b0110;
 
-    // count cycles since power-down was released, saturating at the end of the reset
-    always_comb begin
-        if (PD)
-            count_next = '0;
-        else if (count == 5'(ResetCycles))
-            count_next = count;
-        else
-            count_next = count + 5'd1;
-    end
+    // Dummy comparison within the reset, in tester mode only
+    localparam int PrimeAt = 2;
 
-    // wake sequence
-    // EN is taken as synchronous to CLK, so a falling EN is acted on at the next edge.
+    logic [1:0] en_sync;
+    logic [1:0] tm_sync;
+    logic       awake;
+    logic       asleep;
+    logic       gated_clk;
+
+    logic [5:0] count;
+    logic [5:0] count_next;
+    logic       tester;
+    logic       pass_run;
+
+    // synchronise EN and TM
+    // Their flip-flops stay on the free-running clock, so a rising EN is seen while the rest sleeps.
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN) begin
-            PD    <= 1'b1;
-            RST   <= 1'b1;
-            RSTX  <= 1'b1;
-            READY <= 1'b0;
-            count <= '0;
-        end else if (!EN) begin
-            PD    <= 1'b1;
-            RST   <= 1'b1;
-            RSTX  <= 1'b1;
-            READY <= 1'b0;
-            count <= '0;
+            en_sync <= '0;
+            tm_sync <= '0;
         end else begin
-            PD    <= 1'b0;
-            RSTX  <= count_next < 5'(ResetCycles - 1);
-            RST   <= count_next < 5'(ResetCycles);
-            READY <= count_next == 5'(ResetCycles);
-            count <= count_next;
+            en_sync <= {en_sync[0], EN};
+            tm_sync <= {tm_sync[0], TM};
         end
     end
 
-    // tester-mode outputs, held low
-    assign INJ   = 1'b0;
-    assign CTRK  = 1'b0;
-    assign CSEL  = 2'b00;
-    assign CFIRE = 1'b0;
-    assign DONE  = 1'b0;
-    assign PASS  = 1'b0;
+    assign awake = en_sync[1];
+
+    // stop the clock while asleep
+    harcap_clock_gate clock_gate (
+        .CLK   (CLK),
+        .ENABLE(awake || !asleep),
+        .GCLK  (gated_clk)
+    );
+
+    // count cycles from the release of power-down, saturating when the test is done
+    always_comb begin
+        if (PD)
+            count_next = '0;
+        else if (count == 6'(DoneAt))
+            count_next = count;
+        else
+            count_next = count + 6'd1;
+    end
+
+    // comparison step, for the register updates below
+    function automatic logic in_window(input logic [5:0] value, input int first, input int last);
+        return value >= 6'(first) && value <= 6'(last);
+    endfunction
+
+    function automatic logic [1:0] comparison(input logic [5:0] value);
+        if (value < 6'(CompareAt + CompareCycles))
+            return 2'd0;
+        else if (value < 6'(CompareAt + 2 * CompareCycles))
+            return 2'd1;
+        else if (value < 6'(CompareAt + 3 * CompareCycles))
+            return 2'd2;
+        else
+            return 2'd3;
+    endfunction
+
+    // Each comparison tracks for two cycles, switches over for one and fires for one.
+    // CQ is read at the edge that ends the firing cycle.
+    function automatic logic fires(input logic [5:0] value);
+        return value >= 6'(CompareAt) && value < 6'(DoneAt)
+            && value[1:0] == 2'(CompareAt + CompareCycles - 1);
+    endfunction
+
+    function automatic logic tracks(input logic [5:0] value);
+        return in_window(value, InjectAt, DoneAt - 1)
+            && (value < 6'(CompareAt) || value[1:0] == 2'(CompareAt) || value[1:0] == 2'(CompareAt + 1));
+    endfunction
+
+    // wake sequence and tester mode
+    always_ff @(posedge gated_clk or negedge RSTN) begin
+        if (!RSTN) begin
+            PD       <= 1'b1;
+            RST      <= 1'b1;
+            RSTX     <= 1'b1;
+            READY    <= 1'b0;
+            INJ      <= 1'b0;
+            CTRK     <= 1'b0;
+            CSEL     <= 2'd0;
+            CFIRE    <= 1'b0;
+            DONE     <= 1'b0;
+            PASS     <= 1'b0;
+            count    <= '0;
+            tester   <= 1'b0;
+            pass_run <= 1'b0;
+            asleep   <= 1'b1;
+        end else if (!awake) begin
+            PD       <= 1'b1;
+            RST      <= 1'b1;
+            RSTX     <= 1'b1;
+            READY    <= 1'b0;
+            INJ      <= 1'b0;
+            CTRK     <= 1'b0;
+            CSEL     <= 2'd0;
+            CFIRE    <= 1'b0;
+            DONE     <= 1'b0;
+            PASS     <= 1'b0;
+            count    <= '0;
+            tester   <= 1'b0;
+            pass_run <= 1'b0;
+            asleep   <= 1'b1;
+        end else begin
+            PD     <= 1'b0;
+            asleep <= 1'b0;
+            RSTX   <= count_next < 6'(ResetCycles - 1);
+            RST    <= count_next < 6'(ResetCycles);
+            READY  <= count_next >= 6'(ResetCycles);
+            count  <= count_next;
+
+            // Take TM once, as power-down is released. A TM that changes later in the window
+            // waits for the next wake-up.
+            if (PD) begin
+                tester   <= tm_sync[1];
+                pass_run <= 1'b1;
+            end
+
+            // Drive the test. The comparator fires once within the reset, so its latches are
+            // defined before the first comparison.
+            if (tester) begin
+                INJ   <= count_next >= 6'(InjectAt);
+                CTRK  <= tracks(count_next) || in_window(count_next, PrimeAt, PrimeAt + 1);
+                CFIRE <= fires(count_next) || count_next == 6'(PrimeAt + 3);
+                CSEL  <= count_next >= 6'(CompareAt) ? comparison(count_next) : 2'd0;
+            end
+
+            // Read each answer as its firing cycle ends
+            if (tester && fires(count)) begin
+                pass_run <= pass_run && CQ == Expected[comparison(count)];
+                if (count_next == 6'(DoneAt)) begin
+                    DONE <= 1'b1;
+                    PASS <= pass_run && CQ == Expected[comparison(count)];
+                end
+            end
+        end
+    end
 
 endmodule
