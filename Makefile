@@ -68,7 +68,11 @@ extract: layout
 	$(SIGNOFF) extract signoff/harcap_amp.toml
 	$(SIGNOFF) extract signoff/harcap_replica.toml
 
-selftest model:
+selftest:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
