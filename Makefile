@@ -18,7 +18,7 @@ at_temp := $(if $(TEMP),--at temp=$(TEMP))
 COSIM := build/rtl/harcap_seq_cosim.vvp
 PYDEPS := build/python.stamp
 
-.PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model clean
+.PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model plots clean
 
 all: rtl
 
@@ -78,6 +78,19 @@ model:
 
 clean:
 	rm -rf build
+
+# Datasheet plots from runs at typical, outside CI
+PLOTS_DIR := build/plots
+PYTHON_EXE ?= python3
+
+plots: rtl layout $(PYDEPS)
+	rm -rf $(PLOTS_DIR)
+	$(SIGNOFF) sim $(CONFIG) dm_loop cm_loop wake --corner tt --out $(PLOTS_DIR)/tt
+	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30 --out $(PLOTS_DIR)/mc
+	$(PYTHON) scripts/plot_loops.py $(PLOTS_DIR)/tt/spec/dm_loop/tt/loop.dat $(PLOTS_DIR)/tt/spec/cm_loop/tt/loop.dat doc/loop_gain.png
+	$(PYTHON) scripts/plot_wake.py $(PLOTS_DIR)/tt/spec/wake/tt/wake.dat doc/wake_tt.png --label "wake bench, extracted core, tt"
+	$(PYTHON) scripts/plot_cm_mc.py $(PLOTS_DIR)/mc/spec/cm_mc doc/cm_mc.png
+	$(PYTHON_EXE) scripts/draw_core.py
 
 # Corner crossings and mismatch away from typical, outside CI
 JOBS ?= 2

@@ -22,11 +22,11 @@ class FigureError(Exception):
     pass
 
 
-def read_waveforms(path, names=COLUMNS):
-    """Return time and the named columns of a wrdata file.
+def read_waveforms(path, names=COLUMNS, scale="time"):
+    """Return the scale and the named columns of a wrdata file.
 
     The deck writes it with wr_singlescale and wr_vecnames set, so the first
-    line names the columns and the first column is time.
+    line names the columns and the first column is the scale (time or frequency).
     """
     if not os.path.isfile(path):
         raise FigureError(f"no waveform file {path}")
@@ -36,8 +36,8 @@ def read_waveforms(path, names=COLUMNS):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise FigureError(f"unreadable waveform line in {path}: {error}")
-    if not header or header[0] != "time":
-        raise FigureError(f"{path} does not start with a time column")
+    if not header or header[0] != scale:
+        raise FigureError(f"{path} does not start with a {scale} column")
     missing = [name for name in names if name not in header]
     if missing:
         raise FigureError(f"{path} lacks {', '.join(missing)}")
@@ -47,7 +47,7 @@ def read_waveforms(path, names=COLUMNS):
         raise FigureError(f"{path} holds a value that is not finite")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise FigureError(f"{path} has time running backwards")
+        raise FigureError(f"{path} has its {scale} running backwards")
     return time, {name: data[:, header.index(name)] for name in names}
 
 

@@ -56,5 +56,11 @@ end
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
+
+* keep the loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata loop.dat loop_db loop_ph
 .endc
 .end
