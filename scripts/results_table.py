@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# Results table of the datasheet
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BEGIN = "<!-- results table: begin -->"
+END = "<!-- results table: end -->"
+
+# What each bench simulates
+VIEWS = {
+    "ota_ac": "extracted core",
+    "dm_loop": "extracted core, schematic gates",
+    "cm_loop": "extracted core, schematic gates",
+    "wake": "whole circuit",
+    "modes": "whole circuit",
+    "sleep": "whole circuit",
+    "selftest": "whole circuit",
+    "cm_mc": "extracted core, schematic gates",
+    "comp_os": "schematic",
+    "switch_leak": "schematic",
+    "noise": "extracted core, schematic gates",
+    "model": "model against extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed sequencer",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def load_rows(config):
+    """Return the rows of a configuration and of the files it includes, in order."""
+    rows = []
+    seen = set()
+
+    def visit(path):
+        if path in seen:
+            return
+        seen.add(path)
+        if not os.path.isfile(path):
+            raise TableError(f"no configuration {path}")
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            visit(name)
+        rows.extend(data.get("spec", []))
+
+    visit(config)
+    if not rows:
+        raise TableError(f"{config} holds no rows")
+    return rows
+
+
+def load_values(path):
+    """Return {(row, corner): [values]} from a values.csv of signoff."""
+    if not os.path.isfile(path):
+        raise TableError(f"no values file {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path} lacks the row, where and value columns")
+        for line in reader:
+            corner = line["where"].split(",")[0].strip()
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: unreadable value '{line['value']}' of row {line['row']}")
+            if not math.isfinite(value):
+                raise TableError(f"{path}: value of row {line['row']} is not finite")
+            values.setdefault((line["row"], corner), []).append(value)
+    return values
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def value_text(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
+def statistic_text(row):
+    if "samples" not in row:
+        return ""
+    return f" ({row.get('statistic', 'every sample')}, {row['samples']} samples)"
+
+
+def table(rows, values):
+    """Markdown table: one line per row, one column per corner."""
+    lines = [
+        "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | View |",
+        "|---|---|---|" + "---|" * len(CORNERS) + "---|",
+    ]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench not in VIEWS:
+            raise TableError(f"row {row['name']} comes from bench {bench}, which has no view")
+        cells = [value_text(values.get((row["name"], corner), [])) for corner in CORNERS]
+        if not any(cells):
+            cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+        about = re.sub(r"\s*\((transistors|schematic|model|Icarus)[^)]*\)\s*$", "", row.get("about", row["name"]))
+        lines.append(
+            f"| {about}{statistic_text(row)} | {limit_text(row)} | {row.get('unit', '')} | "
+            + " | ".join(cells)
+            + f" | {VIEWS[bench]} |"
+        )
+    return "\n".join(lines)
+
+
+def replace_between_markers(text, block):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError("the document must hold the two markers once each, in order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{block}\n{END}{tail}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the results table of a signoff run into the datasheet.")
+    parser.add_argument("--config", default="signoff/harcap.toml")
+    parser.add_argument("--values", default="build/signoff/harcap/spec/values.csv")
+    parser.add_argument("--document", default="doc/datasheet.md")
+    args = parser.parse_args()
+
+    try:
+        print(f"reading {args.config} and {args.values}")
+        block = table(load_rows(args.config), load_values(args.values))
+        with open(args.document) as handle:
+            text = handle.read()
+        text = replace_between_markers(text, block)
+    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"results_table: {error}")
+    with open(args.document, "w") as handle:
+        handle.write(text)
+    print(f"wrote the results table into {args.document}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,104 @@
+# Datasheet results table
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import results_table as rt  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "scripts", "results_table.py")
+LIMITS = """
+[[spec]]
+name = "gain"
+figure = "wake.gain"
+min = 4.9
+max = 5.05
+about = "Closed-loop gain (transistors)"
+
+[[spec]]
+name = "cm_error"
+figure = "cm_mc.cm_err_mv"
+min = -20
+max = 20
+unit = "mV"
+samples = 30
+statistic = "3sigma"
+about = "Output CM error"
+"""
+
+
+def write_config(tmp_path, extra=""):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    config = tmp_path / "top.toml"
+    config.write_text(f'include = "{tmp_path / "limits.toml"}"\n{extra}')
+    return str(config)
+
+
+def write_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return str(path)
+
+
+def test_values_land_in_their_corner_columns(tmp_path):
+    rows = rt.load_rows(write_config(tmp_path))
+    values = rt.load_values(write_values(tmp_path, [
+        "gain,ss_hot,4.91,,schematic",
+        "gain,tt,4.99,,schematic",
+        'cm_error,"tt, 3sigma of 30 samples",8.5,mV,schematic',
+        'cm_error,"tt, 3sigma of 30 samples",-9.5,mV,schematic',
+    ]))
+    lines = rt.table(rows, values).splitlines()
+    gain = lines[2].split("|")
+    assert gain[4].strip() == "4.99"
+    assert gain[5].strip() == ""
+    assert gain[6].strip() == "4.91"
+    assert "(transistors)" not in gain[1]
+    cm = lines[3].split("|")
+    assert cm[4].strip() == "-9.5 to 8.5"
+    assert "3sigma, 30 samples" in cm[1]
+
+
+def test_row_without_values_reads_not_measured(tmp_path):
+    rows = rt.load_rows(write_config(tmp_path))
+    lines = rt.table(rows, {}).splitlines()
+    assert "not measured" in lines[2]
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(rt.TableError):
+        rt.load_values(write_values(tmp_path, ["gain,tt,4.9x,,schematic"]))
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(rt.TableError):
+        rt.load_values(str(tmp_path / "none.csv"))
+
+
+def test_unknown_bench_fails(tmp_path):
+    config = write_config(tmp_path, '[[spec]]\nname = "odd"\nfigure = "mystery.x"\nmax = 1\n')
+    with pytest.raises(rt.TableError):
+        rt.table(rt.load_rows(config), {})
+
+
+def test_markers_must_appear_once(tmp_path):
+    with pytest.raises(rt.TableError):
+        rt.replace_between_markers("no markers here", "table")
+    text = f"head\n{rt.BEGIN}\nold\n{rt.END}\ntail\n"
+    assert rt.replace_between_markers(text, "new") == f"head\n{rt.BEGIN}\nnew\n{rt.END}\ntail\n"
+
+
+def test_script_refuses_a_document_without_markers(tmp_path):
+    document = tmp_path / "sheet.md"
+    document.write_text("nothing to replace\n")
+    values = write_values(tmp_path, ["gain,tt,4.99,,schematic"])
+    result = subprocess.run(
+        [sys.executable, SCRIPT, "--config", write_config(tmp_path), "--values", values, "--document", str(document)],
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert document.read_text() == "nothing to replace\n"
