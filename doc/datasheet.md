@@ -1,0 +1,107 @@
+# harcap datasheet
+
+harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F = 5 (C_I = 3 pF, C_F = 0.6 pF) on SKY130. A fully differential folded-cascode OTA with NMOS inputs closes the loop through the capacitors, and continuous-time capacitive common-mode feedback holds its output common mode at VREFCM without resistors or extra current. Every wake-up starts with a reset that returns the feedback's floating node to the replica bias voltage VB, holds the outputs at VREFCM, shorts C_F and sets the input pins to VCMI. You then have an active window of up to 20 us, in which the outputs follow the sensor with a gain of 5. A tester mode injects a known charge, checks the output with an on-chip comparator and reports one PASS bit.
+
+## Operation
+
+You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a step at the input settles to 0.1% within 0.25 us.
+
+Drop EN to end the window. At the next clock edge after synchronisation, harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the two synchronisers stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
+
+The sensor must present its signal as a differential voltage on INP and INN through its own capacitance. The benches model it as 3 pF in series and 1 pF to VSS on each side. Each output drives 2 pF and the comparator's input network.
+
+### Tester mode
+
+Hold TM high before EN rises. TM is read once, as power-down is released, and a change later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T (0.3 pF a side) from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow.
+
+| CSEL | Comparison | Comparator answer CQ of a good part |
+|---|---|---|
+| 0 | OUTP - OUTN against THDLP - THDLN (0.95 V) | 0 (above) |
+| 1 | OUTP - OUTN against THDHP - THDHN (1.05 V) | 1 (below) |
+| 2 | (OUTP + OUTN)/2 against THCL (VREFCM - 40 mV) | 1 (above) |
+| 3 | (OUTP + OUTN)/2 against THCH (VREFCM + 40 mV) | 0 (below) |
+
+DONE rises about 2.8 us after EN, and PASS rises with it if all four answers were as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
+
+![Tester-mode sequence at tt](selftest.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | Analog and logic supply |
+| INP, INN | input | Sensor inputs, to C_I |
+| OUTP, OUTN | output | Amplifier outputs |
+| IBIAS | input | Bias current, 10 uA sunk into a diode; opened while asleep |
+| VREFCM | input | Output common-mode reference, also the replica's input level |
+| VCMI | input | Common mode of the input pins, set during the reset |
+| VTL, VTH | input | Test-charge levels |
+| THDLP, THDLN, THDHP, THDHN | input | Differential thresholds of the tester mode, 0.95 V and 1.05 V about VREFCM |
+| THCL, THCH | input | Common-mode thresholds of the tester mode |
+| EN | input | 1 = awake; a rising edge starts a wake-up |
+| TM | input | Tester mode |
+| CLK | input | Sequencer clock |
+| RSTN | input | Asynchronous reset of the sequencer, active low |
+| READY | output | Reset released, outputs valid |
+| DONE | output | Tester-mode sequence finished |
+| PASS | output | All four tester-mode comparisons as expected |
+
+EN and TM may come from another clock domain or a pin, because each passes two flip-flops before use. RSTN must be pulsed low after power-up, because the sequencer's registers are undefined until then.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| CLK | 20 MHz |
+| IBIAS | 10 uA from a source that stays in compliance down to 0.7 V at the pin |
+| VREFCM | 0.80 V, within 35 mV for the tester mode |
+| VCMI | 0.60 V |
+| VTL, VTH | 0.30 V, 1.30 V |
+| THDLP, THDLN, THDHP, THDHN | 1.275, 0.325, 1.325, 0.275 V |
+| THCL, THCH | 0.76 V, 0.84 V |
+| Reference source resistance | 100 Ohm as simulated |
+| Load on each output | 2 pF plus the on-chip comparator |
+| Sensor on each input | 3 pF in series, 1 pF to VSS |
+| Active window | at most 20 us from EN |
+
+## Results
+
+The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). It was written by scripts/results_table.py from the values of `signoff run signoff/harcap.toml` in `make test`. Rows over mismatch use 30 fixed-seed samples at tt and give their statistic at both ends. In the View column, "extracted core" means harcap_amp and harcap_replica as extracted from their layout (capacitance only), "schematic gates" means the reset gates, injector and comparator from their schematics with estimated wire loads, and "whole circuit" means both of those joined to the sequencer's RTL through ngspice's d_cosim.
+
+<!-- results table: begin -->
+<!-- results table: end -->
+
+## Supply current
+
+The active current is 225 uA at tt (wake bench, whole circuit). The OTA takes 140 uA and the replica bias with the 10 uA input about 65 uA. Asleep, the analog blocks and the bias source's output branch draw at most 0.065 uA (sleep bench, ff_hot, whole circuit).
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise below is an estimate. The OTA's part comes from a `.noise` analysis of the released amplifier with its loads and the idle comparator (`signoff sim signoff/harcap.toml noise --corner CORNER`, extracted core and schematic gates), and the reset's part from kT/C on the nominal capacitances at the corner's temperature.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Output noise density at 1 kHz, differential (nV/rtHz) | 1198 | 1076 | 1196 | 1400 |
+| Output noise density at 100 kHz, differential (nV/rtHz) | 184 | 162 | 189 | 219 |
+| OTA output noise, 1 kHz to 100 MHz (uV rms) | 258 | 219 | 275 | 313 |
+| Reset kT/C noise at the output (uV rms) | 318 | 281 | 367 | 367 |
+| Total output noise (uV rms) | 410 | 356 | 458 | 482 |
+| Total referred to the input pins (uV rms) | 82 | 71 | 92 | 96 |
+
+The reset samples kT/C twice. As C_F's short opens, the summing node keeps the charge noise of about 3.1 pF (C_F, C_T, the input pair, wiring and C_I in series with the released pin), which reaches the output multiplied by C_sum/C_F. The input pins keep the charge noise of 7 pF (sensor, pin capacitance and C_I), which the amplifier multiplies by 5.
+
+The test capacitors stay on the summing nodes in every mode, with the P side on VTH and the N side on VTL outside the test. Noise and ripple on VTH - VTL therefore reach the differential output at C_T/C_F = 0.5, or 0.1 referred to the input. To add no more than 10% to the output noise power, the noise of VTH - VTL must stay below 0.63 times the output noise density above (about 116 nV/rtHz at 100 kHz at tt), and its ripple below 0.8 mV, which refers to 80 uV at the input, about the input-referred noise at tt. Noise common to VTH and VTL cancels. In the tester mode VTH - VTL sets the injected output directly, so it must be within 1% of 1.0 V.
+
+## Plots
+
+![Differential and common-mode loop gain at tt](loop_gain.png)
+
+![Wake-up and a 0.5 V step at tt](wake_tt.png)
+
+![Output common-mode error over mismatch at tt](cm_mc.png)
+
+![harcap_amp and harcap_replica as drawn](harcap_core.png)
+
+`make plots` runs the benches at tt and draws these pictures with scripts/plot_loops.py, scripts/plot_wake.py, scripts/plot_cm_mc.py and scripts/draw_core.py. The tester-mode plot comes from `make selftest` with scripts/plot_selftest.py.
