@@ -68,9 +68,9 @@ extract: layout
 	$(SIGNOFF) extract signoff/harcap_amp.toml
 	$(SIGNOFF) extract signoff/harcap_replica.toml
 
-selftest:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# run the tester-mode bench at one corner
+selftest: rtl layout $(PYDEPS)
+	$(SIGNOFF) sim $(CONFIG) selftest --corner $(corner) $(at_temp)
 
 model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
