@@ -8,8 +8,10 @@ XIN2N INJ_BUF INJ_INV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XIN2P INJ_BUF INJ_INV VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ 0.25 um against sleep leakage
 
 * test capacitors
-XCTP SUMP BOTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ one 0.3 pF unit, matches the C_F units
-XCTN SUMN BOTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Each is 5% above a 0.3 pF unit, because the drawn C_F carries 30 fF of wiring from its
+* summing node to its output in parallel. C_T/C_F then stays 0.5 against the extracted core.
+XCTP SUMP BOTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12.65    $ 0.315 pF
+XCTN SUMN BOTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12.65
 
 * bottom-plate gates
 * Each pair shares its gate line and works as an inverter between VTL and VTH. Its two halves never
