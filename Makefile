@@ -122,3 +122,12 @@ crossings: rtl
 	  --crossings $(call join_commas,$(CROSSINGS)) --benches $(call join_commas,$(CROSSING_BENCHES)) \
 	  --mismatch $(call join_commas,$(MISMATCH_CORNERS)) --mismatch-benches $(call join_commas,$(MISMATCH_BENCHES)) \
 	  --samples $(MISMATCH_SAMPLES) --analysis corners/analysis.md --command "make crossings" --out doc/corners.md
+
+# Sequencer bench, reset test and flow
+.PHONY: logic flow
+
+logic:
+	tb/logic/run.sh
+
+flow:
+	flow/flow.sh

@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# harcap sequencer through the stock flow
+set -euo pipefail
+
+root=$(pwd)
+work=$root/build/flow
+design=$work/results/sky130hd/harcap_seq/base
+logs=$work/logs/sky130hd/harcap_seq/base
+libraries=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# check the tools
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+for tool in yosys openroad python3; do
+    command -v $tool > /dev/null || { echo "flow: $tool not found" >&2; exit 1; }
+done
+
+rm -rf "$work"
+mkdir -p "$work/signoff"
+start=$(date +%s)
+
+# run the stock flow to the final report
+echo "flow: stock flow in build/flow"
+if ! make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" HARCAP_ROOT="$root" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+    tail -n 30 "$work/flow.log" >&2
+    echo "flow: the stock flow failed, see build/flow/flow.log" >&2
+    exit 1
+fi
+echo "flow: stock flow done after $(( $(date +%s) - start )) s"
+
+# time the slow and fast corners and take the power asleep, one library at a time
+report() {
+    echo "flow: $1 at $2"
+    if ! HARCAP_ROOT="$root" DESIGN_DIR="$design" REPORT_DIR="$work/signoff" TASK=$1 \
+            LIBRARY="$libraries/sky130_fd_sc_hd__$2.lib" \
+            openroad -no_init -exit "$root/flow/report.tcl" > "$work/signoff/$1_$2.out" 2>&1; then
+        tail -n 20 "$work/signoff/$1_$2.out" >&2
+        echo "flow: the $1 run at $2 failed" >&2
+        exit 1
+    fi
+}
+report timing ss_100C_1v60
+report timing ff_n40C_1v95
+report power ff_100C_1v95
+report power tt_025C_1v80
+
+# print the figures
+python3 "$root/scripts/flow_figures.py" --route "$logs/5_2_route.json" \
+    --timing "$work"/signoff/timing_sky130_fd_sc_hd__{ss_100C_1v60,ff_n40C_1v95}.rpt \
+    --power "$work"/signoff/power_sky130_fd_sc_hd__{ff_100C_1v95,tt_025C_1v80}.rpt
+echo "flow: done after $(( $(date +%s) - start )) s"

@@ -1,0 +1,405 @@
+// harcap sequencer testbench
+`timescale 1ns / 1ps
+
+module harcap_seq_tb;
+
+    localparam realtime Period = 50.0;
+
+    // wake-up and tester-mode timing, in counts from the release of power-down
+    localparam int RstxFallAt = 15;
+    localparam int RstFallAt  = 16;
+    localparam int InjectAt   = 17;
+    localparam int TrackEnd   = InjectAt + 22 - 1;
+    localparam int DoneAt     = 53;
+
+    // rising CLK edges from a rising EN to each event
+    localparam int PdEdge    = 3;
+    localparam int RstxEdge  = PdEdge + RstxFallAt;
+    localparam int RstEdge   = PdEdge + RstFallAt;
+    localparam int InjEdge   = PdEdge + InjectAt;
+    localparam int DoneEdge  = PdEdge + DoneAt;
+    localparam int SleepEdge = 3;
+
+    // comparator answers of a good part, one per CSEL value
+    localparam logic [3:0] GoodAnswers = 4'b0110;
+
+    logic       CLK = 1'b0;
+    logic       RSTN = 1'b0;
+    logic       EN = 1'b0;
+    logic       TM = 1'b0;
+    logic       CQ;
+    logic       PD, RST, RSTX, INJ, CTRK, CFIRE, READY, DONE, PASS;
+    logic [1:0] CSEL;
+
+    harcap_seq dut (
+        .CLK  (CLK),
+        .RSTN (RSTN),
+        .EN   (EN),
+        .TM   (TM),
+        .CQ   (CQ),
+        .PD   (PD),
+        .RST  (RST),
+        .RSTX (RSTX),
+        .INJ  (INJ),
+        .CTRK (CTRK),
+        .CSEL (CSEL),
+        .CFIRE(CFIRE),
+        .READY(READY),
+        .DONE (DONE),
+        .PASS (PASS)
+    );
+
+    harcap_analog_model analog (
+        .PD   (PD),
+        .RST  (RST),
+        .INJ  (INJ),
+        .CTRK (CTRK),
+        .CSEL (CSEL),
+        .CFIRE(CFIRE),
+        .CQ   (CQ)
+    );
+
+    int failures = 0;
+    int checks = 0;
+
+    task automatic check(input logic condition, input string what);
+        checks++;
+        if (condition !== 1'b1) begin
+            failures++;
+            $display("FAIL at %0t ns: %s", $realtime, what);
+        end
+    endtask
+
+    // clock, which a test can hold low
+    logic clock_run = 1'b1;
+
+    always #(Period / 2) if (clock_run) CLK = !CLK;
+
+    // edges since the last change of EN, and the edges at which outputs moved
+    int edges = 0;
+    realtime en_time;
+    int pd_fall_edge, rstx_fall_edge, rst_fall_edge, ready_rise_edge, inj_rise_edge, done_rise_edge;
+    realtime done_rise_time;
+
+    always @(posedge CLK) edges++;
+
+    always @(EN) begin
+        edges = 0;
+        en_time = $realtime;
+    end
+
+    always @(negedge PD) pd_fall_edge = edges;
+    always @(negedge RSTX) rstx_fall_edge = edges;
+    always @(negedge RST) rst_fall_edge = edges;
+    always @(posedge READY) ready_rise_edge = edges;
+    int inj_rises = 0;
+
+    always @(posedge INJ) begin
+        inj_rise_edge = edges;
+        inj_rises++;
+    end
+
+    always @(posedge DONE) begin
+        done_rise_edge = edges;
+        done_rise_time = $realtime;
+    end
+
+    // gated clock edges and tester activity, cleared by the tests
+    int gated_edges = 0;
+    logic tester_activity = 1'b0;
+
+    always @(posedge dut.gated_clk) gated_edges++;
+
+    always @(posedge INJ or posedge CTRK or posedge CFIRE or posedge DONE or posedge PASS or CSEL)
+        if (RSTN) tester_activity = 1'b1;
+
+    // Predict every output from the wake-up and tester-mode timing, one CLK edge at a time.
+    // The prediction reads CQ itself, so PASS is checked against the model's own answers.
+    logic [1:0] en_seen = '0;
+    logic [1:0] tm_seen = '0;
+    int         count = -1;
+    logic       tester = 1'b0;
+    logic       answers_right = 1'b0;
+    logic [3:0] answers = 'x;
+    logic       expect_pd = 1'b1, expect_rst = 1'b1, expect_rstx = 1'b1, expect_ready = 1'b0;
+    logic       expect_inj = 1'b0, expect_ctrk = 1'b0, expect_cfire = 1'b0;
+    logic       expect_done = 1'b0, expect_pass = 1'b0;
+    logic [1:0] expect_csel = 2'd0;
+
+    function automatic logic firing(input int value);
+        return value == 5 || value == 40 || value == 44 || value == 48 || value == 52;
+    endfunction
+
+    function automatic logic tracking(input int value);
+        return (value >= 2 && value <= 3) || (value >= InjectAt && value <= TrackEnd)
+            || value == 41 || value == 42 || value == 45 || value == 46 || value == 49 || value == 50;
+    endfunction
+
+    task automatic predict_outputs();
+        expect_pd    = count < 0;
+        expect_rstx  = count < RstxFallAt;
+        expect_rst   = count < RstFallAt;
+        expect_ready = count >= RstFallAt;
+        expect_inj   = tester && count >= InjectAt;
+        expect_ctrk  = tester && tracking(count);
+        expect_cfire = tester && firing(count);
+        expect_csel  = !tester || count < 37 ? 2'd0 : 2'((count - 37) / 4 > 3 ? 3 : (count - 37) / 4);
+        expect_done  = tester && count == DoneAt;
+        expect_pass  = expect_done && answers_right;
+    endtask
+
+    always @(negedge RSTN) begin
+        en_seen = '0;
+        tm_seen = '0;
+        count = -1;
+        tester = 1'b0;
+        predict_outputs();
+    end
+
+    always @(posedge CLK) if (RSTN) begin
+        logic awake_before;
+        logic tm_before;
+        awake_before = en_seen[1];
+        tm_before = tm_seen[1];
+        en_seen = {en_seen[0], EN};
+        tm_seen = {tm_seen[0], TM};
+
+        if (!awake_before) begin
+            count = -1;
+            tester = 1'b0;
+        end else if (count < 0) begin
+            count = 0;
+            tester = tm_before;
+            answers_right = 1'b1;
+            answers = 'x;
+        end else begin
+            if (tester && count >= 40 && firing(count)) begin
+                answers[(count - 40) / 4] = CQ;
+                answers_right = answers_right && CQ === GoodAnswers[(count - 40) / 4];
+            end
+            if (count < DoneAt)
+                count++;
+        end
+
+        predict_outputs();
+    end
+
+    // compare the outputs with the prediction in the middle of every low phase
+    int mismatches_shown = 0;
+
+    always @(negedge CLK) begin
+        logic same;
+        same = PD === expect_pd && RST === expect_rst && RSTX === expect_rstx
+            && READY === expect_ready && INJ === expect_inj && CTRK === expect_ctrk
+            && CFIRE === expect_cfire && CSEL === expect_csel && DONE === expect_done
+            && PASS === expect_pass;
+        checks++;
+        if (!same) begin
+            failures++;
+            if (mismatches_shown < 10) begin
+                mismatches_shown++;
+                $display("FAIL at %0t ns: count %0d outputs %b%b%b%b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b%b%b%b",
+                    $realtime, count, PD, RST, RSTX, READY, INJ, CTRK, CFIRE, CSEL, DONE, PASS,
+                    expect_pd, expect_rst, expect_rstx, expect_ready, expect_inj, expect_ctrk,
+                    expect_cfire, expect_csel, expect_done, expect_pass);
+            end
+        end
+    end
+
+    // stimulus helpers; inputs change 10 ns after a rising edge
+    task automatic wait_edges(input int number);
+        repeat (number) @(posedge CLK);
+    endtask
+
+    task automatic set_en(input logic value);
+        @(posedge CLK);
+        #10 EN = value;
+    endtask
+
+    task automatic wake(input logic tester_mode);
+        @(posedge CLK);
+        #5 TM = tester_mode;
+        #5 EN = 1'b1;
+    endtask
+
+    function automatic logic asleep_outputs();
+        return PD === 1'b1 && RST === 1'b1 && RSTX === 1'b1 && READY === 1'b0 && INJ === 1'b0
+            && CTRK === 1'b0 && CSEL === 2'd0 && CFIRE === 1'b0 && DONE === 1'b0 && PASS === 1'b0;
+    endfunction
+
+    task automatic sleep_and_check(input string name);
+        set_en(1'b0);
+        wait_edges(SleepEdge - 1);
+        #1 check(!asleep_outputs(), {name, ": still awake one edge before the sleep edge"});
+        wait_edges(1);
+        #1 check(asleep_outputs(), {name, ": asleep at the third edge after EN falls"});
+        gated_edges = 0;
+        wait_edges(10);
+        check(gated_edges == 0, {name, ": gated clock stopped while asleep"});
+    endtask
+
+    task automatic run_test(input string name, input logic expect_pass_bit);
+        int firings_before;
+        firings_before = analog.firings;
+        done_rise_edge = -1;
+        wake(1'b1);
+        wait_edges(DoneEdge + 2);
+        check(done_rise_edge == DoneEdge, $sformatf("%s: DONE at edge %0d, expected %0d", name, done_rise_edge, DoneEdge));
+        check(DONE === 1'b1, {name, ": DONE high"});
+        check(PASS === expect_pass_bit, $sformatf("%s: PASS %b, expected %b", name, PASS, expect_pass_bit));
+        check(analog.firings - firings_before == 5, $sformatf("%s: %0d comparator firings, expected 5", name, analog.firings - firings_before));
+        $display("%s: answers %b, PASS %b", name, answers, PASS);
+    endtask
+
+    // tests
+    initial begin
+        logic [10:0] held;
+        int start_inj_rises;
+
+        $display("logic bench: reset");
+        #(3 * Period) RSTN = 1'b1;
+        wait_edges(2);
+        check(asleep_outputs(), "reset: asleep outputs after RSTN");
+
+        $display("logic bench: asleep");
+        gated_edges = 0;
+        wait_edges(20);
+        check(gated_edges == 0, "asleep: gated clock stopped");
+        check(dut.count === 6'd0 && asleep_outputs(), "asleep: registers hold");
+        check(dut.en_sync === 2'b00 && dut.tm_sync === 2'b00, "asleep: synchronisers hold a low EN and TM");
+
+        $display("logic bench: wake-up");
+        tester_activity = 1'b0;
+        wake(1'b0);
+        wait_edges(PdEdge - 1);
+        #1 check(PD === 1'b1, "wake-up: PD still high at the second edge");
+        wait_edges(DoneEdge + 10);
+        check(pd_fall_edge == PdEdge, $sformatf("wake-up: PD fell at edge %0d, expected %0d", pd_fall_edge, PdEdge));
+        check(rstx_fall_edge == RstxEdge, $sformatf("wake-up: RSTX fell at edge %0d, expected %0d", rstx_fall_edge, RstxEdge));
+        check(rst_fall_edge == RstEdge, $sformatf("wake-up: RST fell at edge %0d, expected %0d", rst_fall_edge, RstEdge));
+        check(ready_rise_edge == RstEdge, $sformatf("wake-up: READY rose at edge %0d, expected %0d", ready_rise_edge, RstEdge));
+        check(READY === 1'b1 && PD === 1'b0 && RST === 1'b0 && RSTX === 1'b0, "wake-up: READY held while EN is high");
+        check(!tester_activity, "wake-up: no tester activity with TM low");
+        check(analog.firings == 0, "wake-up: comparator never fired");
+        sleep_and_check("wake-up");
+
+        $display("logic bench: EN dropped within the reset");
+        start_inj_rises = inj_rises;
+        wake(1'b1);
+        wait_edges(PdEdge + 8);
+        check(RST === 1'b1 && PD === 1'b0, "EN drop: inside the reset");
+        sleep_and_check("EN drop");
+        check(inj_rises == start_inj_rises, "EN drop: no injection");
+        wait_edges(5);
+        check(asleep_outputs(), "EN drop: stays asleep");
+
+        $display("logic bench: tester-mode pass");
+        run_test("pass", 1'b1);
+        check(answers === GoodAnswers, $sformatf("pass: answers %b, expected %b", answers, GoodAnswers));
+        check(done_rise_time - en_time > 2700.0 && done_rise_time - en_time < 2900.0,
+            $sformatf("pass: DONE %0.0f ns after EN", done_rise_time - en_time));
+        $display("pass: DONE rose %0.0f ns after EN", done_rise_time - en_time);
+        wait_edges(40);
+        check(DONE === 1'b1 && PASS === 1'b1 && READY === 1'b1, "pass: DONE and PASS held until EN falls");
+        sleep_and_check("pass");
+
+        // make one comparison fail at a time
+        $display("logic bench: differential below 0.95 V");
+        analog.inject_target = 0.90;
+        run_test("low differential", 1'b0);
+        check(answers === 4'b0111, $sformatf("low differential: answers %b", answers));
+        sleep_and_check("low differential");
+
+        $display("logic bench: differential above 1.05 V");
+        analog.inject_target = 1.10;
+        run_test("high differential", 1'b0);
+        check(answers === 4'b0100, $sformatf("high differential: answers %b", answers));
+        sleep_and_check("high differential");
+        analog.inject_target = 1.0;
+
+        $display("logic bench: common mode below THCL");
+        analog.cm_offset = -0.05;
+        run_test("low common mode", 1'b0);
+        check(answers === 4'b0010, $sformatf("low common mode: answers %b", answers));
+        sleep_and_check("low common mode");
+
+        $display("logic bench: common mode above THCH");
+        analog.cm_offset = 0.05;
+        run_test("high common mode", 1'b0);
+        check(answers === 4'b1110, $sformatf("high common mode: answers %b", answers));
+        sleep_and_check("high common mode");
+        analog.cm_offset = 0.0;
+
+        $display("logic bench: TM raised within an active window");
+        tester_activity = 1'b0;
+        wake(1'b0);
+        wait_edges(12);
+        #10 TM = 1'b1;
+        wait_edges(DoneEdge + 10);
+        check(!tester_activity, "late TM: no test in this window");
+        check(READY === 1'b1 && DONE === 1'b0, "late TM: plain wake-up");
+        sleep_and_check("late TM");
+
+        // TM passes two synchronisers, so a TM one cycle behind EN misses this wake-up
+        $display("logic bench: TM raised one cycle after EN");
+        tester_activity = 1'b0;
+        wake(1'b0);
+        wait_edges(1);
+        #10 TM = 1'b1;
+        wait_edges(DoneEdge + 10);
+        check(!tester_activity, "TM behind EN: no test in this window");
+        sleep_and_check("TM behind EN");
+
+        $display("logic bench: TM dropped within a test");
+        wake(1'b1);
+        wait_edges(30);
+        #10 TM = 1'b0;
+        wait_edges(DoneEdge - 30 + 2);
+        check(DONE === 1'b1 && PASS === 1'b1, "TM drop: test finished and passed");
+        sleep_and_check("TM drop");
+
+        $display("logic bench: clock held within a test");
+        wake(1'b1);
+        wait_edges(PdEdge + 30);
+        @(negedge CLK) clock_run = 1'b0;
+        held = {PD, RST, RSTX, READY, INJ, CTRK, CSEL, CFIRE, DONE, PASS};
+        repeat (10) begin
+            #(Period * 2);
+            check({PD, RST, RSTX, READY, INJ, CTRK, CSEL, CFIRE, DONE, PASS} === held, "clock held: outputs hold");
+        end
+        check(CLK === 1'b0, "clock held: CLK low");
+        clock_run = 1'b1;
+        wait_edges(DoneEdge - PdEdge - 30 + 2);
+        check(done_rise_edge == DoneEdge, $sformatf("clock held: DONE at edge %0d, expected %0d", done_rise_edge, DoneEdge));
+        check(done_rise_time - en_time > 3700.0 && done_rise_time - en_time < 3900.0,
+            $sformatf("clock held: DONE %0.0f ns after EN, 1 us later than usual", done_rise_time - en_time));
+        check(DONE === 1'b1 && PASS === 1'b1, "clock held: test passed");
+        sleep_and_check("clock held");
+
+        $display("logic bench: RSTN within a test");
+        wake(1'b1);
+        wait_edges(PdEdge + 40);
+        #10 RSTN = 1'b0;
+        #1 check(asleep_outputs(), "RSTN: outputs reset at once");
+        wait_edges(3);
+        check(asleep_outputs(), "RSTN: outputs held in reset");
+        #10 RSTN = 1'b1;
+        edges = 0;
+        wait_edges(PdEdge + DoneAt + 2);
+        check(pd_fall_edge == PdEdge, $sformatf("RSTN: PD fell at edge %0d after release, expected %0d", pd_fall_edge, PdEdge));
+        check(DONE === 1'b1 && PASS === 1'b1, "RSTN: test after release passed");
+        sleep_and_check("RSTN");
+
+        $display("logic bench: %0d checks", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // stop a bench that hangs
+    initial begin
+        #1ms;
+        $display("logic bench: time-out");
+        $fatal(1, "time-out");
+    end
+
+endmodule
