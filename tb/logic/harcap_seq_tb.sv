@@ -78,7 +78,7 @@ module harcap_seq_tb;
     // edges since the last change of EN, and the edges at which outputs moved
     int edges = 0;
     realtime en_time;
-    int pd_fall_edge, rstx_fall_edge, rst_fall_edge, ready_rise_edge, inj_rise_edge, done_rise_edge;
+    int pd_fall_edge, rstx_fall_edge, rst_fall_edge, ready_rise_edge, done_rise_edge;
     realtime done_rise_time;
 
     always @(posedge CLK) edges++;
@@ -94,10 +94,7 @@ module harcap_seq_tb;
     always @(posedge READY) ready_rise_edge = edges;
     int inj_rises = 0;
 
-    always @(posedge INJ) begin
-        inj_rise_edge = edges;
-        inj_rises++;
-    end
+    always @(posedge INJ) inj_rises++;
 
     always @(posedge DONE) begin
         done_rise_edge = edges;
