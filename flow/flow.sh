@@ -29,7 +29,8 @@ if ! make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.
 fi
 echo "flow: stock flow done after $(( $(date +%s) - start )) s"
 
-# time the slow and fast corners and take the power asleep, one library at a time
+# Time the slow and fast libraries at both ends of the temperature range, and take
+# the power asleep, one library at a time. The slow library is slowest when cold.
 report() {
     echo "flow: $1 at $2"
     if ! HARCAP_ROOT="$root" DESIGN_DIR="$design" REPORT_DIR="$work/signoff" TASK=$1 \
@@ -41,12 +42,14 @@ report() {
     fi
 }
 report timing ss_100C_1v60
+report timing ss_n40C_1v60
 report timing ff_n40C_1v95
+report timing ff_100C_1v95
 report power ff_100C_1v95
 report power tt_025C_1v80
 
 # print the figures
 python3 "$root/scripts/flow_figures.py" --route "$logs/5_2_route.json" \
-    --timing "$work"/signoff/timing_sky130_fd_sc_hd__{ss_100C_1v60,ff_n40C_1v95}.rpt \
+    --timing "$work"/signoff/timing_sky130_fd_sc_hd__{ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95}.rpt \
     --power "$work"/signoff/power_sky130_fd_sc_hd__{ff_100C_1v95,tt_025C_1v80}.rpt
 echo "flow: done after $(( $(date +%s) - start )) s"
