@@ -43,15 +43,24 @@ module harcap_seq (
     logic       tester;
     logic       pass_run;
 
-    // synchronise EN and TM
-    // Their flip-flops stay on the free-running clock, so a rising EN is seen while the rest sleeps.
+    // synchronise EN
+    // Only the first stage runs on the free-running clock, so that flip-flop and the clock gate
+    // are all that toggle while asleep. Its output enables the gate and has half a cycle to settle
+    // before the gate's latch closes.
     always_ff @(posedge CLK or negedge RSTN) begin
+        if (!RSTN)
+            en_sync[0] <= 1'b0;
+        else
+            en_sync[0] <= EN;
+    end
+
+    always_ff @(posedge gated_clk or negedge RSTN) begin
         if (!RSTN) begin
-            en_sync <= '0;
-            tm_sync <= '0;
+            en_sync[1] <= 1'b0;
+            tm_sync    <= '0;
         end else begin
-            en_sync <= {en_sync[0], EN};
-            tm_sync <= {tm_sync[0], TM};
+            en_sync[1] <= en_sync[0];
+            tm_sync    <= {tm_sync[0], TM};
         end
     end
 
@@ -60,7 +69,7 @@ module harcap_seq (
     // stop the clock while asleep
     harcap_clock_gate clock_gate (
         .CLK   (CLK),
-        .ENABLE(awake || !asleep),
+        .ENABLE(en_sync[0] || awake || !asleep),
         .GCLK  (gated_clk)
     );
 
@@ -142,12 +151,13 @@ module harcap_seq (
             READY  <= count_next >= 6'(ResetCycles);
             count  <= count_next;
 
-            // Take TM once, as power-down is released. A TM that changes later in the window
+            // Take TM once, one cycle after power-down is released, when both of its synchroniser
+            // stages have been clocked since the wake-up. A TM that changes later in the window
             // waits for the next wake-up.
-            if (PD) begin
-                tester   <= tm_sync[1];
+            if (PD)
                 pass_run <= 1'b1;
-            end
+            if (count_next == 6'd1)
+                tester <= tm_sync[1];
 
             // Drive the test. The comparator fires once within the reset, so its latches are
             // defined before the first comparison.

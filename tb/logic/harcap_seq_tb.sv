@@ -153,20 +153,32 @@ module harcap_seq_tb;
         predict_outputs();
     end
 
+    // Only EN's first stage sees every edge. The second stage and TM's two stages see the edges
+    // that the clock gate passes: while EN's first stage is high, while awake and until asleep.
+    logic asleep_seen = 1'b1;
+
+    always @(negedge RSTN) asleep_seen = 1'b1;
+
     always @(posedge CLK) if (RSTN) begin
         logic awake_before;
         logic tm_before;
+        logic gate_open;
+        gate_open = en_seen[0] || en_seen[1] || !asleep_seen;
         awake_before = en_seen[1];
         tm_before = tm_seen[1];
-        en_seen = {en_seen[0], EN};
-        tm_seen = {tm_seen[0], TM};
+        if (gate_open) begin
+            en_seen = {en_seen[0], EN};
+            tm_seen = {tm_seen[0], TM};
+            asleep_seen = !awake_before;
+        end else begin
+            en_seen[0] = EN;
+        end
 
         if (!awake_before) begin
             count = -1;
             tester = 1'b0;
         end else if (count < 0) begin
             count = 0;
-            tester = tm_before;
             answers_right = 1'b1;
             answers = 'x;
         end else begin
@@ -174,6 +186,8 @@ module harcap_seq_tb;
                 answers[(count - 40) / 4] = CQ;
                 answers_right = answers_right && CQ === GoodAnswers[(count - 40) / 4];
             end
+            if (count == 0)
+                tester = tm_before;
             if (count < DoneAt)
                 count++;
         end
@@ -337,15 +351,25 @@ module harcap_seq_tb;
         check(READY === 1'b1 && DONE === 1'b0, "late TM: plain wake-up");
         sleep_and_check("late TM");
 
-        // TM passes two synchronisers, so a TM one cycle behind EN misses this wake-up
+        // TM is read one cycle after PD falls, so it may follow EN by one cycle but not by two
         $display("logic bench: TM raised one cycle after EN");
         tester_activity = 1'b0;
         wake(1'b0);
         wait_edges(1);
         #10 TM = 1'b1;
         wait_edges(DoneEdge + 10);
-        check(!tester_activity, "TM behind EN: no test in this window");
-        sleep_and_check("TM behind EN");
+        check(tester_activity && DONE === 1'b1, "TM one cycle behind EN: test in this window");
+        sleep_and_check("TM one cycle behind EN");
+        TM = 1'b0;
+
+        $display("logic bench: TM raised two cycles after EN");
+        tester_activity = 1'b0;
+        wake(1'b0);
+        wait_edges(2);
+        #10 TM = 1'b1;
+        wait_edges(DoneEdge + 10);
+        check(!tester_activity, "TM two cycles behind EN: no test in this window");
+        sleep_and_check("TM two cycles behind EN");
 
         $display("logic bench: TM dropped within a test");
         wake(1'b1);
