@@ -25,10 +25,21 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 
 - **Kickback through unequal plate impedances.** When CFIRE rises, the input pair's channels pull the gates down by about 90 mV. The positive plate, behind a w = 4 um PMOS, recovered more slowly than the negative one, which gave a mean offset of -16 mV and a sigma of 3.8 mV (comp_os, tt). Compensation devices now return that charge as CFIRE rises, and the PMOS plate switches are w = 12 um.
 - **SR latch loading the StrongARM.** A NAND SR latch on the StrongARM outputs added about 3 mV of offset that depended on its own state. Buffer inverters in front of a NOR latch removed it.
-- **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at tt, ss_hot and ff_hot. At ss_cold the THCL and THCH comparisons still sit 5.1 and 6.2 mV off (copies of the comp_os deck with CSEL set for those modes, schematic). The cause has not been traced, and the tester-mode bench that will judge these comparisons is not built yet.
+- **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at tt, ss_hot and ff_hot. At ss_cold the THCL and THCH comparisons still sit 5.1 and 6.2 mV off (copies of the comp_os deck with CSEL set for those modes, schematic). The cause has not been traced. In the whole circuit at ss_cold (selftest bench with THCL and THCH swept by hand, extracted core) the THCL comparison trips with the output common mode 2.2 to 4.7 mV above THCL, and with VREFCM moved 35 mV the right answer holds with at least 3 mV to spare (2 to 3 mV at ss_hot). The tester-mode rows are met at every corner, but these margins are smaller than the comparator's mismatch, so they bound the tester's common-mode accuracy.
 - **A `>` in a control-block `let` is read as a redirection.** The bench uses `gt`.
 - **6.0 uA asleep at ff_hot from the comparator's logic.** At ff, 1.98 V and 125 C an off PMOS leaks 220 nA per um of width at l = 0.15 um, 8.2 nA at 0.18 um, 1.15 nA at 0.20 um and 0.029 nA at 0.25 um, while an off NMOS of 0.15 um leaks 0.2 nA per um (single-device decks). Per-device currents of the sleep bench at ff_hot put 6.14 uA on the comparator's PMOS and 0.146 uA on the injector's, where the bench read 6.01 uA in all. Every logic PMOS of the comparator and the injector's driver PMOS are now 0.25 um long, and the sleep bench gives 0.065 uA at ff_hot. The precharge PMOS stay at 0.15 um, because they conduct while CFIRE is low, and the plate-switch PMOS leak towards the references, not VDD.
 - **Longer PMOS slowed the decision.** With every logic PMOS at 0.25 um and the same W/L, the decision time (comp_os.tcmp_ns) grew from 1.34 to 1.79 ns at tt and from 1.62 to 2.25 ns at ss_hot. The FIRE edge came 0.12 ns later behind 2.8 times the gate area, and the latch buffers turned on 0.2 to 0.3 ns later. The FIRE and FIREC drivers are now 8/0.25 um PMOS with a 1 um input NMOS, the latch buffers 1.2/0.18 um, the SR latch PMOS 1.7/0.25 um with 1 um set NMOS, which gives 1.28 ns at tt and 1.66 ns at ss_hot for 0.065 uA asleep at ff_hot instead of 0.042 uA.
+
+## Tester mode and sequencer
+
+- **Test output 5% short on the extracted core.** The selftest bench gave 0.950 V at tt and 0.944 V at ff_hot instead of 1.0 V, so the comparison against 0.95 V failed and PASS stayed low. The extracted harcap_amp carries about 30 fF of wiring from each summing node to its output in parallel with C_F (and C_I about 140 fF in the same proportion, so the gain stays 4.987), while the schematic C_T had no such share. With the schematic amplifier the same bench gave 0.998 V. C_T is now w = 12, l = 12.65 um (0.315 pF), and the selftest bench gives 1.000 V at tt and 0.994 V at ff_hot.
+- **A control-block vector hid a net.** `let done = ...` in the selftest deck replaced the vector of the net DONE, so the waveform file held a constant. The flags are named done_flag and pass_flag.
+- **The bridges read high before d_cosim runs.** DONE and PASS sit at the supply at t = 0, so a check of the last sample alone would pass a sequencer that never ran. The selftest figures require DONE to have been low first.
+- **Four flip-flops on the running clock drew 3.14 uA asleep.** With EN and TM each through two flip-flops on the free-running clock, the flow's power report gave 3.14 uA at ff_100C_1v95 (0.86 uA of it leakage) and 2.08 uA at tt_025C_1v80. Only EN's first stage now runs on the free-running clock, and its output also enables the clock gate, so the second stage and TM's stages see edges only from the wake-up on. TM is read one cycle after power-down is released, when both of its stages have been clocked. The logic draws 1.64 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80 asleep (flow bench, routed design).
+- **Clock tree buffers on the free-running clock.** The stock tree builder put 9 buffers on CLK, 3 of them delay buffers that balanced it against the gated branch, and all of them toggled while asleep (about 16 uA at ff_100C_1v95). The tree is built behind the clock gate only, from clkbuf_2 cells with no delay buffers and no dummy load.
+- **Hold buffers from the setup uncertainty.** The 0.5 ns clock uncertainty also applied to hold, and the flow inserted 39 to 43 hold buffers. The uncertainty is for setup only, and the flow's 0.1 ns hold margin stands for it on hold.
+- **OpenSTA crashes.** `sta::max_fanout_violation_count` segfaults on this design, so the flow bench counts slew and capacitance violations only. Power reported after timing in the same session, with the gate's arc disabled, segfaults in `Power::findActivity`, so each report is its own OpenROAD run.
+- **Slack in seconds.** `sta::worst_slack_cmd` returns seconds, and the first reports printed 0.0000 ns. The script scales to ns.
 
 ## Sleep current
 
