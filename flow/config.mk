@@ -6,6 +6,7 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(HARCAP_ROOT)/rtl/harcap_seq.sv $(HARCAP_ROOT)/flow/harcap_clock_gate_sky130hd.sv
 export SDC_FILE = $(HARCAP_ROOT)/flow/harcap_seq.sdc
+# The stock front end stops at a return in a function, which slang reads.
 export SYNTH_HDL_FRONTEND = slang
 
 export CORE_UTILIZATION = 30

@@ -26,8 +26,12 @@ module harcap_seq (
     localparam int CompareCycles = 4;
     localparam int DoneAt       = CompareAt + 4 * CompareCycles;
 
-    // Comparator answers of a good part: above 0.95 V, below 1.05 V, above THCL, below THCH
-    localparam logic [3:0] Expected = 4'b0110;
+    // Order of the comparisons and the answers of a good part, last comparison first
+    // The order is differential against 0.95 V, CM against THCL, CM against THCH, differential
+    // against 1.05 V. Each answer differs from the one before, and the dummy comparison leaves CQ
+    // high, so a comparator that stops deciding fails the test.
+    localparam logic [7:0] Order    = {2'd1, 2'd3, 2'd2, 2'd0};
+    localparam logic [3:0] Expected = 4'b1010;
 
     // Dummy comparison within the reset, in tester mode only
     localparam int PrimeAt = 2;
@@ -83,12 +87,12 @@ module harcap_seq (
             count_next = count + 6'd1;
     end
 
-    // comparison step, for the register updates below
+    // count windows and the comparison in progress
     function automatic logic in_window(input logic [5:0] value, input int first, input int last);
         return value >= 6'(first) && value <= 6'(last);
     endfunction
 
-    function automatic logic [1:0] comparison(input logic [5:0] value);
+    function automatic logic [1:0] step(input logic [5:0] value);
         if (value < 6'(CompareAt + CompareCycles))
             return 2'd0;
         else if (value < 6'(CompareAt + 2 * CompareCycles))
@@ -165,15 +169,15 @@ module harcap_seq (
                 INJ   <= count_next >= 6'(InjectAt);
                 CTRK  <= tracks(count_next) || in_window(count_next, PrimeAt, PrimeAt + 1);
                 CFIRE <= fires(count_next) || count_next == 6'(PrimeAt + 3);
-                CSEL  <= count_next >= 6'(CompareAt) ? comparison(count_next) : 2'd0;
+                CSEL  <= count_next >= 6'(CompareAt) ? Order[{step(count_next), 1'b0} +: 2] : 2'd0;
             end
 
             // Read each answer as its firing cycle ends
             if (tester && fires(count)) begin
-                pass_run <= pass_run && CQ == Expected[comparison(count)];
+                pass_run <= pass_run && CQ == Expected[step(count)];
                 if (count_next == 6'(DoneAt)) begin
                     DONE <= 1'b1;
-                    PASS <= pass_run && CQ == Expected[comparison(count)];
+                    PASS <= pass_run && CQ == Expected[step(count)];
                 end
             end
         end

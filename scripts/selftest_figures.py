@@ -12,9 +12,9 @@ COLUMNS = (
     "v(xdut.xcmp.arm)", "v(xdut.xcmp.armb)",
 )
 
-# Comparisons after the injection: two differential, then two common mode
-COMPARISONS = ("cq_thdl", "cq_thdh", "cq_thcl", "cq_thch")
-COMMON_MODE = (2, 3)
+# Comparisons after the injection, in the sequencer's order
+COMPARISONS = ("cq_thdl", "cq_thcl", "cq_thch", "cq_thdh")
+COMMON_MODE = (1, 2)
 
 
 def crossings(time, values, level, rising):

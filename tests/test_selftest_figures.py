@@ -25,7 +25,7 @@ def pulse(time, start, stop):
 
 
 def synthetic(plate_error=(2e-3, -3e-3), hold_errors=(1e-3, 4e-3), latch=1.0, done_at=2.8e-6, first_done=True,
-              answers=(0, 1, 1, 0)):
+              answers=(0, 1, 0, 1)):
     """A tester-mode run with the sequencer's timing and known plate and latch figures."""
     time = np.linspace(0, 2.9e-6, 29001)
     start = 0.126e-6
@@ -82,7 +82,8 @@ def test_known_figures():
     assert figures["t_done_us"] == pytest.approx(2.8005, abs=1e-3)
     assert figures["vod_v"] == pytest.approx(1.0, abs=1e-6)
     assert figures["vcm_v"] == pytest.approx(0.8, abs=1e-6)
-    assert [figures[name] for name in sf.COMPARISONS] == [0, 1, 1, 0]
+    assert [figures[name] for name in sf.COMPARISONS] == [0, 1, 0, 1]
+    assert (figures["cq_thcl"], figures["cq_thdh"]) == (1, 1)
     assert figures["track_err_p_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["track_err_n_mv"] == pytest.approx(-3.0, abs=0.01)
     assert figures["hold_err_mv"] == pytest.approx(4.0, abs=0.01)

@@ -18,10 +18,10 @@ module harcap_seq_tb;
     localparam int RstEdge   = PdEdge + RstFallAt;
     localparam int InjEdge   = PdEdge + InjectAt;
     localparam int DoneEdge  = PdEdge + DoneAt;
-    localparam int SleepEdge = 3;
 
-    // comparator answers of a good part, one per CSEL value
-    localparam logic [3:0] GoodAnswers = 4'b0110;
+    // CSEL of each comparison and the comparator answers of a good part, last comparison first
+    localparam logic [7:0] Order = {2'd1, 2'd3, 2'd2, 2'd0};
+    localparam logic [3:0] GoodAnswers = 4'b1010;
 
     logic       CLK = 1'b0;
     logic       RSTN = 1'b0;
@@ -140,7 +140,7 @@ module harcap_seq_tb;
         expect_inj   = tester && count >= InjectAt;
         expect_ctrk  = tester && tracking(count);
         expect_cfire = tester && firing(count);
-        expect_csel  = !tester || count < 37 ? 2'd0 : 2'((count - 37) / 4 > 3 ? 3 : (count - 37) / 4);
+        expect_csel  = !tester || count < 37 ? 2'd0 : Order[2 * ((count - 37) / 4 > 3 ? 3 : (count - 37) / 4) +: 2];
         expect_done  = tester && count == DoneAt;
         expect_pass  = expect_done && answers_right;
     endtask
@@ -238,6 +238,8 @@ module harcap_seq_tb;
             && CTRK === 1'b0 && CSEL === 2'd0 && CFIRE === 1'b0 && DONE === 1'b0 && PASS === 1'b0;
     endfunction
 
+    localparam int SleepEdge = 3;
+
     task automatic sleep_and_check(input string name);
         set_en(1'b0);
         wait_edges(SleepEdge - 1);
@@ -318,20 +320,20 @@ module harcap_seq_tb;
         $display("logic bench: differential below 0.95 V");
         analog.inject_target = 0.90;
         run_test("low differential", 1'b0);
-        check(answers === 4'b0111, $sformatf("low differential: answers %b", answers));
+        check(answers === 4'b1011, $sformatf("low differential: answers %b", answers));
         sleep_and_check("low differential");
 
         $display("logic bench: differential above 1.05 V");
         analog.inject_target = 1.10;
         run_test("high differential", 1'b0);
-        check(answers === 4'b0100, $sformatf("high differential: answers %b", answers));
+        check(answers === 4'b0010, $sformatf("high differential: answers %b", answers));
         sleep_and_check("high differential");
         analog.inject_target = 1.0;
 
         $display("logic bench: common mode below THCL");
         analog.cm_offset = -0.05;
         run_test("low common mode", 1'b0);
-        check(answers === 4'b0010, $sformatf("low common mode: answers %b", answers));
+        check(answers === 4'b1000, $sformatf("low common mode: answers %b", answers));
         sleep_and_check("low common mode");
 
         $display("logic bench: common mode above THCH");
@@ -396,6 +398,19 @@ module harcap_seq_tb;
             $sformatf("clock held: DONE %0.0f ns after EN, 1 us later than usual", done_rise_time - en_time));
         check(DONE === 1'b1 && PASS === 1'b1, "clock held: test passed");
         sleep_and_check("clock held");
+
+        // EN falling is acted on only through the synchroniser, so the clock must run on
+        $display("logic bench: EN dropped with the clock held");
+        wake(1'b1);
+        wait_edges(PdEdge + 30);
+        @(negedge CLK) clock_run = 1'b0;
+        held = {PD, RST, RSTX, READY, INJ, CTRK, CSEL, CFIRE, DONE, PASS};
+        #10 EN = 1'b0;
+        #(Period * 20);
+        check({PD, RST, RSTX, READY, INJ, CTRK, CSEL, CFIRE, DONE, PASS} === held, "EN drop, clock held: outputs hold");
+        clock_run = 1'b1;
+        wait_edges(SleepEdge);
+        #1 check(asleep_outputs(), "EN drop, clock held: asleep at the third edge once the clock runs");
 
         $display("logic bench: RSTN within a test");
         wake(1'b1);
