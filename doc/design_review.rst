@@ -205,14 +205,14 @@ devices and of one flip-flop from the cell library's SPICE netlist.
        than the 2.25 uA sleep limit on its own. The sleep bench cannot see it, because the
        sequencer runs in Icarus and draws nothing from VDD in ngspice.
      - serious
-     - Planned with the sequencer's flow: gate its clock while asleep with a clock-gate cell
-       enabled by EN or by the sequencer not yet being back in its sleep state, so a falling
-       EN still reaches the next edge. Only the clock gate's own pin then toggles (0.29 uA at
-       tt by hand). The logic's sleep current is then taken from the flow's power report
-       with that activity and added to the sleep row. Until then the row counts the analog
-       blocks and the bias source alone.
-     - sleep row (analog part, every corner); the logic's share stands in ``signoff/pending``
-       as ``sleep_logic_current``
+     - The sequencer's clock is gated while asleep by the cell library's clock gate, enabled
+       by EN's first synchroniser stage, by the awake state or by the sequencer not yet being
+       back in its sleep state. Only that first stage and the gate's clock pin toggle asleep.
+       The flow's power report on the routed design gives 1.64 uA at ff_100C_1v95 and
+       0.74 uA at tt_025C_1v80 for the logic, and the sleep budget of 2.25 uA is split into
+       0.25 uA for the analog blocks and 2.0 uA for the logic.
+     - sleep row (analog part, at most 0.25 uA, every corner); idd_sleep_logic (flow bench,
+       at most 2.0 uA)
 
 The review found no fault in the rest of the change. The 0.25 um driver PMOS leak 0.01 to
 0.85 nA per um of width at ff, 1.98 V and 125 C, against 37 to 224 nA for 0.15 um. The
@@ -222,3 +222,94 @@ bias when it is released, and no junction is forward biased on entering or leavi
 The mode-change sequence keeps the normal wake margin after its last rising EN. The bias
 settling with the real gate load, the deep n-well junctions and the CI time of the new
 benches were not checked in this review.
+
+Review of the tester mode and the sequencer
+-------------------------------------------
+
+The sequencer's tester mode, the two-stage synchronisers on EN and TM and the clock gate
+were reviewed with only the specification, the plan and a description of the change with
+its RTL as input. The review simulated the RTL in Icarus with its own benches (random EN
+and TM over 4000 wake-ups, clock stopped, no RSTN) and ran the stock flow, and it worked
+the analog cases from the plan's figures without transistor runs. The RTL it read still had
+both stages of each synchroniser on the free-running clock and took TM as power-down was
+released.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The stock flow's default front end stops at the first ``return`` in a function of the
+       RTL (``syntax error, unexpected TOK_ID`` at 1_1_yosys_canonicalize).
+     - moderate
+     - The flow's configuration selects the slang front end, which reads the RTL, and says
+       why.
+     - flow bench (flow_route, flow_setup, flow_hold)
+   * - 16
+     - A falling EN takes effect at the third rising CLK edge. If the host stops CLK 40 ns
+       after dropping EN, PD stays low and READY high until the clock runs again, so the
+       amplifier keeps drawing about 220 uA and VX floats past the 20 us window.
+     - moderate
+     - A port rule: CLK must run for three cycles after EN falls, stated in the datasheet.
+       An asynchronous sleep from EN was tried. With EN low from power-up its reset never
+       changes, so the registers of the Icarus reset test and of the whole-circuit benches
+       stayed unknown (11 unknown outputs), and it was withdrawn.
+     - logic bench (EN dropped with the clock held: outputs hold, asleep at the third edge
+       once the clock runs)
+   * - 17
+     - The common-mode window at ss_cold: with VREFCM moved 35 mV and THCL and THCH fixed,
+       the output CM sits 5 mV inside the window, while the comparator's CM trip points sit
+       5.1 and 6.2 mV off there. The review also estimated that the one-cycle switch-over
+       leaves up to 1.3 mV of kickback in a CM reading.
+     - moderate
+     - No circuit change. The selftest bench measures the P plate within 0.28 mV of OUTP as
+       a CM comparison fires (ff_hot, 0.02 mV at ss_cold), and PASS stays set with VREFCM
+       moved 35 mV each way at ss_cold and ss_hot. By hand sweeps of THCL and THCH on the
+       whole circuit at ss_cold, the THCL comparison trips with the CM 2.2 to 4.7 mV above
+       THCL. The datasheet gives the effective window.
+     - selftest_vrefcm_margin (ss_cold, ss_hot), selftest_cm_window (every corner)
+   * - 18
+     - The 1 us wake stretch loses up to 50 ns at the worst EN phase, because EN to PD is 104
+       to 149 ns. The 0.93 us figure at ff_hot came from one EN phase.
+     - minor
+     - No change. The wake bench was rerun at ff_hot with EN rising 1.5 ns after a CLK
+       edge (outside CI): see the note below the table.
+     - wake_1us (stretch), wake_cm (every corner)
+   * - 19
+     - TM captured at the same edge that first sees EN: with EN 1 ns before an edge and TM
+       1 ns after it, the part wakes without a test and DONE never rises.
+     - minor
+     - TM passes two stages on the gated clock and is read one cycle after power-down is
+       released, so it may rise up to one cycle after EN.
+     - logic bench (TM one cycle behind EN tested, two cycles behind not)
+   * - 20
+     - Without an RSTN pulse, a power-up state with the sleep flag set and the outputs awake
+       stops the gated clock and stays.
+     - minor
+     - None. RSTN is the sequencer's reset and must be pulsed after power-up, as the
+       datasheet says.
+     - reset test (logic bench)
+   * - 21
+     - The expected answers 0, 1, 1, 0 let a comparator that stops deciding at the third
+       firing pass, because the third answer equals the second.
+     - minor
+     - The comparisons run in the order CSEL 0, 2, 3, 1 with expected answers 0, 1, 0, 1, and
+       the dummy comparison leaves CQ high, so every firing must flip CQ.
+     - logic bench, selftest
+
+For case 18 the wake bench was run at ff_hot with EN rising 27.5 ns into the run, 1.5 ns
+after a rising CLK edge, in a copy of the project (``signoff sim`` of the wake bench,
+extracted core). The output common mode settled 0.980 us after the start of the run,
+0.953 us after EN, against 0.930 us with EN 20 ns ahead of the edge. The 1 us stretch is
+met at both phases, by 20 ns at worst on the bench's own time base.
+
+The review found no fault in the counts of the sequence, the answers and PASS, the dummy
+comparison, the clock gate's enable timing, TM or EN changing within a window, short EN
+pulses, RSTN, the settling of the 1.0 V step and of the comparator's plates, or the
+differential window. It did not check the comparator's netlist, the charge injected at
+the release of RST, or the logic's power.
