@@ -6,20 +6,22 @@ harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F
 
 You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a step at the input settles to 0.1% within 0.25 us.
 
-Drop EN to end the window. At the next clock edge after synchronisation, harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the two synchronisers stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
+Drop EN to end the window, and keep CLK running for three more cycles. At the third rising edge harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the first stage of EN's synchroniser and the clock gate stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
 
 The sensor must present its signal as a differential voltage on INP and INN through its own capacitance. The benches model it as 3 pF in series and 1 pF to VSS on each side. Each output drives 2 pF and the comparator's input network.
 
 ### Tester mode
 
-Hold TM high before EN rises. TM is read once, as power-down is released, and a change later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T (0.3 pF a side) from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow.
+Raise TM together with EN, or up to one clock cycle after it. TM is read once, one cycle after power-down is released, and a change later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T (0.3 pF a side) from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
 
-| CSEL | Comparison | Comparator answer CQ of a good part |
-|---|---|---|
-| 0 | OUTP - OUTN against THDLP - THDLN (0.95 V) | 0 (above) |
-| 1 | OUTP - OUTN against THDHP - THDHN (1.05 V) | 1 (below) |
-| 2 | (OUTP + OUTN)/2 against THCL (VREFCM - 40 mV) | 1 (above) |
-| 3 | (OUTP + OUTN)/2 against THCH (VREFCM + 40 mV) | 0 (below) |
+| Order | CSEL | Comparison | Comparator answer CQ of a good part |
+|---|---|---|---|
+| 1 | 0 | OUTP - OUTN against THDLP - THDLN (0.95 V) | 0 (above) |
+| 2 | 2 | (OUTP + OUTN)/2 against THCL (VREFCM - 40 mV) | 1 (above) |
+| 3 | 3 | (OUTP + OUTN)/2 against THCH (VREFCM + 40 mV) | 0 (below) |
+| 4 | 1 | OUTP - OUTN against THDHP - THDHN (1.05 V) | 1 (below) |
+
+Every answer differs from the one before it, and the dummy comparison leaves CQ high, so a comparator that stops deciding fails the test.
 
 DONE rises about 2.8 us after EN, and PASS rises with it if all four answers were as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
 
@@ -46,7 +48,7 @@ DONE rises about 2.8 us after EN, and PASS rises with it if all four answers wer
 | DONE | output | Tester-mode sequence finished |
 | PASS | output | All four tester-mode comparisons as expected |
 
-EN and TM may come from another clock domain or a pin, because each passes two flip-flops before use. RSTN must be pulsed low after power-up, because the sequencer's registers are undefined until then.
+EN and TM may come from another clock domain or a pin, because each passes two flip-flops before use. RSTN must be pulsed low after power-up, because the sequencer's registers are undefined until then. CLK must run while harcap is awake and for three cycles after EN falls, because a falling EN is acted on through the synchroniser.
 
 ## Operating conditions
 
