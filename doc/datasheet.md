@@ -23,6 +23,8 @@ Raise TM together with EN, or up to one clock cycle after it. TM is read once, o
 
 Every answer differs from the one before it, and the dummy comparison leaves CQ high, so a comparator that stops deciding fails the test.
 
+The differential window of +-50 mV is wide against the comparator's offset (sigma 2.24 mV, comp_os over 30 samples at tt). The common-mode window of +-40 mV is narrowed by the comparator's trip errors in its common-mode setting. At ss_cold the THCL comparison trips with the output common mode 2.2 to 4.7 mV above THCL (whole circuit, THCL and THCH swept by hand on the selftest bench), and with VREFCM moved 35 mV each way PASS stays set at ss_cold and ss_hot with 2 to 3 mV to spare.
+
 DONE rises about 2.8 us after EN, and PASS rises with it if all four answers were as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
 
 ![Tester-mode sequence at tt](selftest.png)
