@@ -23,7 +23,7 @@ module harcap_seq (
     localparam int InjectAt     = ResetCycles + 1;
     localparam int SettleCycles = 20;
     localparam int CompareAt    = InjectAt + SettleCycles;
-    localparam int CompareCycles = 4;
+    localparam int CompareCycles = 4;    // the phase decode below reads count[1:0]
     localparam int DoneAt       = CompareAt + 4 * CompareCycles;
 
     // Order of the comparisons and the answers of a good part, last comparison first
@@ -39,7 +39,7 @@ module harcap_seq (
     logic [1:0] en_sync;
     logic [1:0] tm_sync;
     logic       awake;
-    logic       asleep;
+    logic       at_rest;
     logic       gated_clk;
 
     logic [5:0] count;
@@ -49,8 +49,8 @@ module harcap_seq (
 
     // synchronise EN
     // Only the first stage runs on the free-running clock, so that flip-flop and the clock gate
-    // are all that toggle while asleep. Its output enables the gate and has half a cycle to settle
-    // before the gate's latch closes.
+    // are all that toggle while asleep. Its output enables the gate and has until the next rising
+    // edge to settle, when the gate's latch closes.
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN)
             en_sync[0] <= 1'b0;
@@ -71,9 +71,14 @@ module harcap_seq (
     assign awake = en_sync[1];
 
     // stop the clock while asleep
+    // The gate stays open until every register but TM's synchroniser holds its sleep value, so
+    // any state reached without RSTN returns to sleep while EN is low.
+    assign at_rest = PD && RST && RSTX && !READY && !INJ && !CTRK && CSEL == 2'd0 && !CFIRE
+        && !DONE && !PASS && count == '0 && !tester && !pass_run;
+
     harcap_clock_gate clock_gate (
         .CLK   (CLK),
-        .ENABLE(en_sync[0] || awake || !asleep),
+        .ENABLE(en_sync[0] || awake || !at_rest),
         .GCLK  (gated_clk)
     );
 
@@ -131,7 +136,6 @@ module harcap_seq (
             count    <= '0;
             tester   <= 1'b0;
             pass_run <= 1'b0;
-            asleep   <= 1'b1;
         end else if (!awake) begin
             PD       <= 1'b1;
             RST      <= 1'b1;
@@ -146,10 +150,8 @@ module harcap_seq (
             count    <= '0;
             tester   <= 1'b0;
             pass_run <= 1'b0;
-            asleep   <= 1'b1;
         end else begin
             PD     <= 1'b0;
-            asleep <= 1'b0;
             RSTX   <= count_next < 6'(ResetCycles - 1);
             RST    <= count_next < 6'(ResetCycles);
             READY  <= count_next >= 6'(ResetCycles);

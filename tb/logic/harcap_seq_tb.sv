@@ -198,7 +198,9 @@ module harcap_seq_tb;
     // compare the outputs with the prediction in the middle of every low phase
     int mismatches_shown = 0;
 
-    always @(negedge CLK) begin
+    logic compare_on = 1'b1;
+
+    always @(negedge CLK) if (compare_on) begin
         logic same;
         same = PD === expect_pd && RST === expect_rst && RSTX === expect_rstx
             && READY === expect_ready && INJ === expect_inj && CTRK === expect_ctrk
@@ -280,6 +282,29 @@ module harcap_seq_tb;
         check(gated_edges == 0, "asleep: gated clock stopped");
         check(dut.count === 6'd0 && asleep_outputs(), "asleep: registers hold");
         check(dut.en_sync === 2'b00 && dut.tm_sync === 2'b00, "asleep: synchronisers hold a low EN and TM");
+
+        // Registers upset while asleep, as after a power-up without RSTN, must return to sleep.
+        // A released register keeps its forced value until the design assigns it again.
+        $display("logic bench: registers upset while asleep");
+        compare_on = 1'b0;
+        force dut.READY = 1'b1;
+        force dut.INJ = 1'b1;
+        force dut.DONE = 1'b1;
+        force dut.PASS = 1'b1;
+        force dut.RST = 1'b0;
+        #1;
+        release dut.READY;
+        release dut.INJ;
+        release dut.DONE;
+        release dut.PASS;
+        release dut.RST;
+        check(READY === 1'b1 && DONE === 1'b1 && RST === 1'b0, "upset: registers hold the upset until an edge");
+        wait_edges(2);
+        #1 check(asleep_outputs(), "upset: asleep again within two edges");
+        gated_edges = 0;
+        wait_edges(10);
+        check(gated_edges == 0, "upset: gated clock stopped again");
+        compare_on = 1'b1;
 
         $display("logic bench: wake-up");
         tester_activity = 1'b0;
