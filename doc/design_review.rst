@@ -313,3 +313,69 @@ comparison, the clock gate's enable timing, TM or EN changing within a window, s
 pulses, RSTN, the settling of the 1.0 V step and of the comparator's plates, or the
 differential window. It did not check the comparator's netlist, the charge injected at
 the release of RST, or the logic's power.
+
+Review of the repaired sequencer
+--------------------------------
+
+The sequencer as repaired after cases 15 to 21 (only EN's first synchroniser stage on the
+free-running clock, TM read one cycle after the release of power-down, the comparisons in
+the order 0, 2, 3, 1) was reviewed again by a fresh reviewer, with only the specification,
+the plan, a description of the change and its RTL as input. The review compared the RTL with
+a copy whose registers all run on the free-running clock over about 1.2 million cycles of
+random EN, TM, RSTN and CQ, with no output mismatch, mapped it onto the cell library, and
+worked the analog cases from the plan's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The logic's sleep current is shown only at the cell library's hottest Liberty, 100 C.
+       Extrapolating its leakage from the kit's libraries to 125 C and 1.98 V gives 2.7 to
+       4.4 uA for harcap asleep, against the 2.25 uA budget.
+     - moderate
+     - The routed netlist is simulated on the cell library's transistors at every corner
+       asleep (sleep_logic bench).
+     - idd_sleep_logic_cells (every corner)
+   * - 23
+     - Without an RSTN pulse, a power-up state with the sleep flag set and other registers
+       awake (RST low, INJ, DONE and PASS high) stops the gated clock and stays while EN is
+       low, with a false DONE and PASS.
+     - minor
+     - The clock gate stays open until every register but TM's synchroniser holds its sleep
+       value, so such a state returns to sleep within two edges.
+     - logic bench (registers upset while asleep)
+   * - 24
+     - The kickback of the P plate onto OUTP at the switch-over of a common-mode comparison
+       (about 10 mV) has one cycle to decay, which explains the 2.2 to 4.7 mV trip error at
+       ss_cold. With VREFCM 35 mV low, 0.3 to 2.8 mV of the window is left against a
+       common-mode offset sigma of 2 to 2.5 mV.
+     - minor
+     - No change. The rows with VREFCM moved 35 mV are met at the nominal offset, parts
+       within the specification's 20 mV common-mode limit pass with at least 6 sigma, and
+       the datasheet gives the effective window. A two-cycle switch-over for the
+       common-mode comparisons was not built.
+     - selftest_vrefcm_margin, selftest_cm_window
+   * - 25
+     - CompareCycles looks adjustable, but the phase decode reads the count's two low bits,
+       so any other value breaks the sequence without a warning.
+     - minor
+     - The parameter's comment says that the decode reads the two low bits.
+     - logic bench
+   * - 26
+     - The stock flow's default front end cannot read the RTL, and a TM that follows EN by
+       up to a cycle is lost when EN's first synchroniser stage resolves late.
+     - minor
+     - The flow selects the slang front end (case 15). The datasheet asks for TM no later
+       than EN.
+     - flow bench; datasheet
+
+The review found no fault in the sequence's timing, the handling of falling EN, short EN
+pulses, TM left high from a previous window, RSTN, the clock gate (no glitch, gating checks
+met on the mapped netlist) or the metastability of the gate's enable. It did not run
+transistor-level benches, the full flow or the power report.

@@ -12,7 +12,7 @@ The sensor must present its signal as a differential voltage on INP and INN thro
 
 ### Tester mode
 
-Raise TM together with EN, or up to one clock cycle after it. TM is read once, one cycle after power-down is released, and a change later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T (0.3 pF a side) from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
+Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T (0.3 pF a side) from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
 
 | Order | CSEL | Comparison | Comparator answer CQ of a good part |
 |---|---|---|---|
