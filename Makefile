@@ -17,8 +17,9 @@ at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
 COSIM := build/rtl/harcap_seq_cosim.vvp
 PYDEPS := build/python.stamp
+MODEL_OSDI := build/model/harcap.osdi
 
-.PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model clean
+.PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model thd clean
 
 all: rtl
 
@@ -46,7 +47,7 @@ pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -v tests
 
 # run every configuration whole, then show what stays open
-signoff: rtl layout $(PYDEPS)
+signoff: rtl layout $(MODEL_OSDI) $(PYDEPS)
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
@@ -72,12 +73,29 @@ selftest:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+$(MODEL_OSDI): model/harcap.va
+	mkdir -p $(dir $@)
+	openvaf model/harcap.va -o $@
+
+model: $(MODEL_OSDI) $(PYDEPS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner) $(at_temp)
 
 clean:
 	rm -rf build
+
+# One transistor-level period of the 1.6 Vpp, 50 kHz sine beside the model's, outside CI
+THD_CORNERS := tt ss_hot
+THD_DIR := build/thd
+
+thd: $(MODEL_OSDI) $(PYDEPS)
+	rm -rf $(THD_DIR)
+	mkdir -p $(THD_DIR)
+	@for corner in $(THD_CORNERS); do \
+	  echo "$(SIGNOFF) sim model/thd.toml model_thd --corner $$corner"; \
+	  $(SIGNOFF) sim model/thd.toml model_thd --corner $$corner --out $(THD_DIR)/$$corner > $(THD_DIR)/$$corner.log 2>&1; \
+	  status=$$?; cat $(THD_DIR)/$$corner.log; [ $$status -eq 0 ] || exit $$status; \
+	done
+	$(PYTHON) scripts/model_bench.py --table $(foreach corner,$(THD_CORNERS),$(THD_DIR)/$(corner).log) > model/thd.md
 
 # Corner crossings and mismatch away from typical, outside CI
 JOBS ?= 2

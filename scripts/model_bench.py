@@ -25,7 +25,7 @@ SETTLE_FINAL = (3.5e-6, 4.0e-6)
 SINE_FREQUENCY = 50e3
 SINE_VPP = 1.6
 SINE_AT = 2.0e-6
-GAIN = 5.0
+THD_CIRCUIT_DELAY = 2.0e-6
 DIVIDER = 3.0 / 7.0
 
 # Characterisation
@@ -119,7 +119,7 @@ CHARACTERISE = """harcap amplifier held at its reset point, for the model's fit
 .include "<netlist>"
 .include "<tb>/references.inc"
 .include "<tb>/released_blocks.inc"
-.param sum_dm=1 out_dm=0 out_cm=0 pin_dm=0
+.param sum_dm=1 out_dm=0 out_cm=0 pin_dm=0 vx_drive=0 lvx=1e12
 
 XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn harcap_amp
 
@@ -131,9 +131,10 @@ VOUTN outn 0 dc {vrefcm} ac {-out_dm/2+out_cm}
 VINP inp 0 dc {vcmi} ac {pin_dm/2}
 VINN inn 0 dc {vcmi} ac {-pin_dm/2}
 
-* VX at VB for the operating point, free above a few hertz
+* VX at VB for the operating point, free above a few hertz unless driven
 BVX vx_dc 0 V = v(vb)
-LVX vx vx_dc 1e12
+VVX vx_ac vx_dc dc 0 ac {vx_drive}
+LVX vx vx_ac {lvx}
 
 .options reltol=1e-4
 .control
@@ -171,7 +172,19 @@ save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
 ac dec 20 1k 1g
 wrdata ac_pin.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
 
-* step the gates apart and back
+* drive VX
+alterparam pin_dm=0
+alterparam vx_drive=1
+alterparam lvx=1e-15
+reset
+save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
+ac dec 20 1k 1g
+wrdata ac_vx.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
+
+* step the gates apart and back, VX free again
+alterparam vx_drive=0
+alterparam lvx=1e12
+reset
 save i(VOUTP) i(VOUTN)
 tran 0.5n 600n 0 1n
 let iside = (i(VOUTN) - i(VOUTP))/2
@@ -298,8 +311,8 @@ wrdata <data> v(outp) v(outn)
 """
 
 
-def sensor(kind):
-    """Sensor and loads for a differential step or sine at the pins."""
+def sensor(kind, amplitude=None):
+    """Sensor and loads for a differential step, or a sine of the given amplitude a side."""
     if kind == "step":
         level = STEP_PINS / DIVIDER / 2
         shape = "PWL(0 0 {at} 0 {edge} {level})"
@@ -307,22 +320,21 @@ def sensor(kind):
         positive = shape.format(at=at, edge=edge, level=level)
         negative = shape.format(at=at, edge=edge, level=-level)
     else:
-        amplitude = SINE_VPP / 2 / GAIN / DIVIDER / 2
         positive = f"SIN(0 {amplitude:.6g} {SINE_FREQUENCY:g} {SINE_AT:g})"
         negative = f"SIN(0 {-amplitude:.6g} {SINE_FREQUENCY:g} {SINE_AT:g})"
     return fill(SENSOR, excitation=positive, excitation_n=negative)
 
 
-def circuit_deck(header, netlist, kind, stop, data):
+def circuit_deck(header, netlist, kind, stop, data, amplitude=None):
     title = "harcap after a reset, 0.5 V differential step" if kind == "step" else "harcap after a reset, 1.6 Vpp sine at 50 kHz"
-    return fill(CIRCUIT, title=title, header=header, netlist=netlist, top=top_level(), tb=TB, sensor=sensor(kind),
+    return fill(CIRCUIT, title=title, header=header, netlist=netlist, top=top_level(), tb=TB, sensor=sensor(kind, amplitude),
                 stop=f"{stop:g}", tmax="2n" if kind == "step" else "5n", data=data)
 
 
-def model_deck(parameters, vdd, references, kind, stop, data):
+def model_deck(parameters, vdd, references, kind, stop, data, amplitude=None):
     title = "harcap model, 0.5 V differential step" if kind == "step" else "harcap model, 1.6 Vpp sine at 50 kHz"
-    cards = " ".join(f"{name}={value:.8g}" for name, value in parameters.items() if name != "r_out_measured")
-    return fill(MODEL, title=title, vdd=vdd, vrefcm=references["vrefcm"], vcmi=references["vcmi"], sensor=sensor(kind), parameters=cards, osdi=OSDI,
+    cards = " ".join(f"{name}={value:.8g}" for name, value in parameters.items() if name not in ("r_out_measured", "f_cm_measured"))
+    return fill(MODEL, title=title, vdd=vdd, vrefcm=references["vrefcm"], vcmi=references["vcmi"], sensor=sensor(kind, amplitude), parameters=cards, osdi=OSDI,
                 stop=f"{stop:g}", tmax="2n" if kind == "step" else "5n", data=data)
 
 
@@ -352,15 +364,18 @@ def read_references():
 
 def fit(folder, header, netlist, vrefcm, vdd):
     """Run the amplifier's characterisation and return the model's parameters."""
-    progress("characterising the amplifier (four AC runs and a step)")
+    progress("characterising the amplifier (five AC runs and a step)")
     run_deck(folder, "characterise", fill(CHARACTERISE, header=header, netlist=netlist, tb=TB, slew=SLEW_STEP),
-             ["ac_sum.dat", "ac_out.dat", "ac_cm.dat", "ac_pin.dat", "slew.dat"])
+             ["ac_sum.dat", "ac_out.dat", "ac_cm.dat", "ac_pin.dat", "ac_vx.dat", "slew.dat"])
     names = ["i(vsump)", "i(vsumn)", "i(voutp)", "i(voutn)", "i(vinp)", "i(vinn)"]
     runs = {}
-    for run in ("sum", "out", "cm", "pin"):
+    for run in ("sum", "out", "cm", "pin", "vx"):
         freq, columns = mf.read_columns(os.path.join(folder, f"ac_{run}.dat"), "frequency", names, complex_values=True)
         runs[run] = {name[2:-1]: values for name, values in columns.items()}
-    parameters = mf.ota_fit(freq, runs["sum"], runs["out"], runs["cm"], runs["pin"])
+    parameters = mf.ota_fit(freq, runs["sum"], runs["out"], runs["cm"], runs["pin"], runs["vx"])
+    if not parameters["f_cm_measured"]:
+        progress(f"the sinks' transconductance stays above half up to {parameters['f_cm']:g} Hz, "
+                 "so the model's CM pole is put there and not printed")
     time, columns = mf.read_columns(os.path.join(folder, "slew.dat"), "time", ["iside"])
     parameters["i_max"] = mf.slew_fit(time, columns["iside"], SLEW_UP, SLEW_DOWN)
 
@@ -390,6 +405,12 @@ def step_figures(folder, data):
     return mf.settle_time(time, differential, STEP_AT, SETTLE_BEFORE, SETTLE_FINAL)
 
 
+def sine_amplitude(step):
+    """Excitation a side for SINE_VPP at the output, from the model's step for STEP_PINS."""
+    excitation_step = 2 * STEP_PINS / DIVIDER / 2
+    return SINE_VPP / 2 / (step / excitation_step) / 2
+
+
 def sine_figures(folder, data, start, periods):
     time, columns = mf.read_columns(os.path.join(folder, data), "time", ["v(outp)", "v(outn)"])
     differential = columns["v(outp)"] - columns["v(outn)"]
@@ -400,7 +421,7 @@ def bench(folder, header, netlist, vdd):
     references = read_references()
     parameters = fit(folder, header, netlist, references["vrefcm"], vdd)
     check_sensible(parameters, references["vrefcm"], vdd)
-    progress("fitted " + ", ".join(f"{name} {value:.4g}" for name, value in parameters.items()))
+    progress("fitted " + ", ".join(f"{name} {value:.4g}" for name, value in parameters.items() if name != "f_cm_measured"))
 
     progress("stepping the transistors")
     stop = SETTLE_FINAL[1]
@@ -414,7 +435,9 @@ def bench(folder, header, netlist, vdd):
     progress("driving the model with the sine")
     start, periods = SINE_AT + 1 / SINE_FREQUENCY, 3
     stop = start + periods / SINE_FREQUENCY
-    run_deck(folder, "model_sine", model_deck(parameters, vdd, references, "sine", stop, "model_sine.dat"), ["model_sine.dat"])
+    amplitude = sine_amplitude(step_model)
+    run_deck(folder, "model_sine", model_deck(parameters, vdd, references, "sine", stop, "model_sine.dat", amplitude),
+             ["model_sine.dat"])
     thd_dbc, vpp = sine_figures(folder, "model_sine.dat", start, periods)
 
     figures = {
@@ -425,6 +448,7 @@ def bench(folder, header, netlist, vdd):
         "step_circuit_v": step_circuit,
         "thd_dbc": thd_dbc,
         "thd_vpp": vpp,
+        "cap_gain": parameters["c_in"] / parameters["c_fb"],
         "c_in_pf": parameters["c_in"] * 1e12,
         "c_fb_pf": parameters["c_fb"] * 1e12,
         "c_sum_pf": parameters["c_sum"] * 1e12,
@@ -444,9 +468,79 @@ def bench(folder, header, netlist, vdd):
         "v_bend_soft_high_mv": parameters["v_bend_soft_high"] * 1e3,
         "v_bend_soft_low_mv": parameters["v_bend_soft_low"] * 1e3,
         "gm_cm_ms": parameters["gm_cm"] * 1e3,
-        "f_cm_mhz": parameters["f_cm"] * 1e-6,
     }
+    if parameters["f_cm_measured"]:
+        figures["f_cm_mhz"] = parameters["f_cm"] * 1e-6
     return figures, parameters
+
+
+def thd_comparison(folder, header, netlist, vdd):
+    """One transistor-level period of the sine beside the model's, at this corner."""
+    references = read_references()
+    parameters = fit(folder, header, netlist, references["vrefcm"], vdd)
+    check_sensible(parameters, references["vrefcm"], vdd)
+    period = 1 / SINE_FREQUENCY
+    start = SINE_AT + THD_CIRCUIT_DELAY
+
+    progress("stepping the model for its gain")
+    run_deck(folder, "model_step", model_deck(parameters, vdd, references, "step", SETTLE_FINAL[1], "model_step.dat"),
+             ["model_step.dat"])
+    _, step_model = step_figures(folder, "model_step.dat")
+    amplitude = sine_amplitude(step_model)
+
+    progress("driving the transistors with the sine (one period)")
+    run_deck(folder, "circuit_sine", circuit_deck(header, netlist, "sine", start + period, "circuit_sine.dat", amplitude),
+             ["circuit_sine.dat"])
+    thd_circuit, vpp_circuit = sine_figures(folder, "circuit_sine.dat", start, 1)
+
+    progress("driving the model with the sine")
+    later, periods = SINE_AT + period, 3
+    run_deck(folder, "model_sine", model_deck(parameters, vdd, references, "sine", later + periods * period, "model_sine.dat",
+                                              amplitude), ["model_sine.dat"])
+    thd_model, vpp_model = sine_figures(folder, "model_sine.dat", start, 1)
+    thd_model_periods, _ = sine_figures(folder, "model_sine.dat", later, periods)
+    return {
+        "thd_circuit_dbc": thd_circuit,
+        "thd_model_dbc": thd_model,
+        "thd_model_3_periods_dbc": thd_model_periods,
+        "vpp_circuit": vpp_circuit,
+        "vpp_model": vpp_model,
+    }
+
+
+def thd_table(logs):
+    """The THD comparison as markdown, from the logs of make thd."""
+    rows = []
+    for path in logs:
+        with open(path) as handle:
+            found = [line for line in handle if line.startswith("model_thd ")]
+        if len(found) != 1:
+            raise BenchError(f"{path} holds {len(found)} result lines of model_thd")
+        corner, _, values = found[0].partition(": ")
+        figures = dict(item.split("=") for item in values.strip().split(", "))
+        missing = {"thd_circuit_dbc", "thd_model_dbc", "thd_model_3_periods_dbc", "vpp_circuit", "vpp_model"} - set(figures)
+        if missing:
+            raise BenchError(f"{path} lacks {', '.join(sorted(missing))}")
+        rows.append((corner.split()[1], {name: float(value) for name, value in figures.items()}))
+    lines = [
+        "# Distortion of the model against the transistors",
+        "",
+        "Generated by `make thd` (scripts/model_bench.py --table); do not edit.",
+        "",
+        "Each corner runs `signoff sim model/thd.toml model_thd --corner CORNER`. The model is fitted at that corner",
+        "as in the model bench. The transistor run is harcap after a reset, with harcap_amp and harcap_replica",
+        "extracted from their layout (capacitance only) and the other blocks as schematics, driven through the",
+        f"sensor with a 50 kHz sine for 1.6 Vpp differential output from {SINE_AT * 1e6:g} us. One period from",
+        f"{(SINE_AT + THD_CIRCUIT_DELAY) * 1e6:g} us is taken from the transistors and from the model, and the model",
+        "also gives three periods after its first. THD sums the second to the ninth harmonic of the differential output.",
+        "",
+        "| Corner | THD transistors (dBc) | THD model, same period (dBc) | THD model, three periods (dBc) | Vpp transistors | Vpp model |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, figures in rows:
+        lines.append(f"| {corner} | {figures['thd_circuit_dbc']:.1f} | {figures['thd_model_dbc']:.1f} | "
+                     f"{figures['thd_model_3_periods_dbc']:.1f} | {figures['vpp_circuit']:.3f} | {figures['vpp_model']:.3f} |")
+    return "\n".join(lines) + "\n"
 
 
 def environment(name):
@@ -458,7 +552,16 @@ def environment(name):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Fit the Verilog-A model and compare its step with the transistors'")
-    parser.parse_args(argv[1:])
+    parser.add_argument("--thd", action="store_true", help="compare one transistor-level period of the sine instead")
+    parser.add_argument("--table", nargs="+", metavar="LOG", help="write the THD comparison of these make thd logs")
+    arguments = parser.parse_args(argv[1:])
+    if arguments.table:
+        try:
+            sys.stdout.write(thd_table(arguments.table))
+        except (BenchError, OSError, ValueError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        return 0
     started = clock.monotonic()
     try:
         if not os.path.isfile(OSDI):
@@ -468,7 +571,10 @@ def main(argv):
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
         progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}")
-        figures, _ = bench(folder, header, netlist, vdd)
+        if arguments.thd:
+            figures = thd_comparison(folder, header, netlist, vdd)
+        else:
+            figures, _ = bench(folder, header, netlist, vdd)
     except (BenchError, FigureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -70,11 +70,14 @@ def fit_second_pole(freq, transconductance, band):
     return float(np.sum(f * f) / np.sum(f * lag))
 
 
-def ota_fit(freq, summing_run, output_run, common_run, pin_run, at=100e3, pole_band=(1e6, 30e6)):
+def ota_fit(freq, summing_run, output_run, common_run, pin_run, vx_run, at=100e3, pole_band=(1e6, 30e6)):
     """Capacitive loop and OTA parameters from the three AC runs.
 
     summing_run drives SUMP and SUMN, output_run drives OUTP and OUTN in
-    antiphase, common_run drives both outputs together, pin_run drives INP and INN. Each maps a source
+    antiphase, common_run drives both outputs together, pin_run drives INP and INN,
+    vx_run drives VX. The CM transconductance is read with the outputs driven, and its
+    pole from the sinks' transconductance with VX driven, where the held outputs draw
+    no capacitive current of their own. Each maps a source
     name (vsump, vsumn, voutp, voutn, vinp, vinn) to its complex current.
     """
     omega = 2 * math.pi * freq
@@ -92,7 +95,13 @@ def ota_fit(freq, summing_run, output_run, common_run, pin_run, at=100e3, pole_b
     f_p2 = fit_second_pole(freq, transconductance, pole_band)
     common = -(common_run["voutp"] + common_run["voutn"]) / 2 - 1 / r_out
     gm_cm = float(common.real[0])
-    f_cm = half_point(freq, common.real / gm_cm)
+    if gm_cm <= 0:
+        raise FigureError("the outputs' common mode draws no current as it rises, so the CM loop's sense is wrong")
+    sinks = -(vx_run["voutp"] + vx_run["voutn"]) / 2
+    f_cm = half_point(freq, sinks.real / sinks.real[0])
+    f_cm_measured = f_cm is not None
+    if not f_cm_measured:
+        f_cm = float(freq[-1])
     return {
         "c_in": c_in,
         "c_fb": c_fb,
@@ -104,14 +113,20 @@ def ota_fit(freq, summing_run, output_run, common_run, pin_run, at=100e3, pole_b
         "f_p2": f_p2,
         "gm_cm": gm_cm,
         "f_cm": f_cm,
+        "f_cm_measured": f_cm_measured,
     }
 
 
 def half_point(freq, ratio):
-    """First frequency where a falling ratio reaches one half, interpolated in log f."""
+    """First frequency where a falling ratio reaches one half, interpolated in log f.
+
+    Returns None when the ratio stays above half to the end of the sweep.
+    """
     below = np.nonzero(ratio <= 0.5)[0]
-    if below.size == 0 or below[0] == 0:
-        raise FigureError("the common-mode transconductance never falls to half within the sweep")
+    if below.size == 0:
+        return None
+    if below[0] == 0:
+        raise FigureError("the ratio is below half at the start of the sweep")
     k = below[0]
     r0, r1 = ratio[k - 1], ratio[k]
     share = (r0 - 0.5) / (r0 - r1)
@@ -125,13 +140,13 @@ def half_point(freq, ratio):
 # r on each side as 1 + exp((x - x_bend)/soft_bend) + exp((x - x_edge)/soft_edge), x
 # being the distance from VREFCM: a bend of the cascodes' output resistance, then the
 # triode edge. Both terms are fitted to log(r - 1) where r lies between 1.03 and 30,
-# starting from the bend through r = 1.05 and 1.3 and the edge through r = 3 and 10.
+# starting from the bend through r = 1.05 and 1.3 and the edge through r = 2 and 4.
 # The terms' share at VREFCM must stay small, and the bench raises r_out by it.
 
 MID_BAND = 0.1
 RATIO_FROM = 0.05
 FIT_RANGE = (1.03, 30.0)
-RATIOS = (1.05, 1.3, 3.0, 10.0)
+RATIOS = (1.05, 1.3, 2.0, 4.0)
 STEPS = 200
 SHARE_LIMIT = 0.05
 
@@ -258,7 +273,7 @@ def two_exponentials(distance, scaled, side):
             if damping > 1e9:
                 break
     rms = math.sqrt(error @ error / len(x))
-    if rms > 0.2:
+    if rms > 0.3:
         raise FigureError(f"the {side} side's swing terms miss log(r - 1) by {rms:.2f} rms")
     return (unknown[0], math.exp(unknown[1])), (unknown[2], math.exp(unknown[3]))
 

@@ -37,7 +37,9 @@ def ac_runs(p=KNOWN):
                "vinp": zero, "vinn": zero}
     commons = {name: zero for name in SOURCES} | {"voutp": -common, "voutn": -common}
     pin = {name: zero for name in SOURCES} | {"vinp": -pins / 2, "vinn": pins / 2}
-    return freq, summing, outputs, commons, pin
+    sinks = 0.6e-3 / (1 + 1j * freq / p["f_cm"]) - jw * 0.9e-12
+    vx = {name: zero for name in SOURCES} | {"voutp": -sinks, "voutn": -sinks}
+    return freq, summing, outputs, commons, pin, vx
 
 
 def test_ota_fit_recovers_known_parameters():
@@ -52,10 +54,10 @@ def test_ota_fit_follows_a_doubled_gm_and_rejects_a_swapped_sense():
     print("doubling gm, then swapping the outputs of the summing-node run")
     found = mf.ota_fit(*ac_runs(KNOWN | {"gm": 1.6e-3}))
     assert found["gm"] == pytest.approx(1.6e-3, rel=1e-3)
-    freq, summing, outputs, commons, pins = ac_runs()
+    freq, summing, outputs, commons, pins, vx = ac_runs()
     summing["voutp"], summing["voutn"] = summing["voutn"], summing["voutp"]
     with pytest.raises(FigureError):
-        mf.ota_fit(freq, summing, outputs, commons, pins)
+        mf.ota_fit(freq, summing, outputs, commons, pins, vx)
 
 
 def swing_sweep(p, vrefcm=0.8, conductance=0.25e-6, rest=-2e-6):
@@ -212,3 +214,11 @@ def test_ramp_characteristic_cancels_the_charging_current():
     assert mean[clear] == pytest.approx((grid[clear] - 0.8) * 0.25e-6, abs=2e-12)
     with pytest.raises(FigureError):
         mf.ramp_characteristic(time[: len(time) // 2], level[: len(time) // 2], current[: len(time) // 2], turns, 2.5e-3)
+
+
+def test_a_cm_pole_beyond_the_sweep_is_flagged_not_measured():
+    print("a sink pole at 5 GHz, above the 1 GHz sweep")
+    found = mf.ota_fit(*ac_runs(KNOWN | {"f_cm": 5e9}))
+    assert found["f_cm_measured"] is False
+    assert found["f_cm"] == pytest.approx(1e9)
+    assert mf.ota_fit(*ac_runs())["f_cm_measured"] is True
