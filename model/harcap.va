@@ -34,8 +34,8 @@ module harcap_model(inp, inn, outp, outn, vrefcm);
     parameter real gm_cm = 0.2e-3 from (0:inf);
     parameter real f_cm = 100e6 from (0:inf);
 
-    // The reset leaves C_F empty and the pins at their reference. These leaks give the
-    // operating point a path without moving anything within a millisecond.
+    // The reset leaves C_F empty. This leak across it gives the summing nodes a DC path for
+    // the operating point and moves nothing within a millisecond.
     parameter real r_leak = 1e12 from (0:inf);
 
     // The fold and common-mode nodes carry a current as a voltage across this resistance.
