@@ -79,7 +79,7 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 
 ## Supply current
 
-The active current is 225 uA at tt (wake bench, whole circuit). The OTA takes 140 uA and the replica bias with the 10 uA input about 65 uA. Asleep, the analog blocks and the bias source's output branch draw at most 0.065 uA (sleep bench, ff_hot, whole circuit).
+The active current is 225 uA at tt (wake bench, whole circuit). The OTA takes 140 uA and the replica bias with the 10 uA input about 65 uA. Asleep, the analog blocks and the bias source's output branch draw at most 0.065 uA (sleep bench, ff_hot, whole circuit), against their 0.25 uA share of a 2.25 uA sleep budget. The sequencer's 2.0 uA share is given under Sequencer below.
 
 ## Noise
 
@@ -97,6 +97,29 @@ ngspice has no periodic noise analysis, so the noise below is an estimate. The O
 The reset samples kT/C twice. As C_F's short opens, the summing node keeps the charge noise of about 3.1 pF (C_F, C_T, the input pair, wiring and C_I in series with the released pin), which reaches the output multiplied by C_sum/C_F. The input pins keep the charge noise of 7 pF (sensor, pin capacitance and C_I), which the amplifier multiplies by 5.
 
 The test capacitors stay on the summing nodes in every mode, with the P side on VTH and the N side on VTL outside the test. Noise and ripple on VTH - VTL therefore reach the differential output at C_T/C_F = 0.5, or 0.1 referred to the input. To add no more than 10% to the output noise power, the noise of VTH - VTL must stay below 0.63 times the output noise density above (about 116 nV/rtHz at 100 kHz at tt), and its ripple below 0.8 mV, which refers to 80 uV at the input, about the input-referred noise at tt. Noise common to VTH and VTL cancels. In the tester mode VTH - VTL sets the injected output directly, so it must be within 1% of 1.0 V.
+
+## Model
+
+model/harcap.va is a Verilog-A macro-model of the closed-loop amplifier for system simulation, compiled by OpenVAF (`make model`). It holds C_I, C_F and the summing-node, pin and output capacitances, a tanh input stage limited by the tail's share of current, a second pole at the fold node, the output resistance with the bends of the output swing at both rails, and a common-mode loop that pulls the outputs toward VREFCM. It is continuous in time and has no events.
+
+The model bench fits every parameter at the corner it runs at, from AC runs of the amplifier with its released blocks, a gate step for the slew current and a slow output ramp for the swing, all on the extracted core. It then steps the model and the transistors by 0.5 V differential in the same fixture and compares their 0.1% settling times, and it runs the model with a 1.6 Vpp, 50 kHz sine for the THD.
+
+| Parameter (model bench) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| C_I / C_F (pF) | 3.085 / 0.617 | 3.476 / 0.695 | 3.476 / 0.695 | 2.719 / 0.544 |
+| gm (mS) | 0.814 | 0.904 | 0.666 | 0.676 |
+| r_out (MOhm) | 4.11 | 3.45 | 4.74 | 4.80 |
+| Open-loop gain (dB) | 70.5 | 69.9 | 70.0 | 70.2 |
+| Second pole (MHz) | 66.9 | 70.3 | 56.3 | 62.1 |
+| Slew current (uA) | 31.6 | 29.5 | 30.3 | 33.1 |
+| Output swing, low / high (V) | 0.168 / 1.584 | 0.134 / 1.435 | 0.215 / 1.357 | 0.216 / 1.725 |
+| 0.1% settling, model / transistors (us) | 0.190 / 0.188 | 0.172 / 0.170 | 0.227 / 0.225 | 0.228 / 0.226 |
+
+The capacitances follow the kit's MIM corners, and their ratio stays within 0.01% of 5. The model's THD at 1.6 Vpp and 50 kHz is -94 dBc at tt and -86 dBc at ss_hot. One period of the same sine on the transistors after a wake-up (`make thd`, outside CI, model/thd.md) gives -92.1 dBc at tt and -83.7 dBc at ss_hot, so the model carries the transistors' distortion within about 2.3 dB, on the optimistic side.
+
+## Sequencer
+
+The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 139 cells including the clock gate. The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.7 ns and 0.23 ns. Asleep, the flow's power report gives 1.65 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80, with CLK running and every input static.
 
 ## Plots
 
