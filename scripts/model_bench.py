@@ -114,6 +114,30 @@ def run_deck(folder, name, text, outputs):
 
 # Transistor decks
 
+# AC runs of the characterising deck: what each drives, and the parameters it sets
+AC_RUNS = (
+    ("drive the summing nodes", "ac_sum.dat", ()),
+    ("drive the outputs apart", "ac_out.dat", (("sum_dm", 0), ("out_dm", 1))),
+    ("drive the outputs together", "ac_cm.dat", (("out_dm", 0), ("out_cm", 1))),
+    ("drive the pins apart", "ac_pin.dat", (("out_cm", 0), ("pin_dm", 1))),
+    ("drive VX", "ac_vx.dat", (("pin_dm", 0), ("vx_drive", 1), ("lvx", "1e-15"))),
+)
+AC_CURRENTS = "i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)"
+
+
+def ac_runs():
+    """Control lines of the characterising deck's AC runs, one block a drive."""
+    blocks = []
+    for label, output, changes in AC_RUNS:
+        lines = [f"* {label}"]
+        lines += [f"alterparam {name}={value}" for name, value in changes]
+        if changes:
+            lines.append("reset")
+        lines += [f"save {AC_CURRENTS}", "ac dec 20 1k 1g", f"wrdata {output} {AC_CURRENTS}", ""]
+        blocks.append("\n".join(lines))
+    return "\n".join(blocks).rstrip("\n") + "\n"
+
+
 CHARACTERISE = """harcap amplifier held at its reset point, for the model's fit
 .include "<header>"
 .include "<netlist>"
@@ -143,44 +167,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* drive the summing nodes
-save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-ac dec 20 1k 1g
-wrdata ac_sum.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-
-* drive the outputs apart
-alterparam sum_dm=0
-alterparam out_dm=1
-reset
-save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-ac dec 20 1k 1g
-wrdata ac_out.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-
-* drive the outputs together
-alterparam out_dm=0
-alterparam out_cm=1
-reset
-save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-ac dec 20 1k 1g
-wrdata ac_cm.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-
-* drive the pins apart
-alterparam out_cm=0
-alterparam pin_dm=1
-reset
-save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-ac dec 20 1k 1g
-wrdata ac_pin.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-
-* drive VX
-alterparam pin_dm=0
-alterparam vx_drive=1
-alterparam lvx=1e-15
-reset
-save i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-ac dec 20 1k 1g
-wrdata ac_vx.dat i(VSUMP) i(VSUMN) i(VOUTP) i(VOUTN) i(VINP) i(VINN)
-
+<ac_runs>
 * step the gates apart and back, VX free again
 alterparam vx_drive=0
 alterparam lvx=1e12
@@ -365,7 +352,7 @@ def read_references():
 def fit(folder, header, netlist, vrefcm, vdd):
     """Run the amplifier's characterisation and return the model's parameters."""
     progress("characterising the amplifier (five AC runs and a step)")
-    run_deck(folder, "characterise", fill(CHARACTERISE, header=header, netlist=netlist, tb=TB, slew=SLEW_STEP),
+    run_deck(folder, "characterise", fill(CHARACTERISE, header=header, netlist=netlist, tb=TB, slew=SLEW_STEP, ac_runs=ac_runs()),
              ["ac_sum.dat", "ac_out.dat", "ac_cm.dat", "ac_pin.dat", "ac_vx.dat", "slew.dat"])
     names = ["i(vsump)", "i(vsumn)", "i(voutp)", "i(voutn)", "i(vinp)", "i(vinn)"]
     runs = {}

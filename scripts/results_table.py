@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # Results table of the datasheet
 import argparse
-import csv
-import math
 import os
 import re
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import corner_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- results table: begin -->"
@@ -61,22 +62,14 @@ def load_rows(config):
 
 def load_values(path):
     """Return {(row, corner): [values]} from a values.csv of signoff."""
-    if not os.path.isfile(path):
-        raise TableError(f"no values file {path}")
+    try:
+        rows = corner_table.read_values(path)
+    except corner_table.RunError as error:
+        raise TableError(str(error))
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise TableError(f"{path} lacks the row, where and value columns")
-        for line in reader:
-            corner = line["where"].split(",")[0].strip()
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}: unreadable value '{line['value']}' of row {line['row']}")
-            if not math.isfinite(value):
-                raise TableError(f"{path}: value of row {line['row']} is not finite")
-            values.setdefault((line["row"], corner), []).append(value)
+    for row, found in rows.items():
+        for value, where in found:
+            values.setdefault((row, where.split(",")[0].strip()), []).append(value)
     return values
 
 
