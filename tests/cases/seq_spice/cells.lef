@@ -1,0 +1,187 @@
+VERSION 5.7 ;
+
+MACRO sky130_fd_sc_hd__inv_1
+  CLASS CORE ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END Y
+END sky130_fd_sc_hd__inv_1
+
+MACRO sky130_fd_sc_hd__nand2_1
+  CLASS CORE ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END Y
+END sky130_fd_sc_hd__nand2_1
+
+MACRO sky130_fd_sc_hd__ha_1
+  CLASS CORE ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END COUT
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END SUM
+END sky130_fd_sc_hd__ha_1
+
+MACRO sky130_fd_sc_hd__dfrtp_1
+  CLASS CORE ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END RESET_B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END Q
+END sky130_fd_sc_hd__dfrtp_1
+
+MACRO sky130_fd_sc_hd__decap_3
+  CLASS CORE ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+END sky130_fd_sc_hd__decap_3
+
+MACRO sky130_fd_sc_hd__fill_1
+  CLASS CORE ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+END sky130_fd_sc_hd__fill_1
+
+MACRO sky130_fd_sc_hd__tapvpwrvgnd_1
+  CLASS CORE ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+END sky130_fd_sc_hd__tapvpwrvgnd_1
+
+END LIBRARY
