@@ -173,4 +173,4 @@ ROUTED := build/flow/results/sky130hd/harcap_seq/base/6_final
 seq-spice: flow
 	$(PYTHON) scripts/seq_spice.py $(ROUTED).v --def $(ROUTED).def \
 	  --spice $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice --lef $(CELL_LIBRARY)/lef/sky130_fd_sc_hd.lef \
-	  --out tb/harcap_seq_cells.spice
+	  --out tb/harcap_seq_cells.spice --cells tb/harcap_seq_cells.toml

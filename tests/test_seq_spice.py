@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -87,3 +88,20 @@ def test_ports_must_match():
     with pytest.raises(seq_spice.NetlistError, match="not those of"):
         seq_spice.subcircuit(case("known.v"), case("known.def"), case("cells.spice"), case("cells.lef"),
                              "tiny_cells", "VDD VSS CLK RSTN A Y Q0".split())
+
+
+def test_cell_types_listed_once_each(tmp_path):
+    print("checking the signoff include of the logic cells' types")
+    cells = tmp_path / "cells.toml"
+    command = [sys.executable, SCRIPT, case("known.v"), "--def", case("known.def"), "--spice", case("cells.spice"),
+               "--lef", case("cells.lef"), "--name", "tiny_cells", "--ports", PORTS,
+               "--out", str(tmp_path / "cells.spice"), "--cells", str(cells)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    with open(cells, "rb") as handle:
+        entries = tomllib.load(handle)["cell"]
+    names = [entry["name"] for entry in entries]
+    assert names == sorted(set(names))
+    assert all(entry["parasitics"] == "c" for entry in entries)
+    layout_only = {line.split()[-1] for line in body(tmp_path / "cells.spice") if line.startswith("X")} - set(names)
+    assert layout_only, "the layout-only cells stay out of the list"

@@ -36,6 +36,8 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **A control-block vector hid a net.** `let done = ...` in the selftest deck replaced the vector of the net DONE, so the waveform file held a constant. The flags are named done_flag and pass_flag.
 - **The bridges read high before d_cosim runs.** DONE and PASS sit at the supply at t = 0, so a check of the last sample alone would pass a sequencer that never ran. The selftest figures require DONE to have been low first.
 - **Four flip-flops on the running clock drew 3.14 uA asleep.** With EN and TM each through two flip-flops on the free-running clock, the flow's power report gave 3.14 uA at ff_100C_1v95 (0.86 uA of it leakage) and 2.08 uA at tt_025C_1v80. Only EN's first stage now runs on the free-running clock, and its output also enables the clock gate, so the second stage and TM's stages see edges only from the wake-up on. TM is read one cycle after power-down is released, when both of its stages have been clocked. The logic draws 1.64 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80 asleep (flow bench, routed design).
+- **The cell library's SPICE reads the sleep current low.** The sequencer's routed netlist on the kit's cell SPICE gave 0.40 uA at tt and 1.47 uA at ff_hot asleep (sleep_logic bench), half the flow's Liberty figure at tt. That SPICE has no junction areas and no wiring inside the cells. The bench now simulates every logic cell from its extracted layout (capacitance only), listed by scripts/seq_spice.py, and gives 0.78 uA at tt and 1.92 uA at ff_hot. About 90% of it is the running clock inside EN's first synchroniser flip-flop and the clock gate (0.98 and 0.80 uA at ff_hot, by a supply ammeter on each cell type in a copy of the deck); with the clock stopped it is 0.18 uA.
+- **Fill and tap cells missing from the routed Verilog.** The flow's 6_final.v leaves out the layout-only cells, so scripts/seq_spice.py takes them from 6_final.def and checks that each has no signal pin. The kit's tap and fill subcircuits are empty.
 - **Clock tree buffers on the free-running clock.** The stock tree builder put 9 buffers on CLK, 3 of them delay buffers that balanced it against the gated branch, and all of them toggled while asleep (about 16 uA at ff_100C_1v95). The tree is built behind the clock gate only, from clkbuf_2 cells with no delay buffers and no dummy load.
 - **Hold buffers from the setup uncertainty.** The 0.5 ns clock uncertainty also applied to hold, and the flow inserted 39 to 43 hold buffers. The uncertainty is for setup only, and the flow's 0.1 ns hold margin stands for it on hold.
 - **OpenSTA crashes.** `sta::max_fanout_violation_count` segfaults on this design, so the flow bench counts slew and capacitance violations only. Power reported after timing in the same session, with the gate's arc disabled, segfaults in `Power::findActivity`, so each report is its own OpenROAD run.
