@@ -69,7 +69,7 @@ The drawn blocks are signed off on their own in configurations of kind analog, w
 | signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 85.4 deg | ss_cold |
 | signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction | output common mode settled after wake-up, at most 2 us | 0.83 us | ss_cold |
 
-Two planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails.
+Four planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.8 at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails.
 
 The project's own rows are judged in the same run as the specification's.
 
@@ -84,7 +84,7 @@ The project's own rows are judged in the same run as the specification's.
 | Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.82 us | ff_hot | modes, extracted core |
 | Gain of a step after the second wake-up | 4.90 to 5.05 | 4.987 | tt | modes, extracted core |
 
-The sleep row counts the analog blocks and the bench's bias source. The sequencer runs in Icarus and draws nothing in ngspice, and while EN is low its clock still runs, so its flip-flops' clock current (about 0.5 uA each at 20 MHz, estimated from the cell library's Liberty) is not in the figure. Gating that clock asleep, and taking the logic's share from the flow's power report, stands in `signoff/pending`.
+The sleep budget of 2.25 uA is split between the analog blocks with the bench's bias source (sleep bench, at most 0.25 uA) and the sequencer (at most 2.0 uA). The sequencer's clock is gated while it sleeps, and only EN's first synchroniser stage and the clock gate see the running clock. Its share is taken twice: from the flow's power report at the cell library's fast hot and typical Liberty, and from the routed netlist simulated on the cell library's extracted layouts at every corner (sleep_logic bench), which reaches 125 C.
 
 The benches were also run at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, the passives against the transistors, and the skewed processes), and cm_mc and comp_os over mismatch at ss_cold and ff_hot. Every row is met there, and doc/corners.md gives the figures.
 
