@@ -119,7 +119,7 @@ The capacitances follow the kit's MIM corners, and their ratio stays within 0.01
 
 ## Sequencer
 
-The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 139 cells including the clock gate. The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.7 ns and 0.23 ns. Asleep, with CLK running and every other input static, the flow's power report gives 1.65 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80. The cell library has no Liberty above 100 C, so the sleep_logic bench also simulates the routed netlist on the cells' extracted layouts at every corner. It gives 0.78 uA at tt and 1.92 uA at ff_hot (125 C, 1.98 V), against the logic's 2.0 uA share. About 90% of it is the running clock inside EN's first synchroniser stage and the clock gate, so you can bring harcap's sleep current down to about 0.25 uA by stopping CLK while EN is low, once the three cycles after the falling EN have passed.
+The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 139 cells including the clock gate. The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.7 ns and 0.23 ns. Asleep, with CLK running and every other input static, the flow's power report gives 1.65 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80. The cell library has no Liberty above 100 C, so the sleep_logic bench also simulates the routed netlist on the cells' extracted layouts at every corner. It gives 0.78 uA at tt and 1.92 uA at ff_hot (125 C, 1.98 V), against the logic's 2.0 uA share. About 90% of it is the running clock inside EN's first synchroniser stage and the clock gate, so you can bring harcap's sleep current down to about 0.25 uA by stopping CLK while EN is low, once the three cycles after the falling EN have passed, and starting it again before you raise EN.
 
 ## Plots
 
