@@ -29,6 +29,7 @@ VIEWS = {
     "model": "model against extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed sequencer",
+    "sleep_logic": "routed sequencer, extracted cells",
 }
 
 
@@ -69,7 +70,8 @@ def load_values(path):
     values = {}
     for row, found in rows.items():
         for value, where in found:
-            values.setdefault((row, where.split(",")[0].strip()), []).append(value)
+            corner = re.split(r"[,\s]", where.strip(), maxsplit=1)[0]
+            values.setdefault((row, corner), []).append(value)
     return values
 
 
@@ -88,7 +90,7 @@ def limit_text(row):
 def value_text(values):
     if not values:
         return ""
-    if len(values) == 1:
+    if min(values) == max(values):
         return f"{values[0]:.4g}"
     return f"{min(values):.4g} to {max(values):.4g}"
 

@@ -51,12 +51,15 @@ def test_values_land_in_their_corner_columns(tmp_path):
         "gain,tt,4.99,,schematic",
         'cm_error,"tt, 3sigma of 30 samples",8.5,mV,schematic',
         'cm_error,"tt, 3sigma of 30 samples",-9.5,mV,schematic',
+        "gain,ff_hot vrefcm=0.835,4.95,,schematic",
+        "gain,ff_hot vrefcm=0.765,4.93,,schematic",
     ]))
     lines = rt.table(rows, values).splitlines()
     gain = lines[2].split("|")
     assert gain[4].strip() == "4.99"
     assert gain[5].strip() == ""
     assert gain[6].strip() == "4.91"
+    assert gain[7].strip() == "4.93 to 4.95"
     assert "(transistors)" not in gain[1]
     cm = lines[3].split("|")
     assert cm[4].strip() == "-9.5 to 8.5"

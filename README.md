@@ -43,24 +43,27 @@ The amplifier and replica netlists are typed out by ip/type_amp.py from its size
 
 ## Results
 
-Every figure below comes from the spec check of `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Mismatch rows use 30 fixed-seed samples at tt. In these benches harcap_amp and harcap_replica are the netlists extracted from their layout (capacitance only), and the reset gates, the injector and the comparator are their schematics with junction areas and estimated wire loads. "Extracted core" in the tables means that mix, and "schematic" means a bench with no drawn block in it.
+Every figure below comes from `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in SIGNOFF PASS with nothing in `signoff/pending`. Mismatch rows use 30 fixed-seed samples at tt. In these benches harcap_amp and harcap_replica are the netlists extracted from their layout (capacitance only), and the reset gates, the injector and the comparator are their schematics with junction areas and estimated wire loads. "Extracted core" in the tables means that mix, "whole circuit" means it joined to the sequencer's RTL through d_cosim, and "schematic" means a bench with no drawn block in it. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|
 | Open-loop DC gain | at least 60 dB | 69.9 dB | ss_cold | ota_ac, extracted core |
 | Differential loop phase margin | at least 60 deg | 85.2 deg | ss_cold | dm_loop, extracted core |
-| Common-mode loop phase margin | at least 45 deg | 88.0 deg | ff_hot | cm_loop, extracted core |
-| 0.5 V step settles to 0.1% | at most 1 us | 0.23 us | ff_hot | wake, extracted core |
-| Output common mode settled after wake-up | at most 2 us (1 us stretch) | 0.83 us | ff_hot | wake, extracted core |
+| Common-mode loop phase margin | at least 45 deg | 88.1 deg | ff_hot | cm_loop, extracted core |
+| 0.5 V step settles to 0.1% | at most 1 us | 0.23 us | ff_hot | wake, whole circuit |
+| Output common mode settled after wake-up | at most 2 us (1 us stretch) | 0.93 us | ff_hot | wake, whole circuit |
 | Output common-mode error over mismatch, 3 sigma | at most 20 mV | 9.5 mV | tt | cm_mc, extracted core |
-| Active supply current | at most 400 uA | 225 uA | tt | wake, extracted core |
-| Closed-loop gain at typical | 4.95 to 5.02 | 4.987 | tt | wake, extracted core |
-| Closed-loop gain | 4.90 to 5.05 | 4.987 | all | wake, extracted core |
+| Active supply current | at most 400 uA | 225 uA | tt | wake, whole circuit |
+| Closed-loop gain at typical | 4.95 to 5.02 | 4.987 | tt | wake, whole circuit |
+| Closed-loop gain | 4.90 to 5.05 | 4.986 | ff_hot | wake, whole circuit |
+| Tester mode raises PASS | PASS = 1 | 1 | all | selftest, whole circuit |
 | Comparator offset sigma | at most 5 mV | 2.24 mV | tt | comp_os, schematic |
-| Tester mode raises PASS | PASS = 1 | not built yet | | |
-| Model settling against transistors | within 15% | not built yet | | |
-| THD, 1.6 Vpp at 50 kHz (stretch) | at most -60 dBc | not built yet | | |
-| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, routed, slack 0 ns or more | not built yet | | |
+| Model settling against transistors | within 15% | 1.1% | ss_cold | model, model against extracted core |
+| THD, 1.6 Vpp at 50 kHz (stretch) | at most -60 dBc | -85.9 dBc | ss_hot | model, model |
+| Sequencer bench failures | 0 | 0 | | logic, RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic, RTL in Icarus |
+| Sequencer routed, violations | 0 | 0 | | flow, routed sequencer |
+| Worst setup and hold slack, slow and fast, 5% derate | 0 ns or more | 35.7 ns, 0.23 ns | | flow, routed sequencer |
 
 The drawn blocks are signed off on their own in configurations of kind analog, which simulate the one block extracted and everything else from its schematic. Both end in SIGNOFF PASS.
 
@@ -77,12 +80,17 @@ The project's own rows are judged in the same run as the specification's.
 |---|---|---|---|---|
 | VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.020 mV | tt | cm_mc, extracted core |
 | Settled VX - VB after release, 3 sigma | within 6 mV | 4.51 mV | tt | cm_mc, extracted core |
-| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.017 mV | ss_cold | wake, extracted core |
+| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.024 mV | ss_cold | wake, whole circuit |
 | Open-gate current into a summing node or VX | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
 | Open-gate current into an output | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
-| Supply current asleep, the bias source's output branch included | at most 2.25 uA (1% of the 225 uA active current) | 0.065 uA | ff_hot | sleep, extracted core |
-| Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.82 us | ff_hot | modes, extracted core |
-| Gain of a step after the second wake-up | 4.90 to 5.05 | 4.987 | tt | modes, extracted core |
+| Supply current asleep, analog blocks and the bias source's output branch | at most 0.25 uA | 0.065 uA | ff_hot | sleep, whole circuit |
+| Sequencer's supply current asleep, flow's power report | at most 2.0 uA | 1.65 uA | ff_100C_1v95 | flow, routed sequencer |
+| Sequencer's supply current asleep, routed netlist on extracted cells | at most 2.0 uA | 1.92 uA | ff_hot | sleep_logic, routed sequencer |
+| Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.92 us | ff_hot | modes, whole circuit |
+| Gain of a step after the second wake-up | 4.90 to 5.05 | 4.986 | ff_hot | modes, whole circuit |
+| Tester mode with THCL and THCH 60 mV up clears PASS | PASS = 0 | 0 | all | selftest, whole circuit |
+| Tester mode with VREFCM 35 mV down and up keeps PASS | PASS = 1 | 1 | ss_cold, ss_hot | selftest, whole circuit |
+| C_I/C_F of the fitted model | 4.90 to 5.05 | 4.9994 | ss_hot | model, model against extracted core |
 
 The sleep budget of 2.25 uA is split between the analog blocks with the bench's bias source (sleep bench, at most 0.25 uA) and the sequencer (at most 2.0 uA). The sequencer's clock is gated while it sleeps, and only EN's first synchroniser stage and the clock gate see the running clock. Its share is taken twice: from the flow's power report at the cell library's fast hot and typical Liberty, and from the routed netlist simulated on the cell library's extracted layouts at every corner (sleep_logic bench), which reaches 125 C.
 
@@ -102,7 +110,7 @@ The picture is drawn by scripts/draw_core.py (run with `$PYTHON_EXE`, which has 
 
 ## Set-up and use
 
-harcap needs ngspice 45 with XSPICE and its Icarus Verilog co-simulation, Icarus Verilog, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT` (sky130A, /opt/pdk by default), Python 3, and `signoff`, the project's sign-off command. The Python packages that the scripts and tests import are listed in requirements.txt, and `make sim` and `make test` install them once through the stamp file build/python.stamp. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+harcap needs ngspice 45 with XSPICE and its Icarus Verilog co-simulation, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys with its slang front end, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (with its sky130hd platform), the SKY130 PDK under `PDK_ROOT` (sky130A, /opt/pdk by default), Python 3, and `signoff`, the project's sign-off command. The Python packages that the scripts and tests import are listed in requirements.txt, and `make sim` and `make test` install them once through the stamp file build/python.stamp. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 The two commands that do all the set-up are:
 
@@ -126,6 +134,8 @@ make test               # the project's own tests, then signoff run on every con
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, with its timing and sleep power |
 | `make plots JOBS=4` | runs the benches at tt and draws the datasheet's plots into doc/ |
+| `make seq-spice` | runs the flow and types out the routed sequencer as SPICE (tb/harcap_seq_cells.spice) with its list of cell types (tb/harcap_seq_cells.toml), both committed |
+| `make thd` | one transistor-level period of the 1.6 Vpp, 50 kHz sine at tt and ss_hot beside the model's, written to model/thd.md |
 
 Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENCH --corner tt` runs one bench at one corner and leaves its deck, log and waveforms under build/signoff/.
 
@@ -143,7 +153,9 @@ Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENC
 | selftest | whole circuit with the sequencer in d_cosim, TM high, run to DONE | pass, done, vod_v, vcm_v, the four answers, plate errors |
 | noise | released amplifier with its loads, `.noise`, plus the reset's kT/C estimate | output density at 1 and 100 kHz, integrated noise, input-referred total |
 | logic | command bench: Icarus bench around a behavioural model of the analog side, and reset test | failures, unknown_outputs |
-| flow | command bench: stock OpenROAD flow, timing at four libraries, power asleep | violations, setup_slack_ns, hold_slack_ns, sleep_ua |
+| flow | command bench: stock OpenROAD flow, timing at four libraries, power asleep, and a check that tb/harcap_seq_cells.spice comes from this routing | violations, setup_slack_ns, hold_slack_ns, sleep_ua |
+| sleep_logic | the routed sequencer on its cells' extracted layouts, EN low, clock running | idd_ua |
+| model | command bench: AC, ramp and step runs of the amplifier fit the Verilog-A model, then model and transistors step side by side | settle_err_pct, thd_dbc, cap_gain, the fitted parameters |
 
 Every bench but comp_os takes its supply, bias source and references from tb/references.inc. The bias current comes from a PMOS mirror whose reference branch takes the bench's 10 uA from a supply of its own, so the VDD current of a bench counts harcap and the mirror's output branch. ota_ac, dm_loop and cm_loop share the sensor, loads and reset paths of tb/ac_fixture.inc, and dm_loop and cm_loop the released blocks of tb/released_blocks.inc. comp_os keeps its own 200 Ohm sources and has no bias source.
 

@@ -72,9 +72,43 @@ EN and TM may come from another clock domain or a pin, because each passes two f
 
 ## Results
 
-The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). It was written by scripts/results_table.py from the values of `signoff run signoff/harcap.toml` in `make test`. Rows over mismatch use 30 fixed-seed samples at tt and give their statistic at both ends. In the View column, "extracted core" means harcap_amp and harcap_replica as extracted from their layout (capacitance only), "schematic gates" means the reset gates, injector and comparator from their schematics with estimated wire loads, and "whole circuit" means both of those joined to the sequencer's RTL through ngspice's d_cosim.
+The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). It was written by scripts/results_table.py from the values of `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone (all three configurations ended in SIGNOFF PASS). Rows over mismatch use 30 fixed-seed samples at tt and give their statistic at both ends. In the View column, "extracted core" means harcap_amp and harcap_replica as extracted from their layout (capacitance only), "schematic gates" means the reset gates, injector and comparator from their schematics with estimated wire loads, and "whole circuit" means both of those joined to the sequencer's RTL through ngspice's d_cosim.
 
 <!-- results table: begin -->
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | View |
+|---|---|---|---|---|---|---|---|
+| Open-loop DC gain | at least 60 | dB | 70.5 | 69.88 | 69.99 | 70.22 | extracted core |
+| Differential loop phase margin, 2 pF per side plus the feedback network | at least 60 | deg | 85.45 | 85.2 | 85.58 | 85.96 | extracted core, schematic gates |
+| Common-mode loop phase margin | at least 45 | deg | 88.28 | 88.51 | 88.62 | 88.05 | extracted core, schematic gates |
+| 0.5 V differential step settles to 0.1% of its final value | at most 1 | us | 0.1873 | 0.1684 | 0.2228 | 0.228 | whole circuit |
+| From wake-up, output common mode within 10 mV of its settled value and held there to 20 us | at most 2 | us | 0.5276 | 0.6027 | 0.5285 | 0.9305 | whole circuit |
+| Wake-up within 1 us | at most 1 (stretch) | us | 0.5276 | 0.6027 | 0.5285 | 0.9305 | whole circuit |
+| Output common-mode error from V_refCM over mismatch, untrimmed (3sigma, 30 samples) | at least -20, at most 20 | mV | -9.493 to 8.377 |  |  |  | extracted core, schematic gates |
+| Active supply current at typical, 1.8 V, 27 C | at most 400 | uA | 225.5 |  |  |  | whole circuit |
+| Closed-loop gain of 5 after a wake-up, whole circuit at typical | at least 4.95, at most 5.02 |  | 4.987 |  |  |  | whole circuit |
+| Closed-loop gain of 5 after a wake-up, whole circuit | at least 4.9, at most 5.05 |  | 4.987 | 4.987 | 4.987 | 4.986 | whole circuit |
+| Tester mode on the whole circuit raises PASS | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
+| Comparator offset sigma, input switches included (sigma, 30 samples) | at most 5 | mV | 2.242 |  |  |  | schematic |
+| Model 0.1% settling time against the transistors at the same corner | at least -15, at most 15 | % | 0.8 | 1.109 | 0.6535 | 0.5592 | model against extracted core |
+| THD for 1.6 Vpp differential at 50 kHz | at most -60 (stretch) | dBc | -94.39 | -91.89 | -85.93 | -91.93 | model against extracted core |
+| Self-checking sequencer bench around the model, failures | at most 0 |  | 0 |  |  |  | RTL in Icarus |
+| Sequencer outputs unknown after reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
+| Sequencer routed in the stock OpenROAD flow, violations | at most 0 |  | 0 |  |  |  | routed sequencer |
+| Worst setup slack at slow and fast corners with a 5% derate | at least 0 | ns | 35.71 |  |  |  | routed sequencer |
+| Worst hold slack at slow and fast corners with a 5% derate | at least 0 | ns | 0.2275 |  |  |  | routed sequencer |
+| VX minus VB at the fall of RST, over mismatch (3sigma, 30 samples) | at least -3, at most 3 | mV | -0.02029 to 0.01528 |  |  |  | extracted core, schematic gates |
+| Settled VX minus VB after release, over mismatch (3sigma, 30 samples) | at least -6, at most 6 | mV | -4.512 to 3.935 |  |  |  | extracted core, schematic gates |
+| VB drift from the opening of the VX gate to the end of the 20 us window | at least -3, at most 3 | mV | -0.0003 | 0.0242 | 0.0005 | -0.0022 | whole circuit |
+| Worst current into a summing node or VX through the open gates at full output swing | at most 0.05 | nA | 0.0008016 | 0.0008076 | 0.009452 | 0.009516 | schematic |
+| Worst current into an output through the open gates at full output swing | at most 1 | nA | 0.00261 | 0.0026 | 0.113 | 0.113 | schematic |
+| Supply current asleep with EN low, harcap's VDD and the bias source's output branch (transistors); the analog 0.25 uA share of a 2.25 uA sleep budget, 1% of the 225 uA typical active current | at most 0.25 | uA | 0.02094 | 0.01897 | 0.03874 | 0.06526 | whole circuit |
+| After EN dropped within the reset and a 1 us sleep, output common mode within 10 mV of its settled value from the last rising EN | at most 2 | us | 0 | 0 | 0 | 0.9201 | whole circuit |
+| Closed-loop gain of a step after the second wake-up of the mode-change bench | at least 4.9, at most 5.05 |  | 4.987 | 4.987 | 4.987 | 4.986 | whole circuit |
+| Tester mode with THCL and THCH 60 mV above the bench's 0.76 and 0.84 V clears PASS, so the common-mode comparisons can fail a part | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
+| Tester mode with VREFCM 35 mV below and above 0.80 V still raises PASS | at least 1 |  |  | 1 | 1 |  | whole circuit |
+| Sequencer supply current asleep with EN low and the clock running, from the flow's power report at the fast hot and typical libraries; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 1.65 |  |  |  | routed sequencer |
+| C_I/C_F of the model as fitted from AC runs of the amplifier, against the closed-loop gain window (extracted core) | at least 4.9, at most 5.05 |  | 5 | 5 | 4.999 | 4.999 | model against extracted core |
+| Sequencer supply current asleep with EN low and the 20 MHz clock running, routed netlist on the cell library's transistors; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 0.7777 | 0.6689 | 1.34 | 1.917 | routed sequencer, extracted cells |
 <!-- results table: end -->
 
 ## Supply current
