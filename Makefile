@@ -115,7 +115,7 @@ thd: $(MODEL_OSDI) $(PYDEPS)
 JOBS ?= 2
 CROSSINGS_CONFIG := corners/crossings.toml
 CROSSINGS := ff_1v62_hot ss_1v98_cold ff_cold_rc_high ss_hot_rc_low sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake
+CROSSING_BENCHES := ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest
 MISMATCH_CORNERS := ss_cold ff_hot
 MISMATCH_BENCHES := cm_mc comp_os
 MISMATCH_SAMPLES := 30

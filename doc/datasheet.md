@@ -12,7 +12,7 @@ The sensor must present its signal as a differential voltage on INP and INN thro
 
 ### Tester mode
 
-Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T (0.3 pF a side) from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
+Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. Each C_T is 0.315 pF, 5% above a 0.3 pF unit, to match the drawn C_F with the 30 fF of wiring that its extraction shows. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
 
 | Order | CSEL | Comparison | Comparator answer CQ of a good part |
 |---|---|---|---|
@@ -117,16 +117,16 @@ The active current is 225 uA at tt (wake bench, whole circuit). The OTA takes 14
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise below is an estimate. The OTA's part comes from a `.noise` analysis of the released amplifier with its loads and the idle comparator (`signoff sim signoff/harcap.toml noise --corner CORNER`, extracted core and schematic gates), and the reset's part from kT/C on the nominal capacitances at the corner's temperature.
+ngspice has no periodic noise analysis, so the noise below is an estimate. The OTA's part comes from a `.noise` analysis of the released amplifier with its loads and the idle comparator (`signoff sim signoff/harcap.toml noise --corner CORNER`, extracted core and schematic gates; the bench has no row, so CI does not run it), and the reset's part from kT/C on the nominal capacitances at the corner's temperature.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Output noise density at 1 kHz, differential (nV/rtHz) | 1198 | 1076 | 1196 | 1400 |
-| Output noise density at 100 kHz, differential (nV/rtHz) | 184 | 162 | 189 | 219 |
-| OTA output noise, 1 kHz to 100 MHz (uV rms) | 258 | 219 | 275 | 313 |
+| Output noise density at 1 kHz, differential (nV/rtHz) | 1204 | 1081 | 1202 | 1406 |
+| Output noise density at 100 kHz, differential (nV/rtHz) | 184 | 163 | 190 | 220 |
+| OTA output noise, 1 kHz to 100 MHz (uV rms) | 259 | 220 | 276 | 314 |
 | Reset kT/C noise at the output (uV rms) | 318 | 281 | 367 | 367 |
-| Total output noise (uV rms) | 410 | 356 | 458 | 482 |
-| Total referred to the input pins (uV rms) | 82 | 71 | 92 | 96 |
+| Total output noise (uV rms) | 410 | 357 | 459 | 483 |
+| Total referred to the input pins (uV rms) | 82 | 71 | 92 | 97 |
 
 The reset samples kT/C twice. As C_F's short opens, the summing node keeps the charge noise of about 3.1 pF (C_F, C_T, the input pair, wiring and C_I in series with the released pin), which reaches the output multiplied by C_sum/C_F. The input pins keep the charge noise of 7 pF (sensor, pin capacitance and C_I), which the amplifier multiplies by 5.
 
