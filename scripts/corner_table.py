@@ -18,7 +18,7 @@ STATISTIC_WORDS = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 ROW_LINE = re.compile(r"row (?P<row>\S+), (?P<status>" + "|".join(STATUSES) + r")(?P<view> on the schematic)?: (?P<text>.*)")
-BENCH_LINE = re.compile(r"(?P<bench>[\w.-]+) (?P<point>[\w.-]+)(?P<mismatch> mismatch)?: (?P<text>.*)")
+BENCH_LINE = re.compile(r"(?P<bench>[\w.-]+) (?P<point>[\w.-]+)(?P<params>(?: [\w.]+=[^\s:]+)*)(?P<mismatch> mismatch)?: (?P<text>.*)")
 FIGURE = re.compile(r"(?P<name>[\w.]+)=(?P<value>" + NUMBER + r"|none)")
 SPREAD = re.compile(r"(?P<name>[\w.]+)=(?P<low>" + NUMBER + r")\.\.(?P<high>" + NUMBER + r")\(sigma (?P<sigma>" + NUMBER + r")\)")
 FINAL_LINE = re.compile(r"Not a sign-off\. (?P<view>.*); runs in \S+")
@@ -104,7 +104,7 @@ def parse_figures(text):
 
 def parse_sim(text, corner, benches):
     """Split the output of one signoff sim run at one corner into figures, faults and rows."""
-    result = {"figures": {}, "faults": {}, "rows": {}, "view": None}
+    result = {"figures": {}, "faults": {}, "rows": {}, "variants": {}, "view": None}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
         if not line:
@@ -124,13 +124,18 @@ def parse_sim(text, corner, benches):
                 raise RunError(f"line {number} names bench {name}, which was not asked for")
             if bench["point"] != corner:
                 raise RunError(f"line {number} is at {bench['point']}, not at {corner}")
-            if name in result["figures"] or name in result["faults"]:
-                raise RunError(f"bench {name} is printed twice")
+            # a row's own parameter settings run the bench again, as a variant
+            params = tuple(sorted(setting.split("=", 1)[0] for setting in bench["params"].split()))
+            key = f"{name}{bench['params']}"
+            if key in result["figures"] or key in result["faults"] or key in result["variants"]:
+                raise RunError(f"bench {key} is printed twice")
             figures = parse_figures(bench["text"])
             if figures is None:
-                result["faults"][name] = bench["text"]
+                result["faults"][key] = bench["text"]
             elif not figures:
-                raise RunError(f"bench {name} printed no figure")
+                raise RunError(f"bench {key} printed no figure")
+            elif params:
+                result["variants"][key] = {"bench": name, "params": params, "figures": figures}
             else:
                 result["figures"][name] = figures
         else:
@@ -213,10 +218,25 @@ def number(value):
     return f"{value:.5g}"
 
 
+def variant_value(run, bench, figure, row, corner):
+    """The figure of a row that sets parameters, from the runs with those parameters.
+
+    Several settings give a list, which the row's verdict covers as a whole.
+    """
+    keys = tuple(sorted(row["at"]))
+    found = [variant["figures"].get(figure) for variant in run["variants"].values()
+             if variant["bench"] == bench and variant["params"] == keys]
+    if not found:
+        raise RunError(f"row {row['name']} has no run with {', '.join(keys)} set at {corner}")
+    if any(value is None for value in found):
+        return None
+    return found[0] if len(found) == 1 else found
+
+
 def crossing_cell(value, row, entry):
     if value is None:
         return "not printed"
-    text = number(value)
+    text = ", ".join(number(one) for one in value) if isinstance(value, list) else number(value)
     if entry and entry["status"] == "missed":
         return f"**{text}** (missed)" if binding(row) else f"{text} (outside)"
     return text
@@ -314,6 +334,8 @@ def write_document(config, crossings, mismatch, make_command, analysis, root="."
                         cells_text.append("run failed")
                         continue
                     value = run["figures"][bench].get(figure)
+                    if row is not None and row.get("at"):
+                        value = variant_value(run, bench, figure, row, name)
                     if isinstance(value, tuple):
                         raise RunError(f"{bench}.{figure} at {name} is a spread of several runs, not one figure")
                     entry = run["rows"].get(row["name"]) if row else None

@@ -280,3 +280,33 @@ def test_command_line_writes_nothing_on_failure(project, monkeypatch):
         "--analysis", "analysis.md", "--command", "make crossings", "--out", str(out)])
     assert ct.main() == 2
     assert not out.exists()
+
+
+VARIANT_ROWS = {
+    "pass": {"name": "pass", "figure": "ota_ac.a0_db", "min": 60},
+    "pass_shifted": {"name": "pass_shifted", "figure": "ota_ac.a0_db", "max": 0, "at": {"ref": [0.7, 0.9]}},
+}
+
+
+def test_variant_runs_kept_apart():
+    print("parse a run that repeats a bench with a row's parameters")
+    text = crossing_log("hot", 70.4).replace(
+        "cm_mc hot:", "ota_ac hot ref=0.9: cm_dc_mv=0.1, idd_ua=1, a0_db=-3\n"
+        "ota_ac hot ref=0.7: cm_dc_mv=0.1, idd_ua=1, a0_db=-5\ncm_mc hot:")
+    result = ct.parse_sim(text, "hot", ["ota_ac", "cm_mc"])
+    assert result["figures"]["ota_ac"]["a0_db"] == 70.4
+    assert sorted(v["figures"]["a0_db"] for v in result["variants"].values()) == [-5, -3]
+    assert ct.variant_value(result, "ota_ac", "a0_db", VARIANT_ROWS["pass_shifted"], "hot") == [-3, -5]
+
+
+def test_variant_without_its_run_fails():
+    result = ct.parse_sim(crossing_log("hot", 70.4), "hot", ["ota_ac", "cm_mc"])
+    with pytest.raises(ct.RunError):
+        ct.variant_value(result, "ota_ac", "a0_db", VARIANT_ROWS["pass_shifted"], "hot")
+
+
+def test_variant_printed_twice_fails():
+    line = "ota_ac hot ref=0.9: a0_db=-3\n"
+    text = crossing_log("hot", 70.4).replace("cm_mc hot:", line + line + "cm_mc hot:")
+    with pytest.raises(ct.RunError):
+        ct.parse_sim(text, "hot", ["ota_ac", "cm_mc"])

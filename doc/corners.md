@@ -27,19 +27,19 @@ The analysis is written by hand from the figures on this page, so a rerun that m
 
 The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with harcap_amp and harcap_replica extracted from their layout and the other blocks simulated from their schematics.
 
-**Common-mode wake-up at 1.98 V.** t_cm_us is 0.83 us at ss_1v98_cold, against 0.40 to 0.45 us at the other crossings. In the wake waveform of that run the output common mode sits within 0.06 mV of its final value just before RST falls at 0.825 us, then dips by 10.9 mV at 0.829 us and is back within 0.1 mV by 0.87 us. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply and the temperature: it is 7.8 mV at ff_1v62_hot, 8.8 to 9.2 mV at the cold crossings at 1.8 V and 9.5 to 9.9 mV at the hot ones. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself. The sign-off corner ff_hot, also at 1.98 V, behaves the same way (0.83 us in `signoff run signoff/harcap.toml`). Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.17 us, is set by the length of the reset (16 clock cycles) and not by the loop, and at 1.8 V and 125 C the dip stays inside the band by only 0.15 mV (fs_hot).
+**Common-mode wake-up at 1.98 V.** t_cm_us is 0.93 us at ss_1v98_cold, against 0.50 to 0.55 us at the other crossings. Every crossing is 0.10 us later than in the run before EN's synchroniser was added, which delays the release of power-down by two clock cycles. In the wake waveform of that earlier run the output common mode sat within 0.06 mV of its final value just before RST fell, then dipped by 10.9 mV and was back within 0.1 mV 45 ns later. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply and the temperature: it was 7.8 mV at ff_1v62_hot, 8.8 to 9.2 mV at the cold crossings at 1.8 V and 9.5 to 9.9 mV at the hot ones. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself, which now comes at 0.925 us. The sign-off corner ff_hot, also at 1.98 V, behaves the same way (0.93 us in `signoff run signoff/harcap.toml`). Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.07 us, is set by the synchroniser and the length of the reset (16 clock cycles) and not by the loop. The dip sizes were not measured again in this run.
 
 **Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -4.57 to 4.01 mV at ss_cold and -4.55 to 3.90 mV at ff_hot, against 6 mV. Sigma is 1.43 and 1.41 mV, and the means (-0.28 and -0.33 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.26 mV). With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws.
 
 **Comparator offset at sf_cold.** The nominal offset of comp_os is 3.44 mV at sf_cold, against 0.18 to 1.47 mV at the other cold crossings and at most 1.40 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.42 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. Before the comparator's logic PMOS were lengthened, the same crossing gave 3.87 mV, and a copy of that run's deck with the cycle time doubled (tcycle = 100 ns, run directly in ngspice) gave 3.64 mV, so slow settling of the input switches is not the cause. The offset follows the skew between the two device types (0.18 mV at fs_cold, 3.44 mV at sf_cold). The most likely cause is therefore an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
 
-**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C. The supply current asleep stays at or below 0.057 uA at every crossing (ff_1v62_hot), against 2.25 uA.
+**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C. The supply current asleep stays at or below 0.057 uA at every crossing (ff_1v62_hot), against the analog blocks' 0.25 uA share.
 
 **Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gain at 4.987. The absolute value moves vod_step_v (0.448 V with cap high, 0.496 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
 
 **Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.526 V at sf_hot and 0.590 V at fs_hot.
 
-**Not covered here.** The tester-mode bench is not built, so the selftest row and the comparator's input-switch dead band at ss_cold (both on the pending list) are not run at these crossings.
+**Tester mode.** PASS is set at every crossing, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.994 V (ss_hot_rc_low) and 1.005 V (ff_cold_rc_high), because C_T is a schematic capacitor whose corner follows the passives while the extracted C_F carries wiring that does not. The P plate is within 0.24 mV of OUTP when a common-mode comparison fires (sf_hot), the plates are within 0.012 mV of the outputs at the end of the tracking, and the comparator's latches are set by the dummy comparison at every crossing.
 
 ## Figures at the crossings
 
@@ -57,30 +57,30 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_diff | at least 60 | 85.67 | 85.568 | 85.39 | 85.753 | 85.3 | 85.64 | 85.543 | 85.833 |
-| ugf_mhz |  |  | 4.7759 | 6.4114 | 6.5822 | 4.6662 | 6.5088 | 4.8077 | 6.3745 | 4.7196 |
+| pm_deg | pm_diff | at least 60 | 85.696 | 85.6 | 85.421 | 85.777 | 85.333 | 85.668 | 85.572 | 85.858 |
+| ugf_mhz |  |  | 4.7549 | 6.3833 | 6.5517 | 4.6468 | 6.4804 | 4.7864 | 6.3466 | 4.6987 |
 
 ### cm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_cm | at least 45 | 88.526 | 87.99 | 88.586 | 87.736 | 88.228 | 88.585 | 88.008 | 88.14 |
-| ugf_mhz |  |  | 12.152 | 17.735 | 17.138 | 12.483 | 16.837 | 12.56 | 17.124 | 12.626 |
+| pm_deg | pm_cm | at least 45 | 88.525 | 87.988 | 88.585 | 87.734 | 88.227 | 88.584 | 88.005 | 88.138 |
+| ugf_mhz |  |  | 12.149 | 17.731 | 17.133 | 12.481 | 16.832 | 12.557 | 17.121 | 12.623 |
 
 ### cm_mc
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_late |  |  | 0.79982 | 0.8 | 0.79993 | 0.79992 | 0.79992 | 0.79983 | 0.80001 | 0.79992 |
+| cm_late |  |  | 0.79982 | 0.8 | 0.79993 | 0.79992 | 0.79991 | 0.79983 | 0.80001 | 0.79992 |
 | ref_late |  |  | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
 | t_rst |  |  | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 |
 | vx_at_rst |  |  | 0.53735 | 0.68991 | 0.65263 | 0.57563 | 0.63798 | 0.52623 | 0.70212 | 0.58952 |
 | vb_at_rst |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63798 | 0.52623 | 0.70212 | 0.58952 |
 | vx_late |  |  | 0.53724 | 0.68988 | 0.65257 | 0.57555 | 0.63792 | 0.52612 | 0.7021 | 0.58945 |
 | vb_late |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
-| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.1829 | 0.0046 | -0.0733 | -0.0821 | -0.0849 | -0.1671 | 0.0082 | -0.084 |
+| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.1833 | 0.0042 | -0.0737 | -0.0826 | -0.0852 | -0.1675 | 0.0077 | -0.0844 |
 | vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0021 | -0.0045 | 0.0001 | -0.0054 | 0.003 | 0.0043 | -0.0056 | -0.0046 |
-| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.1071 | -0.029 | -0.054 | -0.076 | -0.059 | -0.1018 | -0.0252 | -0.0724 |
+| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.1072 | -0.0291 | -0.0541 | -0.076 | -0.059 | -0.1019 | -0.0253 | -0.0725 |
 
 ### switch_leak
 
@@ -93,18 +93,18 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 | closed_ibias_v |  |  | 0.018356 | 0.0115 | 0.010605 | 0.020117 | 0.010819 | 0.014507 | 0.017362 | 0.01957 |
 | op_a |  |  | -1.1299e-10 | -2.6003e-12 | -2.6002e-12 | -1.1299e-10 | -2.6002e-12 | -1.1299e-10 | -2.6001e-12 | -1.1299e-10 |
 | on_a |  |  | -1.1079e-10 | -5.9978e-13 | -5.9984e-13 | -1.1082e-10 | -5.9988e-13 | -1.1077e-10 | -5.997e-13 | -1.1085e-10 |
-| sp_a |  |  | -9.4502e-12 | -7.9999e-13 | -7.9999e-13 | -9.4501e-12 | -8.0001e-13 | -9.4502e-12 | -8e-13 | -9.4502e-12 |
+| sp_a |  |  | -9.4501e-12 | -7.9998e-13 | -7.9999e-13 | -9.4501e-12 | -8.0001e-13 | -9.4502e-12 | -8e-13 | -9.4501e-12 |
 | sn_a |  |  | -9.5159e-12 | -8e-13 | -8e-13 | -9.4515e-12 | -8.0003e-13 | -9.4772e-12 | -8.0002e-13 | -9.4536e-12 |
-| vx_a |  |  | -2.1055e-19 | 6.7722e-20 | -1.3501e-19 | -1.094e-18 | -3.1473e-19 | 5.8171e-20 | -6.9762e-19 | -9.9716e-19 |
-| op_b |  |  | -1.1079e-10 | -5.995e-13 | -5.9962e-13 | -1.1082e-10 | -5.9965e-13 | -1.1077e-10 | -5.9946e-13 | -1.1085e-10 |
-| on_b |  |  | -1.1299e-10 | -2.6004e-12 | -2.6003e-12 | -1.1299e-10 | -2.6003e-12 | -1.1299e-10 | -2.6004e-12 | -1.1299e-10 |
-| sp_b |  |  | -9.5162e-12 | -7.9826e-13 | -7.9754e-13 | -9.452e-12 | -7.9812e-13 | -9.4775e-12 | -8.0054e-13 | -9.4539e-12 |
-| sn_b |  |  | -9.4501e-12 | -8.0131e-13 | -8.0046e-13 | -9.451e-12 | -8.0044e-13 | -9.4503e-12 | -8.0072e-13 | -9.4505e-12 |
-| vx_b |  |  | -2.5483e-19 | -1.2129e-18 | 4.2456e-19 | -9.3465e-19 | -1.7886e-19 | -1.186e-18 | 4.3411e-22 | -2.2895e-18 |
-| leak_hold_na | open_gate_leakage | at most 0.05 | 0.0095162 | 0.00080131 | 0.00080046 | 0.009452 | 0.00080044 | 0.0094775 | 0.00080072 | 0.0094539 |
-| leak_out_na | open_output_leakage | at most 1 | 0.11299 | 0.0026004 | 0.0026003 | 0.11299 | 0.0026003 | 0.11299 | 0.0026004 | 0.11299 |
-| leak_sum_na |  |  | 0.0095162 | 0.00080131 | 0.00080046 | 0.009452 | 0.00080044 | 0.0094775 | 0.00080072 | 0.0094539 |
-| leak_vx_na |  |  | 2.5483e-10 | 1.2129e-09 | 4.2456e-10 | 1.094e-09 | 3.1473e-10 | 1.186e-09 | 6.9762e-10 | 2.2895e-09 |
+| vx_a |  |  | -1.9926e-19 | 3.9504e-20 | -3.3861e-20 | -1.0905e-18 | -3.1126e-19 | 2.1706e-20 | -6.5378e-19 | -1.0258e-18 |
+| op_b |  |  | -1.1079e-10 | -5.995e-13 | -5.9962e-13 | -1.1082e-10 | -6.0061e-13 | -1.1077e-10 | -5.9946e-13 | -1.1085e-10 |
+| on_b |  |  | -1.1299e-10 | -2.6004e-12 | -2.6003e-12 | -1.1299e-10 | -2.5995e-12 | -1.1299e-10 | -2.6004e-12 | -1.1299e-10 |
+| sp_b |  |  | -9.5162e-12 | -7.9813e-13 | -7.9765e-13 | -9.452e-12 | -8.0299e-13 | -9.4776e-12 | -8.004e-13 | -9.4538e-12 |
+| sn_b |  |  | -9.45e-12 | -8.0129e-13 | -8.0044e-13 | -9.4509e-12 | -7.9936e-13 | -9.4502e-12 | -8.0072e-13 | -9.4506e-12 |
+| vx_b |  |  | 2.9911e-19 | -1.2125e-18 | 4.3108e-19 | -1.3102e-18 | -2.3875e-19 | -1.2537e-18 | -3.907e-20 | -2.2287e-18 |
+| leak_hold_na | open_gate_leakage | at most 0.05 | 0.0095162 | 0.00080129 | 0.00080044 | 0.009452 | 0.00080299 | 0.0094776 | 0.00080072 | 0.0094538 |
+| leak_out_na | open_output_leakage | at most 1 | 0.11299 | 0.0026004 | 0.0026003 | 0.11299 | 0.0026001 | 0.11299 | 0.0026004 | 0.11299 |
+| leak_sum_na |  |  | 0.0095162 | 0.00080129 | 0.00080044 | 0.009452 | 0.00080299 | 0.0094776 | 0.00080072 | 0.0094538 |
+| leak_vx_na |  |  | 2.9911e-10 | 1.2125e-09 | 4.3108e-10 | 1.3102e-09 | 3.1126e-10 | 1.2537e-09 | 6.5378e-10 | 2.2288e-09 |
 | ron_out_ohm |  |  | 163.09 | 52.285 | 50.164 | 103.09 | 61.407 | 81.941 | 80.24 | 100.09 |
 | ron_vx_kohm |  |  | 2.4739 | 1.2687 | 1.1714 | 2.5333 | 1.2263 | 1.8904 | 1.6389 | 2.4382 |
 | ibias_drop_mv |  |  | 18.356 | 11.5 | 10.605 | 20.117 | 10.819 | 14.507 | 17.362 | 19.57 |
@@ -120,26 +120,47 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| idd_sleep |  |  | 5.6668e-08 | 1.8904e-08 | 1.7231e-08 | 3.8869e-08 | 1.7149e-08 | 4.4374e-08 | 1.8836e-08 | 5.2091e-08 |
+| idd_sleep |  |  | 5.6698e-08 | 1.8927e-08 | 1.7252e-08 | 3.8915e-08 | 1.717e-08 | 4.4516e-08 | 1.886e-08 | 5.2124e-08 |
 | pin_sleep |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
-| idd_sleep_ua | idd_sleep | at most 2.25 | 0.056668 | 0.018904 | 0.017231 | 0.038869 | 0.017149 | 0.044374 | 0.018836 | 0.052091 |
+| idd_sleep_ua | idd_sleep | at most 0.25 | 0.056697 | 0.018927 | 0.017252 | 0.038915 | 0.01717 | 0.044516 | 0.01886 | 0.052124 |
 | ibias_pin_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
 
 ### wake
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t_open |  |  | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 | 7.7691e-07 |
+| t_open |  |  | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 |
 | vb_open |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
 | vb_end |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
 | vb_drift_mv | vb_drift | at least -3, at most 3 | -0.0009 | -0.0001 | -0.0002 | -0.0012 | -0.0001 | -0.0006 | 0 | -0.0027 |
-| t_cm_us | wake_cm | at most 2 | 0.40069 | 0.82949 | 0.40703 | 0.40908 | 0.41866 | 0.4043 | 0.44584 | 0.41227 |
-| t_cm_us | wake_1us | at most 1, stretch | 0.40069 | 0.82949 | 0.40703 | 0.40908 | 0.41866 | 0.4043 | 0.44584 | 0.41227 |
-| t_settle_us | settle | at most 1 | 0.22347 | 0.16927 | 0.16383 | 0.22913 | 0.16605 | 0.22137 | 0.1701 | 0.2264 |
-| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9854 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
-| gain | gain | at least 4.9, at most 5.05 | 4.9854 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
+| t_cm_us | wake_cm | at most 2 | 0.50113 | 0.92949 | 0.50753 | 0.50809 | 0.52663 | 0.50223 | 0.54691 | 0.51051 |
+| t_cm_us | wake_1us | at most 1, stretch | 0.50113 | 0.92949 | 0.50753 | 0.50809 | 0.52663 | 0.50223 | 0.54691 | 0.51051 |
+| t_settle_us | settle | at most 1 | 0.22448 | 0.17002 | 0.1646 | 0.23014 | 0.16673 | 0.22236 | 0.17081 | 0.22743 |
+| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9853 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
+| gain | gain | at least 4.9, at most 5.05 | 4.9853 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
 | idd_ua | idd | at most 400, at tt only | 226.77 | 225.54 | 221.68 | 229.67 | 220.25 | 230.47 | 220.86 | 230.5 |
-| vod_step_v |  |  | 0.47172 | 0.47183 | 0.44816 | 0.49631 | 0.47184 | 0.47185 | 0.47178 | 0.47181 |
+| vod_step_v |  |  | 0.47172 | 0.47183 | 0.44816 | 0.49631 | 0.47183 | 0.47185 | 0.47178 | 0.47181 |
+
+### selftest
+
+| Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| done |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pass | selftest | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pass | selftest_cm_window | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pass | selftest_vrefcm_margin | at least 1, at ss_cold, ss_hot only | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| t_done_us |  |  | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 |
+| vod_v |  |  | 0.99975 | 1.0003 | 1.0053 | 0.99433 | 1.0003 | 1.0005 | 1.0002 | 1.0003 |
+| vcm_v |  |  | 0.79897 | 0.79973 | 0.79962 | 0.79925 | 0.79958 | 0.79916 | 0.7997 | 0.79927 |
+| cq_thdl |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cq_thcl |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| cq_thch |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cq_thdh |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| track_err_p_mv |  |  | 0.0027895 | -0.00018955 | 0.00015077 | 0.0041567 | -0.00028974 | 0.0025299 | 0.00011277 | 0.0083698 |
+| track_err_n_mv |  |  | 0.0040977 | -1.6565e-05 | 0.00011907 | 0.0051035 | -0.00018086 | 0.0029707 | 0.00010156 | 0.011729 |
+| hold_err_mv |  |  | 0.096772 | 0.15975 | 0.16556 | 0.11736 | 0.21506 | 0.23897 | 0.047519 | 0.086989 |
+| latch_split_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
+| arm_split_v |  |  | 1.62 | 1.98 | 1.7999 | 1.8 | 1.7999 | 1.7999 | 1.8 | 1.8 |
 
 ## Mismatch away from typical
 
@@ -147,28 +168,28 @@ cm_mc and comp_os ran 30 fixed-seed mismatch samples at each corner. Value is th
 
 | Row | Figure | Corner | Samples | Mean | Statistic | Value | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -0.65637 | 3 sigma about the mean | -10.399 to 9.0864 | at least -20, at most 20 mV | met |
-| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.62391 | 3 sigma about the mean | -9.5504 to 8.3026 | at least -20, at most 20 mV | met |
+| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -0.65685 | 3 sigma about the mean | -10.401 to 9.087 | at least -20, at most 20 mV | met |
+| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.62446 | 3 sigma about the mean | -9.5518 to 8.3029 | at least -20, at most 20 mV | met |
 | comp_offset | comp_os.offset_mv | ss_cold | 30 | 0.20801 | sigma | 2.0994 | at most 5 mV | met |
 | comp_offset | comp_os.offset_mv | ff_hot | 30 | -0.68164 | sigma | 2.4195 | at most 5 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.019957 | 3 sigma about the mean | -0.082993 to 0.12291 | at least -3, at most 3 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.00042 | 3 sigma about the mean | -0.019931 to 0.020771 | at least -3, at most 3 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.28201 | 3 sigma about the mean | -4.5707 to 4.0067 | at least -6, at most 6 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.32879 | 3 sigma about the mean | -4.5539 to 3.8963 | at least -6, at most 6 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.01998 | 3 sigma about the mean | -0.08304 to 0.123 | at least -3, at most 3 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.00042333 | 3 sigma about the mean | -0.019945 to 0.020792 | at least -3, at most 3 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.28208 | 3 sigma about the mean | -4.571 to 4.0068 | at least -6, at most 6 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.32885 | 3 sigma about the mean | -4.554 to 3.8963 | at least -6, at most 6 mV | met |
 
 ## Commands
 
 `make crossings` ran these, in this order:
 
 ```
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ff_1v62_hot --samples 0 -j 6 --out build/crossings/crossing_ff_1v62_hot
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ss_1v98_cold --samples 0 -j 6 --out build/crossings/crossing_ss_1v98_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ff_cold_rc_high --samples 0 -j 6 --out build/crossings/crossing_ff_cold_rc_high
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner ss_hot_rc_low --samples 0 -j 6 --out build/crossings/crossing_ss_hot_rc_low
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner sf_cold --samples 0 -j 6 --out build/crossings/crossing_sf_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner sf_hot --samples 0 -j 6 --out build/crossings/crossing_sf_hot
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner fs_cold --samples 0 -j 6 --out build/crossings/crossing_fs_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake --corner fs_hot --samples 0 -j 6 --out build/crossings/crossing_fs_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ff_1v62_hot --samples 0 -j 6 --out build/crossings/crossing_ff_1v62_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ss_1v98_cold --samples 0 -j 6 --out build/crossings/crossing_ss_1v98_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ff_cold_rc_high --samples 0 -j 6 --out build/crossings/crossing_ff_cold_rc_high
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ss_hot_rc_low --samples 0 -j 6 --out build/crossings/crossing_ss_hot_rc_low
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner sf_cold --samples 0 -j 6 --out build/crossings/crossing_sf_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner sf_hot --samples 0 -j 6 --out build/crossings/crossing_sf_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner fs_cold --samples 0 -j 6 --out build/crossings/crossing_fs_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner fs_hot --samples 0 -j 6 --out build/crossings/crossing_fs_hot
 signoff sim corners/crossings.toml cm_mc comp_os --corner ss_cold --samples 30 -j 6 --out build/crossings/mismatch_ss_cold
 signoff sim corners/crossings.toml cm_mc comp_os --corner ff_hot --samples 30 -j 6 --out build/crossings/mismatch_ff_hot
 ```
