@@ -125,7 +125,7 @@ make test               # the project's own tests, then signoff run on every con
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | wake bench on transistors at a corner (tt; ss with TEMP -40 or 125; ff) |
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
-| `make crossings JOBS=2` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (about 22 minutes with JOBS=2, 12 with JOBS=6) |
+| `make crossings JOBS=6` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (13 minutes with JOBS=6) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws harcap_amp and harcap_replica with Magic (layout/harcap_core.tcl) into build/layout/ |
 | `make extract` | draws the core, then `signoff extract` on both analog configurations, which matches each cell against its schematic and writes build/extracted/ |

@@ -12,4 +12,4 @@ The cases below are those with the least margin, or where a crossing shows somet
 
 **Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.526 V at sf_hot and 0.590 V at fs_hot.
 
-**Tester mode.** PASS is set at every crossing, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.994 V (ss_hot_rc_low) and 1.005 V (ff_cold_rc_high), because C_T is a schematic capacitor whose corner follows the passives while the extracted C_F carries wiring that does not. The P plate is within 0.24 mV of OUTP when a common-mode comparison fires (sf_hot), the plates are within 0.012 mV of the outputs at the end of the tracking, and the comparator's latches are set by the dummy comparison at every crossing.
+**Tester mode.** PASS is set at every crossing, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.994 V (ss_hot_rc_low) and 1.005 V (ff_cold_rc_high), most likely because C_T is a schematic capacitor whose corner follows the passives while the extracted C_F carries wiring that does not. The P plate is within 0.24 mV of OUTP when a common-mode comparison fires (sf_hot), the plates are within 0.012 mV of the outputs at the end of the tracking, and the comparator's latches are set by the dummy comparison at every crossing.
