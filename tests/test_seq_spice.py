@@ -58,18 +58,42 @@ def test_pins_follow_the_library(tmp_path):
     assert "Xstate_0___DFF_PN0 CLK n1 RSTN VSS VSS VDD VDD Q0 sky130_fd_sc_hd__dfrtp_1" not in lines
 
 
+# Each bad netlist is the known one with one slip, as (text, replacement)
+SLIPS = {
+    "unknown_cell": (("sky130_fd_sc_hd__nand2_1 gate", "sky130_fd_sc_hd__nand2_8 gate"),),
+    "garbled": ((".D(n1),", ".D(n1)"),),
+    "garbled_assign": (("assign Q[1] = 1'b0;", "assign Q[1] = ~A;"),),
+    "open_input": ((".A(A));", ".A());"),),
+    "undriven_input": ((".B(1'b1),", ".B(floating),"), (" wire n1;", " wire n1;\n wire floating;")),
+    "undriven_output": (("assign Q[0] = \\state[0] ;", ""),),
+}
+
+
+def slipped(tmp_path, name):
+    """Write the known netlist with one slip into tmp_path and return its path."""
+    text = open(case("known.v")).read()
+    for old, new in SLIPS[name]:
+        assert text.count(old) == 1, f"{old!r} is not in the known netlist once"
+        text = text.replace(old, new)
+    path = tmp_path / f"{name}.v"
+    path.write_text(text)
+    return str(path)
+
+
 @pytest.mark.parametrize("verilog, def_path, message", [
-    ("unknown_cell.v", "known.def", "unknown cell sky130_fd_sc_hd__nand2_8"),
-    ("garbled.v", "known.def", "unparsed connection"),
-    ("garbled_assign.v", "known.def", "unparsed line"),
-    ("open_input.v", "known.def", "input A of _1_ (sky130_fd_sc_hd__inv_1) is unconnected"),
-    ("undriven_input.v", "known.def", "undriven net floating"),
-    ("undriven_output.v", "known.def", "output Q[0] is undriven"),
+    ("unknown_cell", "known.def", "unknown cell sky130_fd_sc_hd__nand2_8"),
+    ("garbled", "known.def", "unparsed connection"),
+    ("garbled_assign", "known.def", "unparsed line"),
+    ("open_input", "known.def", "input A of _1_ (sky130_fd_sc_hd__inv_1) is unconnected"),
+    ("undriven_input", "known.def", "undriven net floating"),
+    ("undriven_output", "known.def", "output Q[0] is undriven"),
     ("known.v", "missing_gate.def", "lacks gate"),
     ("known.v", "logic_only_in_def.def", "has signal pins"),
 ])
 def test_bad_input_fails(tmp_path, verilog, def_path, message):
     print(f"checking that {verilog} with {def_path} fails")
+    if verilog in SLIPS:
+        verilog = slipped(tmp_path, verilog)
     result, out = run_script(tmp_path, verilog, def_path)
     assert result.returncode != 0
     assert message in result.stderr
