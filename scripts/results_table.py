@@ -39,23 +39,10 @@ class TableError(Exception):
 
 def load_rows(config):
     """Return the rows of a configuration and of the files it includes, in order."""
-    rows = []
-    seen = set()
-
-    def visit(path):
-        if path in seen:
-            return
-        seen.add(path)
-        if not os.path.isfile(path):
-            raise TableError(f"no configuration {path}")
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            visit(name)
-        rows.extend(data.get("spec", []))
-
-    visit(config)
+    try:
+        rows = list(corner_table.load_config(config)[0].values())
+    except corner_table.RunError as error:
+        raise TableError(str(error))
     if not rows:
         raise TableError(f"{config} holds no rows")
     return rows

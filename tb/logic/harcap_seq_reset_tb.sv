@@ -13,23 +13,7 @@ module harcap_seq_reset_tb;
     logic       PD, RST, RSTX, INJ, CTRK, CFIRE, READY, DONE, PASS;
     logic [1:0] CSEL;
 
-    harcap_seq dut (
-        .CLK  (CLK),
-        .RSTN (RSTN),
-        .EN   (EN),
-        .TM   (TM),
-        .CQ   (CQ),
-        .PD   (PD),
-        .RST  (RST),
-        .RSTX (RSTX),
-        .INJ  (INJ),
-        .CTRK (CTRK),
-        .CSEL (CSEL),
-        .CFIRE(CFIRE),
-        .READY(READY),
-        .DONE (DONE),
-        .PASS (PASS)
-    );
+    harcap_seq dut (.*);
 
     always #(Period / 2) CLK = !CLK;
 

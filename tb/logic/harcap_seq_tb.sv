@@ -31,23 +31,7 @@ module harcap_seq_tb;
     logic       PD, RST, RSTX, INJ, CTRK, CFIRE, READY, DONE, PASS;
     logic [1:0] CSEL;
 
-    harcap_seq dut (
-        .CLK  (CLK),
-        .RSTN (RSTN),
-        .EN   (EN),
-        .TM   (TM),
-        .CQ   (CQ),
-        .PD   (PD),
-        .RST  (RST),
-        .RSTX (RSTX),
-        .INJ  (INJ),
-        .CTRK (CTRK),
-        .CSEL (CSEL),
-        .CFIRE(CFIRE),
-        .READY(READY),
-        .DONE (DONE),
-        .PASS (PASS)
-    );
+    harcap_seq dut (.*);
 
     harcap_analog_model analog (
         .PD   (PD),
