@@ -5,8 +5,8 @@ The architecture was reviewed before any circuit was designed, with the specific
 the plan as the only input. Concrete cases were worked through the plan by hand and from
 the PDK's model files, and only faults that could be shown with a failing case were kept.
 Nothing was simulated in that review. The table gives each case, the fix that the
-design carries, and the row or run that covers it now. A row marked *pending* names a
-bench that is not built yet; it stands in ``signoff/pending`` until it is.
+design carries, and the row or run that covers it now. Every row named here is built and
+judged in CI.
 
 First review
 ------------
@@ -28,8 +28,8 @@ First review
      - For a common-mode comparison the positive capacitor samples THCx and is switched to
        OUTP, and the negative one samples OUTN and is switched to THCx, so the latch sees
        OUTP + OUTN - 2 THCx (harcap_comp).
-     - selftest row at every corner, and a second tester-mode run with THCL and THCH moved
-       60 mV that must clear PASS (both *pending*)
+     - selftest row at every corner, and selftest_cm_window (THCL and THCH moved 60 mV must
+       clear PASS, every corner)
    * - 2
      - The common-mode error budget left out the PMOS sources, the tail and the scale of the
        replica. With 100 um2 devices the VX-referred sigma is 3.2 to 3.6 mV, which gives 21
@@ -81,15 +81,15 @@ First review
      - VREFCM of 0.80 V, centred on the ss_hot window, with the output-branch devices sized
        in weak inversion at ss_hot. The margin stays small, so tester mode at ss_hot is the
        tightest case of the design.
-     - selftest row at every corner, and tester-mode runs at ss_cold and ss_hot with VREFCM
-       moved 35 mV each way (*pending*)
+     - selftest row at every corner, and selftest_vrefcm_margin (VREFCM moved 35 mV each way,
+       ss_cold and ss_hot)
    * - 8
      - The first comparison samples an output that the comparator's own input capacitors
        have just disturbed, which leaves 16 mV of the 50 mV window at ss_hot.
      - serious
      - The track switches close together with INJ, so that disturbance settles with the
        injection.
-     - selftest row at ss_hot (*pending*)
+     - selftest row at ss_hot
    * - 9
      - The comparator-offset budget ignored the input divider. Behind 0.15 pF the gates see
        0.65 to 0.73 of the input, so a 3.5 mV pair is 4.8 to 5.4 mV at OUTP and OUTN.
@@ -154,7 +154,7 @@ by hand calculation and small ngspice decks of single switches at the worst corn
      - Already in the design: the VTH gate is a PMOS alone and the VTL gate a plain NMOS
        with its body on VSS. The body-on-reference rule is applied only to gates whose
        terminals stay near that reference.
-     - switch_leak bench (injector open at full swing); selftest row (*pending*)
+     - switch_leak bench (injector open at full swing); selftest row
    * - 12
      - Comparator switches whose wells stay on their threshold level are forward biased
        while the shared plate sits at another level (THCx gates against a plate at 0.3 V,
@@ -165,7 +165,7 @@ by hand calculation and small ngspice decks of single switches at the worst corn
        alone, and the THDxN gates are plain NMOS. The wells stay within 45 mV of forward
        bias through a four-comparison sequence at every corner (scratch run of the
        comparator alone).
-     - comp_offset row; selftest row (*pending*)
+     - comp_offset row; selftest row
    * - 13
      - The row on VX - VB at the fall of RST cannot fail for mismatch, because mismatch
        moves VB and VX together while the VX gate is closed. The term that sets the
