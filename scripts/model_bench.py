@@ -11,7 +11,7 @@ import time as clock
 import numpy as np
 
 import model_figures as mf
-from wake_figures import FigureError
+from wake_figures import FigureError, emit
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 OSDI = os.path.join(ROOT, "build", "model", "harcap.osdi")
@@ -565,14 +565,10 @@ def main(argv):
     except (BenchError, FigureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    progress(f"done in {clock.monotonic() - started:.0f} s")
-    return 0
+    status = emit(figures, "model")
+    if status == 0:
+        progress(f"done in {clock.monotonic() - started:.0f} s")
+    return status
 
 
 if __name__ == "__main__":

@@ -63,15 +63,8 @@ def load_values(path):
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = ", ".join(parts)
-    if row.get("stretch"):
-        text += " (stretch)"
-    return text
+    text = corner_table.limit_text(row)
+    return text + " (stretch)" if row.get("stretch") else text
 
 
 def value_text(values):

@@ -127,10 +127,16 @@ def print_figures(argv, bench, names, measure):
     except FigureError as error:
         print(f"{bench}_figures: {error}", file=sys.stderr)
         return 1
+    return emit(figures, f"{bench}_figures")
+
+
+def emit(figures, source):
+    """Print each figure as name = number, or none and exit status 1 if one is not finite."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"{bench}_figures: {name} is not finite", file=sys.stderr)
+            print(f"{source}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
