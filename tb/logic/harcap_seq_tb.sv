@@ -250,6 +250,19 @@ module harcap_seq_tb;
         $display("%s: answers %b, PASS %b", name, answers, PASS);
     endtask
 
+    // one tester run with the analog model moved, which must clear PASS
+    task automatic failing_test(input string name, input real differential, input real cm_offset,
+                                input logic [3:0] expected_answers);
+        $display("logic bench: %s", name);
+        analog.inject_target = differential;
+        analog.cm_offset = cm_offset;
+        run_test(name, 1'b0);
+        check(answers === expected_answers, $sformatf("%s: answers %b, expected %b", name, answers, expected_answers));
+        sleep_and_check(name);
+        analog.inject_target = 1.0;
+        analog.cm_offset = 0.0;
+    endtask
+
     // tests
     initial begin
         logic [10:0] held;
@@ -326,31 +339,10 @@ module harcap_seq_tb;
         sleep_and_check("pass");
 
         // make one comparison fail at a time
-        $display("logic bench: differential below 0.95 V");
-        analog.inject_target = 0.90;
-        run_test("low differential", 1'b0);
-        check(answers === 4'b1011, $sformatf("low differential: answers %b", answers));
-        sleep_and_check("low differential");
-
-        $display("logic bench: differential above 1.05 V");
-        analog.inject_target = 1.10;
-        run_test("high differential", 1'b0);
-        check(answers === 4'b0010, $sformatf("high differential: answers %b", answers));
-        sleep_and_check("high differential");
-        analog.inject_target = 1.0;
-
-        $display("logic bench: common mode below THCL");
-        analog.cm_offset = -0.05;
-        run_test("low common mode", 1'b0);
-        check(answers === 4'b1000, $sformatf("low common mode: answers %b", answers));
-        sleep_and_check("low common mode");
-
-        $display("logic bench: common mode above THCH");
-        analog.cm_offset = 0.05;
-        run_test("high common mode", 1'b0);
-        check(answers === 4'b1110, $sformatf("high common mode: answers %b", answers));
-        sleep_and_check("high common mode");
-        analog.cm_offset = 0.0;
+        failing_test("differential below 0.95 V", 0.90, 0.0, 4'b1011);
+        failing_test("differential above 1.05 V", 1.10, 0.0, 4'b0010);
+        failing_test("common mode below THCL", 1.0, -0.05, 4'b1000);
+        failing_test("common mode above THCH", 1.0, 0.05, 4'b1110);
 
         $display("logic bench: TM raised within an active window");
         tester_activity = 1'b0;
