@@ -42,6 +42,7 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **Hold buffers from the setup uncertainty.** The 0.5 ns clock uncertainty also applied to hold, and the flow inserted 39 to 43 hold buffers. The uncertainty is for setup only, and the flow's 0.1 ns hold margin stands for it on hold.
 - **OpenSTA crashes.** `sta::max_fanout_violation_count` segfaults on this design, so the flow bench counts slew and capacitance violations only. Power reported after timing in the same session, with the gate's arc disabled, segfaults in `Power::findActivity`, so each report is its own OpenROAD run.
 - **Slack in seconds.** `sta::worst_slack_cmd` returns seconds, and the first reports printed 0.0000 ns. The script scales to ns.
+- **An asynchronous sleep from EN left the registers unknown.** To let a falling EN act without a clock, the sequencer's gated registers were reset by RSTN and EN together. With EN low from power-up that reset never changes, so Icarus never applied it: the reset test counted 11 unknown outputs, and the whole-circuit benches would have started undefined. The change was withdrawn; a falling EN acts at the third clock edge, and the datasheet asks for CLK to run three cycles after EN falls.
 
 ## Sleep current
 
@@ -49,6 +50,15 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **A plain NMOS bias gate drops 0.49 V at ss_cold.** With its body on VSS, the IBIAS gate left the pin at 1.12 V and the mirror 1.3% short of its current at ss_cold (operating point of a scratch deck). The gate sits in an isolated p-well with its body on the replica side, and drops 39.9 mV there (switch_leak.ibias_drop_mv).
 - **Off-state leakage of 0.15 um PMOS at ff_hot.** A 0.15 um PMOS leaks about 150 nA per um of width when off at 125 C, where a 0.25 um one leaks about 0.06 nA. The gate drivers of harcap_switch drew 1.03 uA of the 7.03 uA asleep at ff_hot (sleep bench). Their PMOS are now 0.25 um long with the same W/L, which leaves 8 nA. The comparator's share is described under Comparator.
 - **A planted fault aimed at a failing row is refused.** The first re-aimed circuit fault strapped the IBIAS gate to VDD, to be caught by the sleep row, but that row already failed at ff_hot, so the fault could not turn a passing item into a failing one. The fault now straps the P-side C_F gate to VDD and is caught by open_gate_leakage at every corner.
+
+## Model
+
+- **Open-loop DC sweeps too slow and fragile.** A DC sweep of a free output with the released blocks fell back to gmin stepping at every point (about 6 minutes at tt, and whether it converged depended on instance order). Forcing the output and reading its current still took 9.7 minutes, even with itl2 = 1000. The swing is now taken from a slow triangular transient ramp on one output, with the rising and falling passes averaged to cancel the charging current (about 8 s).
+- **One exponential per rail made the model too linear.** With a single triode-edge term the model gave -132 dBc at 1.6 Vpp, because the transistors' output conductance bends gradually (about 5% at 1.2 V). A second, softer bend term per side is fitted with the edge by damped least squares.
+- **The common-mode pole was unreadable from the outputs.** Capacitive feedthrough makes the real part of the output-driven response peak. The pole is read from the sinks' transconductance with VX driven.
+- **The first model faults broke the fit instead of moving a figure.** NMOS cascodes drawn at L = 0.15 or 0.25 um dropped ota_ac to 44 dB, but the swing fit then failed and the bench exited non-zero, which is no catch; L = 0.5 um reached only 68.7 dB. The planted fault is a capacitor-map slip, caught by the fitted C_I/C_F.
+- **OpenVAF rejects limexp inside analog functions.** The model uses its own exponential that goes on as its tangent past an argument of 40.
+- **ngspice writes wrdata headers in upper case for some vectors.** The model bench's reader ignores case.
 
 ## Layout
 
