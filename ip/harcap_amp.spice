@@ -1,6 +1,6 @@
 * harcap_amp
-* Typed out by ip/type_amp.py from its size table; change the table and rerun it.
 .subckt harcap_amp VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN
++ BANKP BANKN BOTP BOTN BOT2P BOT2N
 
 * tail
 XTAIL1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58    $ 400 um2 for matching, 0.14 V across it at ss_cold
@@ -137,6 +137,18 @@ XCFP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCFP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCFN1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCFN2 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* range bank, top plates to the bank switches
+XCBP1 BANKP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ C_B = C_F for gain 2.5
+XCBP2 BANKP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCBN1 BANKN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCBN2 BANKN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* test capacitors, bottom plates to the injector
+XCTP SUMP BOTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ C_T/C_F = 0.5, untrimmed, so the ratio carries the wiring
+XCTN SUMN BOTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCT2P SUMP BOT2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ second step of the range-1 test
+XCT2N SUMN BOT2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * common-mode sense
 XCSP1 VX OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12

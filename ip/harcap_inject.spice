@@ -1,5 +1,5 @@
 * harcap_inject
-.subckt harcap_inject VDD VSS SUMP SUMN VTL VTH INJ
+.subckt harcap_inject VDD VSS VTL VTH INJ INJ2 BOTP BOTN BOT2P BOT2N
 
 * INJ drivers
 XIN1N INJ_INV INJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -7,13 +7,13 @@ XIN1P INJ_INV INJ VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 p
 XIN2N INJ_BUF INJ_INV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIN2P INJ_BUF INJ_INV VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ 0.25 um against sleep leakage
 
-* test capacitors
-* Each is 5% above a 0.3 pF unit, because the drawn C_F carries 30 fF of wiring from its
-* summing node to its output in parallel. C_T/C_F then stays 0.5 against the extracted core.
-XCTP SUMP BOTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12.65    $ 0.315 pF
-XCTN SUMN BOTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12.65
+* INJ2 drivers
+XJN1N INJ2_INV INJ2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJN1P INJ2_INV INJ2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ 0.25 um against sleep leakage
+XJN2N INJ2_BUF INJ2_INV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJN2P INJ2_BUF INJ2_INV VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ 0.25 um against sleep leakage
 
-* bottom-plate gates
+* bottom-plate gates of C_T
 * Each pair shares its gate line and works as an inverter between VTL and VTH. Its two halves never
 * conduct together, because VTL and VTH sit more than a threshold inside the rails.
 XBPL BOTP INJ_BUF VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,9 +21,19 @@ XBPH BOTP INJ_BUF VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XBNL BOTN INJ_INV VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBNH BOTN INJ_INV VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* bottom-plate gates of C_T2
+XB2PL BOT2P INJ2_BUF VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2PH BOT2P INJ2_BUF VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2NL BOT2N INJ2_INV VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2NH BOT2N INJ2_INV VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire loads, estimated
 CWINI INJ_INV VSS 4f
 CWINB INJ_BUF VSS 4f
+CWJNI INJ2_INV VSS 4f
+CWJNB INJ2_BUF VSS 4f
 CWBP BOTP VSS 35f
 CWBN BOTN VSS 35f
+CWB2P BOT2P VSS 35f
+CWB2N BOT2N VSS 35f
 .ends

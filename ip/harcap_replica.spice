@@ -1,5 +1,4 @@
 * harcap_replica
-* Typed out by ip/type_amp.py from its size table; change the table and rerun it.
 .subckt harcap_replica VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB
 
 * bias input

@@ -1,6 +1,6 @@
 * harcap_switch
 .subckt harcap_switch VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN
-+ IBIAS IBIAS_REP
++ IBIAS IBIAS_REP BANK BANKP BANKN
 
 * power-down drivers
 * Every driver PMOS is 0.25 um long, because a 0.15 um PMOS leaks about 150 nA when off
@@ -75,6 +75,19 @@ XOUTN OUTN OUT_GATE VREFCM OUT_WELL sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=
 XOUTT OUT_WELL OUT_GATE VREFCM OUT_WELL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOUTW OUT_WELL OUT_OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* range drivers
+XBK1N BANK_INV BANK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBK1P BANK_INV BANK VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XBK2N BANK_BUF BANK_INV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBK2P BANK_BUF BANK_INV VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38
+
+* bank and parking switches, isolated well on VREFCM in every state
+* Every terminal stays within a step's kick of VREFCM, so the tied well forward-biases nothing.
+XBKP SUMP BANK_BUF BANKP VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ first cut, about 10 kOhm at ss_cold
+XBKN SUMN BANK_BUF BANKN VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPKP BANKP BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ first cut, under 20 kOhm at ss_cold
+XPKN BANKN BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * wire loads, estimated
 CWPDI PD_INV VSS 4f
 CWPDB PD_BUF VSS 4f
@@ -91,4 +104,8 @@ CWOUO OUT_OPEN VSS 2f
 CWINW IN_WELL VSS 10f
 CWOUW OUT_WELL VSS 30f
 CWIBR IBIAS_REP VSS 5f
+CWBKI BANK_INV VSS 3f
+CWBKB BANK_BUF VSS 3f
+CWBKP BANKP VSS 10f
+CWBKN BANKN VSS 10f
 .ends

@@ -5,11 +5,14 @@ module harcap_seq (
     input  logic       RSTN,
     input  logic       EN,
     input  logic       TM,
+    input  logic       RANGE,
     input  logic       CQ,
     output logic       PD,
     output logic       RST,
     output logic       RSTX,
     output logic       INJ,
+    output logic       INJ2,
+    output logic       BANK,
     output logic       CTRK,
     output logic [1:0] CSEL,
     output logic       CFIRE,
@@ -38,6 +41,7 @@ module harcap_seq (
 
     logic [1:0] en_sync;
     logic [1:0] tm_sync;
+    logic [1:0] range_sync;
     logic       awake;
     logic       at_rest;
     logic       gated_clk;
@@ -62,18 +66,20 @@ module harcap_seq (
         if (!RSTN) begin
             en_sync[1] <= 1'b0;
             tm_sync    <= '0;
+            range_sync <= '0;
         end else begin
             en_sync[1] <= en_sync[0];
             tm_sync    <= {tm_sync[0], TM};
+            range_sync <= {range_sync[0], RANGE};
         end
     end
 
     assign awake = en_sync[1];
 
     // stop the clock while asleep
-    // The gate stays open until every register but TM's synchroniser holds its sleep value, so
+    // The gate stays open until every register but the TM and RANGE synchronisers and the bank holds its sleep value, so
     // any state reached without RSTN returns to sleep while EN is low.
-    assign at_rest = PD && RST && RSTX && !READY && !INJ && !CTRK && CSEL == 2'd0 && !CFIRE
+    assign at_rest = PD && RST && RSTX && !READY && !INJ && !INJ2 && !CTRK && CSEL == 2'd0 && !CFIRE
         && !DONE && !PASS && count == '0 && !tester && !pass_run;
 
     harcap_clock_gate clock_gate (
@@ -128,6 +134,8 @@ module harcap_seq (
             RSTX     <= 1'b1;
             READY    <= 1'b0;
             INJ      <= 1'b0;
+            INJ2     <= 1'b0;
+            BANK     <= 1'b0;
             CTRK     <= 1'b0;
             CSEL     <= 2'd0;
             CFIRE    <= 1'b0;
@@ -142,6 +150,7 @@ module harcap_seq (
             RSTX     <= 1'b1;
             READY    <= 1'b0;
             INJ      <= 1'b0;
+            INJ2     <= 1'b0;
             CTRK     <= 1'b0;
             CSEL     <= 2'd0;
             CFIRE    <= 1'b0;
@@ -162,8 +171,11 @@ module harcap_seq (
             // waits for the next wake-up.
             if (PD)
                 pass_run <= 1'b1;
-            if (count_next == 6'd1)
+            // RANGE is taken the same way, and the bank follows it within the reset only.
+            if (count_next == 6'd1) begin
                 tester <= tm_sync[1];
+                BANK   <= range_sync[1];
+            end
 
             // Drive the test. The comparator fires once within the reset, so its latches are
             // defined before the first comparison.

@@ -6,7 +6,8 @@ common-mode loop gain at the sink gates
 .include released_blocks.inc
 .param vinj=1 iinj=0
 
-XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vxg vb vbn vbp vcp vcn harcap_amp
+XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vxg vb vbn vbp vcp vcn
++ bankp bankn botp botn bot2p bot2n harcap_amp
 
 * loop break between VX and the sink gates
 VBRK vxg vx dc 0 ac {vinj}

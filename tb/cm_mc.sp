@@ -26,10 +26,13 @@ RCTRK low_s ctrk {rdrive}
 RCSEL0 low_s csel0 {rdrive}
 RCSEL1 low_s csel1 {rdrive}
 RCFIRE low_s cfire {rdrive}
+RINJ2 low_s inj2 {rdrive}
+VBANK bank_s 0 {range*vdd}
+RBANK bank_s bank {rdrive}
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
 
 * output loads
 COUTP outp 0 {cload}

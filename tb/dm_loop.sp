@@ -6,7 +6,8 @@ differential loop gain of the gain-of-5 amplifier
 .include released_blocks.inc
 .param vinj=1 iinj=0
 
-XAMP vdd 0 inp inn sump sumn gp gn outp outn vx vx vb vbn vbp vcp vcn harcap_amp
+XAMP vdd 0 inp inn sump sumn gp gn outp outn vx vx vb vbn vbp vcp vcn
++ bankp bankn botp botn bot2p bot2n harcap_amp
 
 * loop break at the gates, +1 on the P side and -1 on the N side
 VBRKP gp sump dc 0 ac {vinj}

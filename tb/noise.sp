@@ -5,7 +5,8 @@ noise of the gain-of-5 amplifier after release
 .include ac_fixture.inc
 .include released_blocks.inc
 
-XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn harcap_amp
+XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn
++ bankp bankn botp botn bot2p bot2n harcap_amp
 
 * capacitances that hold the reset's kT/C charge, nominal
 * The summing node keeps C_F to the held output, C_T, the input pair and wiring, and C_I in

@@ -4,8 +4,17 @@ open-loop gain of the amplifier at its reset operating point
 .include references.inc
 .include ac_fixture.inc
 
-XAMP vdd 0 inp inn sump sumn gp gn outp outn vx vx vb vbn vbp vcp vcn harcap_amp
+XAMP vdd 0 inp inn sump sumn gp gn outp outn vx vx vb vbn vbp vcp vcn
++ bankp bankn botp botn bot2p bot2n harcap_amp
 XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb harcap_replica
+
+* idle bank parked on VREFCM, test capacitors resting on their levels
+RBKP bankp vrefcm 10k
+RBKN bankn vrefcm 10k
+RBOTP botp vth 1k
+RBOTN botn vtl 1k
+RBOT2P bot2p vth 1k
+RBOT2N bot2n vtl 1k
 
 * differential drive at the gates
 VGP gp sump dc 0 ac 0.5

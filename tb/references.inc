@@ -3,6 +3,8 @@
 .param vrefcm=0.80 vcmi=0.60 vtl=0.30 vth=1.30 ibias=10u
 .param thdlp=1.275 thdln=0.325 thdhp=1.325 thdhn=0.275 thcl=0.76 thch=0.84
 .param rref=100
+* sensor range, 0 for gain 5 and 1 for gain 2.5
+.param range=0
 
 * supply
 VDD vdd 0 {vdd}

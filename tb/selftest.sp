@@ -24,10 +24,12 @@ VEN en_s 0 PWL(0 0 5n {vdd})
 REN en_s en 1k
 VTM tm_s 0 PWL(0 0 5n {vdd})
 RTM tm_s tm 1k
+VRANGE range_s 0 {range*vdd}
+RRANGE range_s range 1k
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
 
 * output loads, and the sequencer's input on CQ
 COUTP outp 0 {cload}

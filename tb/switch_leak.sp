@@ -35,6 +35,10 @@ VRSTX RSTX_SRC 0 PWL(0 {vdd} 0.40u {vdd} 0.401u 0)
 RRSTX RSTX_SRC RSTX 1k
 VINJ INJ_SRC 0 PWL(0 0 2.55u 0 2.551u {vdd})
 RINJ INJ_SRC INJ 1k
+VINJ2 INJ2_SRC 0 0
+RINJ2 INJ2_SRC INJ2 1k
+VBANK BANK_SRC 0 {range*vdd}
+RBANK BANK_SRC BANK 1k
 
 * forced nodes: offsets across the closed gates, then each swing of the outputs
 VOP OUTP_SRC 0 PWL(0 {vrefcm+dout} 0.5u {vrefcm+dout} 0.6u {out_high} 2.5u {out_high} 2.6u {out_low})
@@ -54,8 +58,8 @@ RIN INN_SRC INN 100
 
 * blocks under test
 XSW VDD 0 PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN
-+ IBIAS IBIAS_REP harcap_switch
-XINJ VDD 0 SUMP SUMN VTL VTH INJ harcap_inject
++ IBIAS IBIAS_REP BANK BANKP BANKN harcap_switch
+XINJ VDD 0 VTL VTH INJ INJ2 BOTP BOTN BOT2P BOT2N harcap_inject
 
 .control
 set num_threads=1
