@@ -7,6 +7,11 @@ export PDK_ROOT
 CONFIG := signoff/harcap.toml
 CORNER ?= tt
 TEMP ?=
+RANGE ?=
+
+# Make passes command-line variables to its recipes, and iverilog takes TEMP as its
+# temporary folder when TMPDIR is unset, so these names never reach the tools.
+unexport CORNER TEMP RANGE
 
 # corner name from process and temperature
 corner_tt := tt
@@ -14,10 +19,13 @@ corner_ss := $(if $(filter 125,$(TEMP)),ss_hot,ss_cold)
 corner_ff := ff_hot
 corner := $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
+at_range := $(if $(RANGE),--at range=$(RANGE))
 
 COSIM := build/rtl/harcap_seq_cosim.vvp
 PYDEPS := build/python.stamp
 MODEL_OSDI := build/model/harcap.osdi
+LAYOUT_GDS := build/layout/harcap_amp.gds build/layout/harcap_replica.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model thd plots clean
 
@@ -37,11 +45,11 @@ $(COSIM): $(RTL) tb/harcap_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ tb/harcap_seq_cosim.sv $(RTL)
 
-sim: rtl $(PYDEPS)
-	$(SIGNOFF) sim $(CONFIG) wake --corner $(corner) $(at_temp)
+sim: rtl $(LAYOUT_GDS) $(PYDEPS)
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(corner) $(at_temp) $(at_range)
 
-mc:
-	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30
+mc: $(LAYOUT_GDS)
+	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30 $(at_range)
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -v tests
@@ -62,23 +70,27 @@ pending:
 
 test: pytest signoff
 
+# draw the core; `make layout` always redraws, since a planted fault patches the script
+$(LAYOUT_GDS) &: layout/harcap_core.tcl
+	$(MAGIC) layout/harcap_core.tcl
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/harcap_core.tcl
+	$(MAGIC) layout/harcap_core.tcl
 
 extract: layout
 	$(SIGNOFF) extract signoff/harcap_amp.toml
 	$(SIGNOFF) extract signoff/harcap_replica.toml
 
 # run the tester-mode bench at one corner
-selftest: rtl layout $(PYDEPS)
-	$(SIGNOFF) sim $(CONFIG) selftest --corner $(corner) $(at_temp)
+selftest: rtl $(LAYOUT_GDS) $(PYDEPS)
+	$(SIGNOFF) sim $(CONFIG) selftest --corner $(corner) $(at_temp) $(at_range)
 
 $(MODEL_OSDI): model/harcap.va
 	mkdir -p $(dir $@)
 	openvaf model/harcap.va -o $@
 
-model: $(MODEL_OSDI) $(PYDEPS)
-	$(SIGNOFF) sim $(CONFIG) model --corner $(corner) $(at_temp)
+model: rtl $(LAYOUT_GDS) $(MODEL_OSDI) $(PYDEPS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner) $(at_temp) $(at_range)
 
 clean:
 	rm -rf build
@@ -87,7 +99,7 @@ clean:
 PLOTS_DIR := build/plots
 PYTHON_EXE ?= python3
 
-plots: rtl layout $(PYDEPS)
+plots: rtl $(LAYOUT_GDS) $(PYDEPS)
 	rm -rf $(PLOTS_DIR)
 	$(SIGNOFF) sim $(CONFIG) dm_loop cm_loop wake selftest --corner tt --samples 0 -j $(JOBS) --out $(PLOTS_DIR)/tt
 	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30 -j $(JOBS) --out $(PLOTS_DIR)/mc
@@ -101,7 +113,7 @@ plots: rtl layout $(PYDEPS)
 THD_CORNERS := tt ss_hot
 THD_DIR := build/thd
 
-thd: $(MODEL_OSDI) $(PYDEPS)
+thd: rtl $(LAYOUT_GDS) $(MODEL_OSDI) $(PYDEPS)
 	rm -rf $(THD_DIR)
 	mkdir -p $(THD_DIR)
 	@for corner in $(THD_CORNERS); do \
@@ -141,7 +153,7 @@ endef
 
 # signoff sim exits 1 when a row is missed, and that run is still recorded.
 # corner_table.py rejects any other status, a time-out included.
-crossings: rtl
+crossings: rtl $(LAYOUT_GDS) $(MODEL_OSDI) $(PYDEPS)
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)
 	@for corner in $(CROSSINGS); do \
