@@ -121,7 +121,7 @@ thd: rtl $(LAYOUT_GDS) $(MODEL_OSDI) $(PYDEPS)
 	  $(SIGNOFF) sim model/thd.toml model_thd --corner $$corner --out $(THD_DIR)/$$corner > $(THD_DIR)/$$corner.log 2>&1; \
 	  status=$$?; cat $(THD_DIR)/$$corner.log; [ $$status -eq 0 ] || exit $$status; \
 	done
-	$(PYTHON) scripts/model_bench.py --table $(foreach corner,$(THD_CORNERS),$(THD_DIR)/$(corner).log) > model/thd.md
+	$(PYTHON) scripts/model_thd.py --table $(foreach corner,$(THD_CORNERS),$(THD_DIR)/$(corner).log) > model/thd.md
 
 # Corner crossings and mismatch away from typical, outside CI
 JOBS ?= 2

@@ -5,7 +5,7 @@
 module harcap_model(inp, inn, outp, outn, vrefcm);
     inout inp, inn, outp, outn, vrefcm;
     electrical inp, inn, outp, outn, vrefcm;
-    electrical sump, sumn, fold, cmfb;
+    electrical sump, sumn, bankp, bankn, fold, cmfb;
 
     // capacitive loop
     parameter real c_in = 3.0e-12 from (0:inf);
@@ -13,6 +13,11 @@ module harcap_model(inp, inn, outp, outn, vrefcm);
     parameter real c_sum = 0.6e-12 from [0:inf);
     parameter real c_pin = 0.1e-12 from [0:inf);
     parameter real c_out = 1.5e-12 from [0:inf);
+
+    // range bank, C_B behind its switch; in range 0 the parked bank is output load within c_out
+    parameter integer range = 0 from [0:1];
+    parameter real c_bank = 0.6e-12 from [0:inf);
+    parameter real r_bank = 10e3 from (0:inf);
 
     // OTA
     parameter real gm = 0.9e-3 from (0:inf);
@@ -63,6 +68,10 @@ module harcap_model(inp, inn, outp, outn, vrefcm);
         I(inn, sump) <+ c_in*ddt(V(inn, sump));
         I(sump, outp) <+ c_fb*ddt(V(sump, outp)) + V(sump, outp)/r_leak;
         I(sumn, outn) <+ c_fb*ddt(V(sumn, outn)) + V(sumn, outn)/r_leak;
+        I(sump, bankp) <+ V(sump, bankp)/r_bank;
+        I(sumn, bankn) <+ V(sumn, bankn)/r_bank;
+        I(bankp, outp) <+ range*c_bank*ddt(V(bankp, outp));
+        I(bankn, outn) <+ range*c_bank*ddt(V(bankn, outn));
         I(sump) <+ c_sum*ddt(V(sump));
         I(sumn) <+ c_sum*ddt(V(sumn));
         I(inp) <+ c_pin*ddt(V(inp));

@@ -82,13 +82,14 @@ def ota_fit(freq, summing_run, output_run, common_run, pin_run, vx_run, at=100e3
     """
     omega = 2 * math.pi * freq
     c_in = capacitance_at(freq, summing_run["vinn"] - summing_run["vinp"], at)
-    c_fb = capacitance_at(freq, output_run["vsump"] - output_run["vsumn"], at)
+    feedback = output_run["vsump"] - output_run["vsumn"]
+    c_fb = capacitance_at(freq, feedback, at)
     c_pin = capacitance_at(freq, pin_run["vinn"] - pin_run["vinp"], at)
     c_node = capacitance_at(freq, summing_run["vsumn"] - summing_run["vsump"], at)
     output = output_run["voutn"] - output_run["voutp"]
     c_total = capacitance_at(freq, output, at)
     r_out = 1 / output.real[0]
-    transconductance = summing_run["voutn"] - summing_run["voutp"] + 1j * omega * c_fb
+    transconductance = summing_run["voutn"] - summing_run["voutp"] + feedback
     gm = float(transconductance.real[0])
     if gm <= 0:
         raise FigureError("the outputs move with the summing nodes, so the OTA's sense is wrong")
@@ -115,6 +116,30 @@ def ota_fit(freq, summing_run, output_run, common_run, pin_run, vx_run, at=100e3
         "f_cm": f_cm,
         "f_cm_measured": f_cm_measured,
     }
+
+
+def bank_fit(freq, feedback, c_total, band=(5e6, 50e6)):
+    """C_F, C_B and the bank switch's resistance from the feedback admittance in range 1.
+
+    The bank is C_B behind the switch's R, beside C_F, so the admittance less
+    j w (C_F + C_B) is D = w^2 R C_B^2 / (1 + j w R C_B). Then 1/D has the real part
+    1/(w^2 R C_B^2) and the imaginary part 1/(w C_B), read as medians over the band,
+    where the switch's pole lies.
+    """
+    low, high = band
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 3:
+        raise FigureError(f"fewer than three points between {low:g} and {high:g} Hz")
+    omega = 2 * math.pi * freq[inside]
+    bank = feedback[inside] - 1j * omega * c_total
+    if np.any(np.abs(bank) <= 1e-6 * np.abs(feedback[inside])):
+        raise FigureError("the feedback admittance is a plain capacitance, with no bank behind a switch")
+    inverse = 1 / bank
+    c_bank = float(np.median(1 / (omega * inverse.imag)))
+    r_bank = float(np.median(1 / (omega**2 * c_bank**2 * inverse.real)))
+    if not (0 < c_bank < c_total and r_bank > 0):
+        raise FigureError(f"the feedback admittance gives C_B = {c_bank:g} F and R = {r_bank:g} Ohm, not a bank behind a switch")
+    return {"c_fb": c_total - c_bank, "c_bank": c_bank, "r_bank": r_bank}
 
 
 def half_point(freq, ratio):

@@ -183,12 +183,48 @@ def test_read_columns_rejects_bad_files(case, names):
 
 def test_bench_rejects_a_fit_outside_its_bounds():
     print("a fit with C_F doubled, then one with the swing limits swapped")
-    good = KNOWN | SWING | {"i_max": 31e-6}
+    good = KNOWN | SWING | {"i_max": 31e-6, "range": 0} | mb.IDLE_BANK
     mb.check_sensible(good, 0.8, 1.8)
     with pytest.raises(mb.BenchError):
         mb.check_sensible(good | {"c_fb": 1.24e-12}, 0.8, 1.8)
     with pytest.raises(mb.BenchError):
         mb.check_sensible(good | {"v_high": 0.18, "v_low": 1.58}, 0.8, 1.8)
+
+
+def test_bench_judges_the_gain_against_the_range():
+    print("a range-1 fit with the bank, a range-0 fit with the bank left in C_F, then range 1 with no bank")
+    ranged = KNOWN | SWING | {"i_max": 31e-6, "range": 1, "c_bank": 0.6e-12, "r_bank": 9e3}
+    mb.check_sensible(ranged, 0.8, 1.8)
+    assert mb.cap_gain(ranged) == pytest.approx(3.1 / 1.22)
+    with pytest.raises(mb.BenchError):
+        mb.check_sensible(ranged | {"range": 0, "c_fb": 1.22e-12}, 0.8, 1.8)
+    with pytest.raises(mb.BenchError):
+        mb.check_sensible(ranged | {"c_bank": 0.0}, 0.8, 1.8)
+
+
+def feedback_admittance(freq, c_fb, c_bank, r_bank):
+    jw = 2j * math.pi * freq
+    return jw * c_fb + jw * c_bank / (1 + jw * r_bank * c_bank)
+
+
+def test_bank_fit_recovers_the_bank_behind_its_switch():
+    print("C_F 0.62 pF beside 0.58 pF behind 11 kOhm, and the switch's value halved")
+    freq = np.logspace(3, 9, 121)
+    for r_bank in (11e3, 5.5e3):
+        feedback = feedback_admittance(freq, 0.62e-12, 0.58e-12, r_bank)
+        c_total = mf.capacitance_at(freq, feedback, 100e3)
+        found = mf.bank_fit(freq, feedback, c_total)
+        assert found["c_fb"] == pytest.approx(0.62e-12, rel=1e-3)
+        assert found["c_bank"] == pytest.approx(0.58e-12, rel=1e-3)
+        assert found["r_bank"] == pytest.approx(r_bank, rel=1e-2)
+
+
+def test_bank_fit_rejects_a_missing_bank():
+    print("a plain C_F with no bank behind a switch")
+    freq = np.logspace(3, 9, 121)
+    feedback = 2j * math.pi * freq * 1.2e-12
+    with pytest.raises(FigureError):
+        mf.bank_fit(freq, feedback, 1.2e-12)
 
 
 def test_bench_fails_outside_signoff(monkeypatch, tmp_path):
