@@ -149,9 +149,9 @@ proc row {kind y devices rail} {
 # draw a capacitor array, one letter a unit, D a shorted dummy on VSS
 proc caps {x y rows map} {
     global serial
-    # track rows over and under each unit
-    set top {SUMP -1 VX 0 SUMN 1 VB 0}
-    set bottom {INP INN OUTP OUTN VB VSS}
+    # track heights over and under each unit
+    set top {SUMP -4.8 VX -1.6 SUMN 1.6 BANKP 4.8 BANKN 4.8 VB 0}
+    set bottom {INP -5.05 INN -3.95 OUTP -2.85 OUTN -1.75 BOTP -0.65 BOTN 0.45 BOT2P 1.55 BOT2N 2.65 VSS 3.75 VB 4.85}
     set cy $y
     foreach line $rows {
         set cx $x
@@ -170,13 +170,13 @@ proc caps {x y rows map} {
             if {$upper eq $lower} {
                 rect metal4 [expr {$plate_x + 5.0}] [expr {$plate_y - 5.8}] [expr {$plate_x + 6.5}] [expr {$plate_y + 5.8}]
             } else {
-                set at [expr {$plate_y + [dict get $top $upper] * 3.2}]
+                set at [expr {$plate_y + [dict get $top $upper]}]
                 via via4 [expr {$plate_x - 0.73}] $at
                 reach metal5 $upper $at [expr {$plate_x - 0.73}]
             }
 
             # Via2 must keep 0.1 um from the MiM (capm.8), so the bottom plate is tapped beside it.
-            set at [expr {$plate_y + ([lsearch $bottom $lower] - 2.5) * 1.5}]
+            set at [expr {$plate_y + [dict get $bottom $lower]}]
             via via2 [expr {$plate_x + 5.75}] $at
             reach metal2 $lower $at [expr {$plate_x + 5.75}]
 
@@ -267,15 +267,33 @@ proc amplifier {} {
     # draw the capacitors in common centroid, ringed by dummies
     set map {
         A {XCIP SUMN INP} B {XCIN SUMP INN} F {XCFP SUMP OUTP} G {XCFN SUMN OUTN}
+        K {XCBP BANKP OUTP} L {XCBN BANKN OUTN} U {XCTP SUMP BOTP} V {XCTN SUMN BOTN}
+        W {XCT2P SUMP BOT2P} X {XCT2N SUMN BOT2N}
         S {XCSP VX OUTP} T {XCSN VX OUTN} M {XCCM VX VB} D {XDCAP VSS VSS}
     }
-    set x [caps 0 [expr {$y + 1.0}] {DDDDDDDD DABMSBAD DBAFGABD DABSTDMD DMDTTBAD DBAGFABD DABSMBAD DDDDDDDD} $map]
+
+    # No row may hold both bank halves, because BANKP and BANKN share a track height.
+    # The bank sits in the middle column, which keeps its top-plate tracks short.
+    set rows {
+        DDDDDDDDD
+        DBAMSMABD
+        DABSKTBAD
+        DAFULWGBD
+        DBGXLVFAD
+        DABTKSBAD
+        DBAMTMABD
+        DDDDDDDDD
+    }
+    set x [caps 0 [expr {$y + 1.0}] $rows $map]
 
     # wire the amplifier spines and ports
     set order {}
-    foreach net {VSS VDD VBN VBP VCP VCN VXG TAIL GP GN FOLDP FOLDN SINKP SINKN OUTP OUTN INP INN VB} {lappend order [list metal3 $net]}
-    foreach net {SUMP VX SUMN} {lappend order [list metal4 $net]}
-    spines [expr {$x + 2.0}] $order {VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN}
+    foreach net {VSS VDD VBN VBP VCP VCN VXG TAIL GP GN FOLDP FOLDN SINKP SINKN OUTP OUTN INP INN BOTP BOTN BOT2P BOT2N VB} {
+        lappend order [list metal3 $net]
+    }
+    foreach net {BANKP SUMP VX SUMN BANKN} {lappend order [list metal4 $net]}
+    set ports {VDD VSS INP INN SUMP SUMN GP GN OUTP OUTN VX VXG VB VBN VBP VCP VCN BANKP BANKN BOTP BOTN BOT2P BOT2N}
+    spines [expr {$x + 2.0}] $order $ports
 
     # The MiM generator leaves a fixed bounding box on this cell, which GDS would carry as a boundary.
     property FIXED_BBOX {}
