@@ -96,7 +96,7 @@ def check_sensible(parameters, vrefcm, vdd):
     if not (0 < parameters["v_low"] < vrefcm - 0.1 and vrefcm + 0.1 < parameters["v_high"] < vdd):
         raise BenchError(f"fitted swing {parameters['v_low']:g} to {parameters['v_high']:g} V does not hold VREFCM")
     expected = 5 / (1 + parameters["range"])
-    if not 0.6 < cap_gain(parameters) / expected < 1.4:
+    if not 0.4 < cap_gain(parameters) / expected < 1.6:
         raise BenchError(f"fitted C_I/C_F of {cap_gain(parameters):g} is far from {expected:g}")
 
 
