@@ -192,13 +192,13 @@ def test_bench_rejects_a_fit_outside_its_bounds():
 
 
 def test_bench_judges_the_gain_against_the_range():
-    print("a range-1 fit with the bank, the same with half of C_I read as range 0, then range 1 with no bank")
+    print("a range-1 fit with the bank, the same read as range 0, one of gain 1.6 in range 0, then range 1 with no bank")
     ranged = KNOWN | SWING | {"i_max": 31e-6, "range": 1, "c_bank": 0.6e-12, "r_bank": 9e3}
     mb.check_sensible(ranged, 0.8, 1.8)
     assert mb.cap_gain(ranged) == pytest.approx(3.1 / 1.22)
     mb.check_sensible(ranged | {"range": 0}, 0.8, 1.8)
     with pytest.raises(mb.BenchError):
-        mb.check_sensible(ranged | {"range": 0, "c_in": 1.55e-12}, 0.8, 1.8)
+        mb.check_sensible(ranged | {"range": 0, "c_in": 1.6e-12, "c_fb": 1.0e-12}, 0.8, 1.8)
     with pytest.raises(mb.BenchError):
         mb.check_sensible(ranged | {"c_bank": 0.0}, 0.8, 1.8)
 
