@@ -83,10 +83,11 @@ XBK2P BANK_BUF BANK_INV VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=
 
 * bank and parking switches, isolated well on VREFCM in every state
 * Every terminal stays within a step's kick of VREFCM, so the tied well forward-biases nothing.
-XBKP SUMP BANK_BUF BANKP VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ first cut, about 10 kOhm at ss_cold
+* At ss_cold both work in weak inversion and saturate near 6 uA at 0.1 V, which carries C_B through the slew.
+XBKP SUMP BANK_BUF BANKP VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 7.8 kOhm at ss_cold, a 2.3 ns pole with C_F and C_B in series
 XBKN SUMN BANK_BUF BANKN VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPKP BANKP BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ first cut, under 20 kOhm at ss_cold
-XPKN BANKN BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPKP BANKP BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 6.4 kOhm at ss_cold, the idle plate within 0.1 V of VREFCM while the output slews
+XPKN BANKN BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads, estimated
 CWPDI PD_INV VSS 4f

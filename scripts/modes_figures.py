@@ -50,12 +50,14 @@ def modes_figures(time, columns):
     pins_step = window_mean(time, pins, *FINAL) - window_mean(time, pins, *BEFORE)
     if abs(pins_step) < 1e-6:
         raise FigureError("the input pins did not step")
-    out_step = window_mean(time, differential, *FINAL) - window_mean(time, differential, *BEFORE)
+    out_before = window_mean(time, differential, *BEFORE)
+    out_step = window_mean(time, differential, *FINAL) - out_before
     return {
         "t_cm_us": t_cm * 1e6,
         "gain": out_step / pins_step,
         "t_wake_us": t_wake * 1e6,
         "vod_step_v": out_step,
+        "vod_rest_mv": out_before * 1e3,
     }
 
 

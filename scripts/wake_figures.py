@@ -12,7 +12,8 @@ COLUMNS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "idd")
 STEP_AT = 2.0e-6
 CM_BAND = 10e-3
 CM_FINAL = (19e-6, 20e-6)
-DIFF_BAND = 0.5e-3
+SETTLE_FRACTION = 1e-3
+MIN_STEP = 0.1
 DIFF_FINAL = (4e-6, 5e-6)
 DIFF_BEFORE = (1.5e-6, 2.0e-6)
 IDD_WINDOW = (5e-6, 20e-6)
@@ -90,17 +91,21 @@ def wake_figures(time, columns):
     cm_final = window_mean(time, common, *CM_FINAL)
     t_cm = last_exit(time, common, cm_final, CM_BAND, time[0])
 
-    # Find when the step settles
+    # Find when the step settles to a fraction of its own size
     diff_final = window_mean(time, differential, *DIFF_FINAL)
-    t_settle = last_exit(time, differential, diff_final, DIFF_BAND, STEP_AT) - STEP_AT
+    diff_before = window_mean(time, differential, *DIFF_BEFORE)
+    out_step = diff_final - diff_before
+    if abs(out_step) < MIN_STEP:
+        raise FigureError(f"the output stepped by {out_step:g} V, too little to time")
+    band = SETTLE_FRACTION * abs(out_step)
+    t_settle = last_exit(time, differential, diff_final, band, STEP_AT) - STEP_AT
 
     # Compare output and pin steps
-    diff_before = window_mean(time, differential, *DIFF_BEFORE)
     pins_before = window_mean(time, pins, *DIFF_BEFORE)
     pins_after = window_mean(time, pins, *DIFF_FINAL)
     if abs(pins_after - pins_before) < 1e-6:
         raise FigureError("the input pins did not step")
-    gain = (diff_final - diff_before) / (pins_after - pins_before)
+    gain = out_step / (pins_after - pins_before)
 
     idd = window_mean(time, columns["idd"], *IDD_WINDOW)
     return {
@@ -108,7 +113,8 @@ def wake_figures(time, columns):
         "t_settle_us": t_settle * 1e6,
         "gain": gain,
         "idd_ua": idd * 1e6,
-        "vod_step_v": diff_final - diff_before,
+        "vod_step_v": out_step,
+        "vod_rest_mv": diff_before * 1e3,
     }
 
 

@@ -22,3 +22,7 @@ LSUMP sump outp {lbias}
 LSUMN sumn outn {lbias}
 BVX vx_dc 0 V = v(vb) + {acm}*((v(outp)+v(outn))/2 - {vrefcm})
 LVX vx vx_dc {lbias}
+
+* bank plates start where the reset leaves them
+* Without this guess the operating point of cm_loop fails at ff_hot in range 0.
+.nodeset v(bankp)={vrefcm} v(bankn)={vrefcm}

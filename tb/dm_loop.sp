@@ -1,4 +1,4 @@
-differential loop gain of the gain-of-5 amplifier
+differential loop gain of the closed amplifier in either range
 .include ../ip/harcap.spice
 
 .include references.inc

@@ -1,4 +1,4 @@
-noise of the gain-of-5 amplifier after release
+noise of the amplifier after release, in either range
 .include ../ip/harcap.spice
 
 .include references.inc
@@ -9,13 +9,13 @@ XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn
 + bankp bankn botp botn bot2p bot2n harcap_amp
 
 * capacitances that hold the reset's kT/C charge, nominal
-* The summing node keeps C_F to the held output, C_T, the input pair and wiring, and C_I in
-* series with the released pin (3 pF sensor and 1 pF to VSS). The pin keeps the sensor,
-* its 1 pF and C_I to the held summing node.
-.csparam csum={0.6p + 0.3p + 0.3p + 0.2p + 3p*4p/7p}
+* The summing node keeps C_F (with C_B in range 1) to the held output, C_T and C_T2, the input
+* pair and wiring, and C_I in series with the released pin (3 pF sensor and 1 pF to VSS).
+* The pin keeps the sensor, its 1 pF and C_I to the held summing node.
+.csparam cf={0.6p*(1 + range)}
+.csparam csum={0.6p*(1 + range) + 0.3p + 0.3p + 0.3p + 0.2p + 3p*4p/7p}
 .csparam cpin={3p + 1p + 3p}
-.csparam cf=0.6p
-.csparam gain=5
+.csparam gain={3p/(0.6p*(1 + range))}
 Bkt kt 0 V = 1.380649e-23*(temper + 273.15)
 
 .options itl1=2000

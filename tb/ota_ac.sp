@@ -8,9 +8,13 @@ XAMP vdd 0 inp inn sump sumn gp gn outp outn vx vx vb vbn vbp vcp vcn
 + bankp bankn botp botn bot2p bot2n harcap_amp
 XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb harcap_replica
 
-* idle bank parked on VREFCM, test capacitors resting on their levels
-RBKP bankp vrefcm 10k
-RBKN bankn vrefcm 10k
+* bank parked on VREFCM in range 0 and on the summing nodes in range 1, test capacitors resting on their levels
+.param rpark={range > 0.5 ? 1e12 : 10k}
+.param rbank={range > 0.5 ? 10k : 1e12}
+RBKP bankp vrefcm {rpark}
+RBKN bankn vrefcm {rpark}
+RBSP bankp sump {rbank}
+RBSN bankn sumn {rbank}
 RBOTP botp vth 1k
 RBOTN botn vtl 1k
 RBOT2P bot2p vth 1k

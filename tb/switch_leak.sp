@@ -1,4 +1,4 @@
-switch_leak: open-gate leakage and closed-gate resistance of the reset gates and the injector
+switch_leak: open-gate leakage and closed-gate resistance of the reset, bank and parking gates and the injector
 .include ../ip/harcap.spice
 
 .include references.inc
@@ -37,8 +37,16 @@ VINJ INJ_SRC 0 PWL(0 0 2.55u 0 2.551u {vdd})
 RINJ INJ_SRC INJ 1k
 VINJ2 INJ2_SRC 0 0
 RINJ2 INJ2_SRC INJ2 1k
-VBANK BANK_SRC 0 {range*vdd}
+* bank: parked, then switched in, then at the bench's range before the reset ends
+VBANK BANK_SRC 0 PWL(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u {range*vdd})
 RBANK BANK_SRC BANK 1k
+
+* test currents into the bank plates while parked and while switched in
+.param itest=0.5u
+IBKP 0 BANKP PWL(0 0 0.05u 0 0.051u {itest} 0.1u {itest} 0.101u {-itest} 0.15u {-itest} 0.151u 0
++ 0.25u 0 0.251u {itest} 0.3u {itest} 0.301u {-itest} 0.35u {-itest} 0.351u 0)
+IBKN 0 BANKN PWL(0 0 0.05u 0 0.051u {itest} 0.1u {itest} 0.101u {-itest} 0.15u {-itest} 0.151u 0
++ 0.25u 0 0.251u {itest} 0.3u {itest} 0.301u {-itest} 0.35u {-itest} 0.351u 0)
 
 * forced nodes: offsets across the closed gates, then each swing of the outputs
 VOP OUTP_SRC 0 PWL(0 {vrefcm+dout} 0.5u {vrefcm+dout} 0.6u {out_high} 2.5u {out_high} 2.6u {out_low})
@@ -61,9 +69,16 @@ XSW VDD 0 PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP 
 + IBIAS IBIAS_REP BANK BANKP BANKN harcap_switch
 XINJ VDD 0 VTL VTH INJ INJ2 BOTP BOTN BOT2P BOT2N harcap_inject
 
+* range bank of the amplifier, on the forced outputs
+XCBP1 BANKP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCBP2 BANKP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCBN1 BANKN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCBN2 BANKN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 .control
 set num_threads=1
 save i(vop) i(von) i(vsp) i(vsn) i(vvx) v(outp) v(vrefcm) v(vx) v(vb) v(ibias) v(ibias_rep)
++ v(bankp) v(bankn) v(sump) v(sumn)
 tran 2n 4.5u
 
 * measure the closed gates near the end of the reset
@@ -73,6 +88,20 @@ meas tran closed_out_v avg out_drop from=0.30u to=0.40u
 meas tran closed_out_i avg i(vop) from=0.30u to=0.40u
 meas tran closed_vx_v avg vx_drop from=0.30u to=0.38u
 meas tran closed_vx_i avg i(vvx) from=0.30u to=0.38u
+
+* measure the parking switches, then the bank switches, from the drops at both test currents
+let park_p = v(bankp)-v(vrefcm)
+let park_n = v(bankn)-v(vrefcm)
+let bank_p = v(bankp)-v(sump)
+let bank_n = v(bankn)-v(sumn)
+meas tran park_p_hi avg park_p from=0.08u to=0.10u
+meas tran park_p_lo avg park_p from=0.13u to=0.15u
+meas tran park_n_hi avg park_n from=0.08u to=0.10u
+meas tran park_n_lo avg park_n from=0.13u to=0.15u
+meas tran bank_p_hi avg bank_p from=0.28u to=0.30u
+meas tran bank_p_lo avg bank_p from=0.33u to=0.35u
+meas tran bank_n_hi avg bank_n from=0.28u to=0.30u
+meas tran bank_n_lo avg bank_n from=0.33u to=0.35u
 
 * measure the closed bias input gate after power-down is released
 let ibias_drop = v(ibias)-v(ibias_rep)
@@ -133,6 +162,19 @@ echo "leak_sum_na = $&leak_sum_na"
 echo "leak_vx_na = $&leak_vx_na"
 echo "ron_out_ohm = $&ron_out_ohm"
 echo "ron_vx_kohm = $&ron_vx_kohm"
+
+* take the worse side of each switch pair, over the 1 uA swing of the test current
+let swing = 1e-6
+let ron_park_kohm = (park_p_hi - park_p_lo)/swing/1e3
+if (park_n_hi - park_n_lo)/swing/1e3 > ron_park_kohm
+  let ron_park_kohm = (park_n_hi - park_n_lo)/swing/1e3
+end
+let ron_bank_kohm = (bank_p_hi - bank_p_lo)/swing/1e3
+if (bank_n_hi - bank_n_lo)/swing/1e3 > ron_bank_kohm
+  let ron_bank_kohm = (bank_n_hi - bank_n_lo)/swing/1e3
+end
+echo "ron_park_kohm = $&ron_park_kohm"
+echo "ron_bank_kohm = $&ron_bank_kohm"
 let ibias_drop_mv = closed_ibias_v*1e3
 echo "ibias_drop_mv = $&ibias_drop_mv"
 .endc

@@ -56,6 +56,17 @@ def test_known_wake_and_gain():
     assert figures["gain"] == pytest.approx(5.0, rel=1e-3)
 
 
+def test_range_one_window_and_offset_at_rest():
+    print("checking a second window at gain 2.5 on a doubled pin step, with 3 mV left at rest")
+    time, columns = synthetic(gain=2.5, pin_step=-0.2)
+    columns["v(outp)"] = columns["v(outp)"] + 1.5e-3
+    columns["v(outn)"] = columns["v(outn)"] - 1.5e-3
+    figures = mf.modes_figures(time, columns)
+    assert figures["gain"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["vod_step_v"] == pytest.approx(-0.5, rel=1e-3)
+    assert figures["vod_rest_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
 def test_doubled_tau_and_swapped_outputs():
     print("checking that a doubled tau doubles the time and swapped outputs flip the gain")
     fast = mf.modes_figures(*synthetic(cm_tau=0.2e-6))

@@ -52,6 +52,30 @@ def test_known_settling_and_gain():
     assert figures["t_cm_us"] == pytest.approx(0.2 * math.log(0.1 / 10e-3), rel=0.01)
 
 
+def test_range_one_step_settles_to_its_own_size():
+    print("checking a range-1 step: gain 2.5 on a doubled pin step, 0.5 V at the output")
+    figures = wf.wake_figures(*synthetic(gain=2.5, pin_step=0.2))
+    assert figures["vod_step_v"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["gain"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["t_settle_us"] == pytest.approx(50e-9 * math.log(1e3) * 1e6, rel=0.01)
+
+
+def test_offset_at_rest_is_reported():
+    print("checking that 2 mV of differential output before the step is reported")
+    time, columns = synthetic()
+    columns["v(outp)"] = columns["v(outp)"] + 1e-3
+    columns["v(outn)"] = columns["v(outn)"] - 1e-3
+    figures = wf.wake_figures(time, columns)
+    assert figures["vod_rest_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["gain"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_missing_output_step_fails():
+    print("checking that an output that does not step gives no settling time")
+    with pytest.raises(wf.FigureError):
+        wf.wake_figures(*synthetic(gain=0.0))
+
+
 def test_slower_step_settles_later_and_sign_is_kept():
     print("checking that a doubled tau doubles the settling time and a swapped output flips the gain")
     fast = wf.wake_figures(*synthetic(tau=50e-9))
