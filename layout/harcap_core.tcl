@@ -310,7 +310,7 @@ proc replica {} {
     # draw the replica and bias transistors, NMOS then PMOS
     set y 0
     set map {
-        D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 11.5 1 2}
+        D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 12.3 1 2}
         C {XCPSINK VCP VBN VSS 11.75 1 2} I {XDIODE IBIAS IBIAS VSS 11.75 1 2} N {XCNREFSINK CNREF VBN VSS 11.75 1 2}
     }
     set y [row nfet $y [pattern DTBCIBTNTBICBTD $map] VSS]
