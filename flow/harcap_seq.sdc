@@ -9,7 +9,7 @@ create_clock -name clk -period $period [get_ports CLK]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 
 # inputs and outputs
-set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {EN TM RSTN CQ}]
+set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {EN TM RANGE RSTN CQ}]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]

@@ -26,7 +26,7 @@ proc report_sleep_power { out details } {
         error "expected one clock gate, found [llength $gates]"
     }
     set_power_activity -global -activity 0.0
-    set_power_activity -input_ports {EN TM RSTN CQ} -activity 0.0
+    set_power_activity -input_ports {EN TM RANGE RSTN CQ} -activity 0.0
     set_disable_timing -from CLK -to GCLK $gates
 
     array set no_keys {}

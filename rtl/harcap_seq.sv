@@ -29,6 +29,10 @@ module harcap_seq (
     localparam int CompareCycles = 4;    // the phase decode below reads count[1:0]
     localparam int DoneAt       = CompareAt + 4 * CompareCycles;
 
+    // Range 1 compares the output of C_T alone in the window of the first comparison, then
+    // returns the count to InjectAt and runs the range-0 sequence again with C_T2 injected.
+    localparam int FirstStepFireAt = CompareAt + CompareCycles - 1;
+
     // Order of the comparisons and the answers of a good part, last comparison first
     // The order is differential against 0.95 V, CM against THCL, CM against THCH, differential
     // against 1.05 V. Each answer differs from the one before, and the dummy comparison leaves CQ
@@ -38,6 +42,10 @@ module harcap_seq (
 
     // Dummy comparison within the reset, in tester mode only
     localparam int PrimeAt = 2;
+
+    // A good part reads C_T alone below 0.95 V in range 1. This answer repeats the dummy's high
+    // CQ, because every differential comparison of 0.5 V answers high; the next one answers low.
+    localparam logic FirstStepExpected = 1'b1;
 
     logic [1:0] en_sync;
     logic [1:0] tm_sync;
@@ -50,6 +58,7 @@ module harcap_seq (
     logic [5:0] count_next;
     logic       tester;
     logic       pass_run;
+    logic       first_step_ends;
 
     // synchronise EN
     // Only the first stage runs on the free-running clock, so that flip-flop and the clock gate
@@ -77,8 +86,8 @@ module harcap_seq (
     assign awake = en_sync[1];
 
     // stop the clock while asleep
-    // The gate stays open until every register but the TM and RANGE synchronisers and the bank holds its sleep value, so
-    // any state reached without RSTN returns to sleep while EN is low.
+    // The gate stays open until every register but the TM and RANGE synchronisers and BANK
+    // holds its sleep value, so any state reached without RSTN returns to sleep while EN is low.
     assign at_rest = PD && RST && RSTX && !READY && !INJ && !INJ2 && !CTRK && CSEL == 2'd0 && !CFIRE
         && !DONE && !PASS && count == '0 && !tester && !pass_run;
 
@@ -89,9 +98,13 @@ module harcap_seq (
     );
 
     // count cycles from the release of power-down, saturating when the test is done
+    assign first_step_ends = tester && BANK && !INJ2 && count == 6'(FirstStepFireAt);
+
     always_comb begin
         if (PD)
             count_next = '0;
+        else if (first_step_ends)
+            count_next = 6'(InjectAt);
         else if (count == 6'(DoneAt))
             count_next = count;
         else
@@ -171,7 +184,8 @@ module harcap_seq (
             // waits for the next wake-up.
             if (PD)
                 pass_run <= 1'b1;
-            // RANGE is taken the same way, and the bank follows it within the reset only.
+            // RANGE is taken the same way, within the reset, so the bank never moves charge
+            // while the amplifier is released.
             if (count_next == 6'd1) begin
                 tester <= tm_sync[1];
                 BANK   <= range_sync[1];
@@ -181,13 +195,16 @@ module harcap_seq (
             // defined before the first comparison.
             if (tester) begin
                 INJ   <= count_next >= 6'(InjectAt);
+                INJ2  <= INJ2 || first_step_ends;
                 CTRK  <= tracks(count_next) || in_window(count_next, PrimeAt, PrimeAt + 1);
                 CFIRE <= fires(count_next) || count_next == 6'(PrimeAt + 3);
                 CSEL  <= count_next >= 6'(CompareAt) ? Order[{step(count_next), 1'b0} +: 2] : 2'd0;
             end
 
             // Read each answer as its firing cycle ends
-            if (tester && fires(count)) begin
+            if (first_step_ends) begin
+                pass_run <= pass_run && CQ == FirstStepExpected;
+            end else if (tester && fires(count)) begin
                 pass_run <= pass_run && CQ == Expected[step(count)];
                 if (count_next == 6'(DoneAt)) begin
                     DONE <= 1'b1;

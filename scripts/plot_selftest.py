@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wake_figures  # noqa: E402
 
-LOGIC = ("v(ctrk)", "v(cfire)", "v(cq)", "v(done)", "v(pass)")
+LOGIC = ("v(inj)", "v(inj2)", "v(ctrk)", "v(cfire)", "v(cq)", "v(done)", "v(pass)")
 
 
 def main():

@@ -6,8 +6,8 @@ import sys
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"1'b0": "VSS", "1'b1": "VDD", "1'h0": "VSS", "1'h1": "VDD"}
-PORTS = ["VDD", "VSS", "CLK", "RSTN", "EN", "TM", "CQ", "PD", "RST", "RSTX", "INJ",
-         "CTRK", "CSEL0", "CSEL1", "CFIRE", "READY", "DONE", "PASS"]
+PORTS = ["VDD", "VSS", "CLK", "RSTN", "EN", "TM", "RANGE", "CQ", "PD", "RST", "RSTX", "INJ", "INJ2",
+         "BANK", "CTRK", "CSEL0", "CSEL1", "CFIRE", "READY", "DONE", "PASS"]
 
 IDENTIFIER = r"(?:\\\S+\s|[A-Za-z_][\w$]*)"
 NET = rf"(?:{IDENTIFIER}\s*(?:\[\d+\])?|\d+'[bh][01])"

@@ -1,4 +1,4 @@
-tester mode from sleep, four comparisons and PASS
+tester mode from sleep, four comparisons and PASS, in either range
 .include ../ip/harcap.spice
 .include seq_cosim.inc
 
@@ -39,10 +39,12 @@ CCQ cq 0 5f
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-save v(outp) v(outn) v(ctrk) v(cfire) v(cq) v(done) v(pass) v(inj) v(vdd)
+save v(outp) v(outn) v(ctrk) v(cfire) v(cq) v(done) v(pass) v(inj) v(inj2) v(range) v(vdd)
 + v(xdut.xcmp.platep) v(xdut.xcmp.platen) v(xdut.xcmp.q) v(xdut.xcmp.qb)
 + v(xdut.xcmp.arm) v(xdut.xcmp.armb)
-tran 1n 2.9u 0 2n
+
+* run past DONE of range 1, which ends 1.2 us after that of range 0
+tran 1n 4.1u 0 2n
 
 * read DONE and PASS at the end of the run
 * Both hold once the test is done. DONE must also have been low, because the bridges drive
@@ -60,7 +62,7 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata selftest.dat v(outp) v(outn) v(ctrk) v(cfire) v(cq) v(done) v(pass) v(inj)
+wrdata selftest.dat v(outp) v(outn) v(ctrk) v(cfire) v(cq) v(done) v(pass) v(inj) v(inj2) v(range)
 + v(xdut.xcmp.platep) v(xdut.xcmp.platen) v(xdut.xcmp.q) v(xdut.xcmp.qb)
 + v(xdut.xcmp.arm) v(xdut.xcmp.armb)
 .endc

@@ -5,6 +5,7 @@ sequencer supply current asleep, routed netlist on the cell library's transistor
 * raise EN after the reset with awake=1, for the current awake
 .param awake=0
 .param cload=5f
+.param range=0
 
 * supply
 VDD vdd 0 {vdd}
@@ -18,16 +19,20 @@ VEN en_s 0 PWL(0 0 200n 0 202n {awake*vdd})
 REN en_s en 1k
 VTM tm_s 0 0
 RTM tm_s tm 1k
+VRANGE range_s 0 {range*vdd}
+RRANGE range_s range 1k
 VCQ cq_s 0 0
 RCQ cq_s cq 1k
 
-XSEQ vdd 0 clk rstn en tm cq pd rst rstx inj ctrk csel0 csel1 cfire ready done pass harcap_seq_cells
+XSEQ vdd 0 clk rstn en tm range cq pd rst rstx inj inj2 bank ctrk csel0 csel1 cfire ready done pass harcap_seq_cells
 
 * output loads, the gates' inputs and their wires
 CPD pd 0 {cload}
 CRST rst 0 {cload}
 CRSTX rstx 0 {cload}
 CINJ inj 0 {cload}
+CINJ2 inj2 0 {cload}
+CBANK bank 0 {cload}
 CCTRK ctrk 0 {cload}
 CCSEL0 csel0 0 {cload}
 CCSEL1 csel1 0 {cload}

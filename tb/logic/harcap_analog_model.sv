@@ -5,6 +5,8 @@ module harcap_analog_model (
     input  logic       PD,
     input  logic       RST,
     input  logic       INJ,
+    input  logic       INJ2,
+    input  logic       BANK,
     input  logic       CTRK,
     input  logic [1:0] CSEL,
     input  logic       CFIRE,
@@ -18,33 +20,65 @@ module harcap_analog_model (
     real threshold_cm_low = 0.76;
     real threshold_cm_high = 0.84;
 
-    // output of a good part; a test moves these to make one comparison fail
-    real inject_target = 1.0;
+    // output steps of a good part at gain 5; a test moves these to make one comparison fail
+    real test_step = 1.0;
+    real test_step2 = 1.0;
     real cm_offset = 0.0;
     realtime settle_tau = 100.0;
+
+    // C_B of 0.6 pF beside C_F of 0.6 pF halves the gain
+    real bank_gain = 0.5;
+
+    // faults of the bank switch
+    logic bank_stuck_off = 1'b0;
+    logic bank_stuck_on = 1'b0;
 
     // comparator decision delay after CFIRE, ns
     realtime decision_delay = 2.0;
 
+    // widest differential output, volts
+    real swing = 1.3;
+
     realtime inject_time;
+    realtime inject2_time;
     logic    injected = 1'b0;
+    logic    injected2 = 1'b0;
     real     differential_sampled;
     real     cm_sampled;
     int      firings = 0;
+    int      bank_moves_released = 0;
     logic    last_answer;
 
-    // differential output: held at zero by the reset, then an exponential toward the injected charge
+    function automatic logic bank_on();
+        return bank_stuck_on || (BANK === 1'b1 && !bank_stuck_off);
+    endfunction
+
+    function automatic real settled(input realtime since);
+        return 1.0 - $exp(-($realtime - since) / settle_tau);
+    endfunction
+
+    // differential output: held at zero by the reset, then one exponential for each injection
     function automatic real differential();
-        if (PD || RST || !injected)
+        real value;
+        if (PD || RST)
             return 0.0;
-        return inject_target * (1.0 - $exp(-($realtime - inject_time) / settle_tau));
+        value = 0.0;
+        if (injected)
+            value += test_step * settled(inject_time);
+        if (injected2)
+            value += test_step2 * settled(inject2_time);
+        if (bank_on())
+            value *= bank_gain;
+        if (value > swing)
+            value = swing;
+        return value;
     endfunction
 
     function automatic real common_mode();
         return vrefcm + cm_offset;
     endfunction
 
-    // follow the injection
+    // follow the injections
     always @(posedge INJ) begin
         inject_time = $realtime;
         injected = 1'b1;
@@ -52,6 +86,19 @@ module harcap_analog_model (
 
     always @(negedge INJ or posedge PD or posedge RST)
         injected = 1'b0;
+
+    always @(posedge INJ2) begin
+        inject2_time = $realtime;
+        injected2 = 1'b1;
+    end
+
+    always @(negedge INJ2 or posedge PD or posedge RST)
+        injected2 = 1'b0;
+
+    // count bank switchings while the amplifier is released, each of which moves charge
+    always @(BANK)
+        if (PD === 1'b0 && RST === 1'b0)
+            bank_moves_released++;
 
     // sample the outputs as tracking ends
     always @(negedge CTRK) begin
