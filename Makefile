@@ -176,13 +176,8 @@ logic:
 flow:
 	flow/flow.sh
 
-# Routed sequencer on the cell library's transistors
+# Routed sequencer on the cell library's transistors, written into tb/ by the flow
 .PHONY: seq-spice
 
-CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-ROUTED := build/flow/results/sky130hd/harcap_seq/base/6_final
-
-seq-spice: flow
-	$(PYTHON) scripts/seq_spice.py $(ROUTED).v --def $(ROUTED).def \
-	  --spice $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice --lef $(CELL_LIBRARY)/lef/sky130_fd_sc_hd.lef \
-	  --out tb/harcap_seq_cells.spice --cells tb/harcap_seq_cells.toml
+seq-spice:
+	FLOW_WRITE_NETLIST=1 flow/flow.sh

@@ -29,13 +29,17 @@ if ! make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.
 fi
 echo "flow: stock flow done after $(( $(date +%s) - start )) s"
 
-# check that the committed transistor netlist of the sequencer comes from this routing
+# check that the committed transistor netlist of the sequencer comes from this routing,
+# or write it there when make seq-spice asks
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 python3 "$root/scripts/seq_spice.py" "$design/6_final.v" --def "$design/6_final.def" \
     --spice "$cells/spice/sky130_fd_sc_hd.spice" --lef "$cells/lef/sky130_fd_sc_hd.lef" \
     --out "$work/harcap_seq_cells.spice" --cells "$work/harcap_seq_cells.toml"
 for file in harcap_seq_cells.spice harcap_seq_cells.toml; do
-    if ! cmp -s "$work/$file" "$root/tb/$file"; then
+    if [ "${FLOW_WRITE_NETLIST:-0}" = 1 ]; then
+        echo "flow: writing tb/$file"
+        cp "$work/$file" "$root/tb/$file"
+    elif ! cmp -s "$work/$file" "$root/tb/$file"; then
         echo "flow: tb/$file differs from the routed netlist; run make seq-spice" >&2
         exit 1
     fi
