@@ -12,6 +12,8 @@ import corner_table  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
+RANGE_BEGIN = "<!-- range 1 table: begin -->"
+RANGE_END = "<!-- range 1 table: end -->"
 
 # What each bench simulates
 VIEWS = {
@@ -26,6 +28,7 @@ VIEWS = {
     "comp_os": "schematic",
     "switch_leak": "schematic",
     "noise": "extracted core, schematic gates",
+    "supply": "extracted core, schematic gates",
     "model": "model against extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed sequencer",
@@ -60,6 +63,14 @@ def load_values(path):
             corner = re.split(r"[,\s]", where.strip(), maxsplit=1)[0]
             values.setdefault((row, corner), []).append(value)
     return values
+
+
+def sensor_range(row):
+    """The range that a row's runs set, 0 where it sets none."""
+    value = row.get("at", {}).get("range", 0)
+    if value not in (0, 1):
+        raise TableError(f"row {row['name']} sets range {value!r}, not 0 or 1")
+    return int(value)
 
 
 def limit_text(row):
@@ -103,12 +114,12 @@ def table(rows, values):
     return "\n".join(lines)
 
 
-def replace_between_markers(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError("the document must hold the two markers once each, in order")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{block}\n{END}{tail}"
+def replace_between_markers(text, block, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"the document must hold {begin} and {end} once each, in order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
 
 
 def main():
@@ -120,15 +131,17 @@ def main():
 
     try:
         print(f"reading {args.config} and {args.values}")
-        block = table(load_rows(args.config), load_values(args.values))
+        rows, values = load_rows(args.config), load_values(args.values)
         with open(args.document) as handle:
             text = handle.read()
-        text = replace_between_markers(text, block)
+        for wanted, begin, end in ((0, BEGIN, END), (1, RANGE_BEGIN, RANGE_END)):
+            block = table([row for row in rows if sensor_range(row) == wanted], values)
+            text = replace_between_markers(text, block, begin, end)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"results_table: {error}")
     with open(args.document, "w") as handle:
         handle.write(text)
-    print(f"wrote the results table into {args.document}")
+    print(f"wrote the results tables of both ranges into {args.document}")
 
 
 if __name__ == "__main__":

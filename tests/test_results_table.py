@@ -95,6 +95,28 @@ def test_markers_must_appear_once(tmp_path):
     assert rt.replace_between_markers(text, "new") == f"head\n{rt.BEGIN}\nnew\n{rt.END}\ntail\n"
 
 
+def test_script_splits_the_rows_by_range(tmp_path):
+    print("a range-1 gain row beside the range-0 rows, written into both tables")
+    extra = '[[spec]]\nname = "gain_range1"\nfigure = "wake.gain"\nmin = 2.45\nmax = 2.525\nat = {range = 1}\n'
+    document = tmp_path / "sheet.md"
+    document.write_text(f"{rt.BEGIN}\n{rt.END}\nmiddle\n{rt.RANGE_BEGIN}\n{rt.RANGE_END}\n")
+    values = write_values(tmp_path, ["gain,tt,4.99,,schematic", "gain_range1,tt range=1,2.497,,schematic"])
+    result = subprocess.run(
+        [sys.executable, SCRIPT, "--config", write_config(tmp_path, extra), "--values", values, "--document", str(document)],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    first, second = document.read_text().split("middle")
+    assert "4.99" in first and "2.497" not in first
+    assert "2.497" in second and "4.99" not in second
+
+
+def test_a_row_in_both_ranges_is_refused():
+    print("a row whose runs set range 0 and 1 at once")
+    with pytest.raises(rt.TableError):
+        rt.sensor_range({"name": "both", "at": {"range": [0, 1]}})
+
+
 def test_script_refuses_a_document_without_markers(tmp_path):
     document = tmp_path / "sheet.md"
     document.write_text("nothing to replace\n")
