@@ -2,17 +2,17 @@
 .subckt harcap_replica VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB
 
 * bias input
-XDIODE1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=23.5 l=1 ad=6.815 as=6.815 pd=47.58 ps=47.58    $ 80 uA in the tail at its 0.2 V drain
+XDIODE1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=23.5 l=1 ad=6.815 as=6.815 pd=47.58 ps=47.58    $ 60 uA in the tail at its 0.2 V drain
 XDIODE2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=23.5 l=1 ad=6.815 as=6.815 pd=47.58 ps=47.58
 * IBIAS and VBN are separate ports, so an NMOS that is always on joins them.
 * While PD holds VBN low, the bench current flows through it into the pull.
 XPASS1 VBN VDD IBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBP branch
-XBPSINK1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24.6 l=1 ad=7.134 as=7.134 pd=49.78 ps=49.78    $ 75 uA in each PMOS source, near the 80 uA tail, so both outputs slew alike when the pair switches fully; 21 uA to slew VBP
-XBPSINK2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24.6 l=1 ad=7.134 as=7.134 pd=49.78 ps=49.78
-XBPSINK3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24.6 l=1 ad=7.134 as=7.134 pd=49.78 ps=49.78
-XBPSINK4 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24.6 l=1 ad=7.134 as=7.134 pd=49.78 ps=49.78
+XBPSINK1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58    $ 70 uA in each PMOS source, 20 uA to slew VBP after power-down
+XBPSINK2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XBPSINK3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XBPSINK4 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
 XBPSRC1 BPMID VBP VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XBPSRC2 BPMID VBP VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XBPSRC3 BPMID VBP VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -42,7 +42,6 @@ XCNDIODE1 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.
 XRTAIL1 RTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRTAIL2 RTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRTAIL3 RTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRTAIL4 RTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRIN1 RFOLD VREFCM RTAIL VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRIN2 RFOLD VREFCM RTAIL VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRIN3 RFOLD VREFCM RTAIL VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -254,7 +254,7 @@ proc amplifier {} {
     set map {D {XDNCAS VSS VSS VSS 12.5 1 2} A {XNCASP OUTP VCN SINKP 12.5 1 2} B {XNCASN OUTN VCN SINKN 12.5 1 2}}
     set y [row nfet $y [pattern DABBAABBAABBAD $map] VSS]
     set map {D {XDTAIL VSS VSS VSS 12.5 1 2} A {XTAIL TAIL VBN VSS 12.5 1 2}}
-    set y [row nfet $y [pattern DAAAAAAAAAAAAAAAAD $map] VSS]
+    set y [row nfet $y [pattern DAAAAAAAAAAAAD $map] VSS]
     set map {D {XDIN VSS VSS VSS 12.5 0.5 2} A {XINP FOLDP GP TAIL 12.5 0.5 2} B {XINN FOLDN GN TAIL 12.5 0.5 2}}
     set y [row nfet $y [pattern DABBAABBAD $map] VSS]
     set y [row nfet $y [pattern DBAABBAABD $map] VSS]
@@ -310,10 +310,10 @@ proc replica {} {
     # draw the replica and bias transistors, NMOS then PMOS
     set y 0
     set map {
-        D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 12.3 1 2}
+        D {XDMIR VSS VSS VSS 12.5 1 2} T {XRTAIL RTAIL VBN VSS 12.5 1 2} B {XBPSINK VBP VBN VSS 11.5 1 2}
         C {XCPSINK VCP VBN VSS 11.75 1 2} I {XDIODE IBIAS IBIAS VSS 11.75 1 2} N {XCNREFSINK CNREF VBN VSS 11.75 1 2}
     }
-    set y [row nfet $y [pattern DTBCIBTNTBICBTD $map] VSS]
+    set y [row nfet $y [pattern DBTCIBTNBICTBD $map] VSS]
     set map {D {XDRIN VSS VSS VSS 12.5 0.5 2} R {XRIN RFOLD VREFCM RTAIL 12.5 0.5 2} P {XPASS VBN VDD IBIAS 4 0.15 1} K {XCNDIODE VCN VCN VSS 5 4 1}}
     set y [row nfet $y [pattern DRRRRDPK $map] VSS]
     set map {E {XDRCAS VSS VSS VSS 12.5 1 2} C {XRNCAS VB VCN RSINK 12.5 1 2} F {XDRSINK VSS VSS VSS 5 0.5 2} S {XRSINK RSINK VB VSS 5 0.5 2}}
