@@ -1,12 +1,12 @@
-wake from sleep, then a 0.5 V differential output step
+wake from sleep, then a differential output step, 0.5 V unless set
 .include ../ip/harcap.spice
 .include seq_cosim.inc
 
 .include references.inc
-.param cload=2p
-* excitation step per side for 0.1 V at the pins in range 0, behind the 3 pF / 1 pF / 3 pF divider
-* Range 1 doubles it, so the output step is 0.5 V at either gain.
-.param vexc={0.1*7/3/2*(1+range)}
+.param cload=2p vstep=0.5
+* excitation step per side for vstep/5 at the pins in range 0, behind the 3 pF / 1 pF / 3 pF divider
+* Range 1 doubles it, so the output step is vstep at either gain.
+.param vexc={vstep/5*7/3/2*(1+range)}
 
 * sensor: excitation, 3 pF in series, 1 pF to VSS per side
 VEXP exp_s 0 PWL(0 0 2u 0 2.005u {vexc})

@@ -44,6 +44,18 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **Slack in seconds.** `sta::worst_slack_cmd` returns seconds, and the first reports printed 0.0000 ns. The script scales to ns.
 - **An asynchronous sleep from EN left the registers unknown.** To let a falling EN act without a clock, the sequencer's gated registers were reset by RSTN and EN together. With EN low from power-up that reset never changes, so Icarus never applied it: the reset test counted 11 unknown outputs, and the whole-circuit benches would have started undefined. The change was withdrawn; a falling EN acts at the third clock edge, and the datasheet asks for CLK to run three cycles after EN falls.
 
+## Second range
+
+- **Parking switch over its limit.** A parking switch of w = 0.42 um measured 28 kOhm at ss_cold, 1.62 V, with its body on VREFCM, against the plan's 20 kOhm, and in weak inversion it saturated near 0.3 uA, far below the current of C_B while the output slews. It is now w = 2 um, 6.4 kOhm at ss_cold (switch_leak.ron_park_kohm, schematic).
+- **A chord resistance read past saturation.** The first closed-resistance figures of the bank and parking switches used +-1 uA test currents, and the parking switch dropped +51 mV one way and -4 mV the other, because past its saturation current it is a current limit, not a resistor. The bench now reads the chord at +-0.5 uA on the wider switches.
+- **No operating point for cm_loop at ff_hot.** Once the parking switch was widened, the cm_loop operating point failed at ff_hot in range 0 (every node NaN, gmin and source stepping both failed). tb/ac_fixture.inc now gives the bank plates a nodeset at VREFCM.
+- **The range-1 step kicked the output common mode out of its band at ss_cold.** The wake bench gave t_cm = 2.044 us at ss_cold in range 1 against the 2 us of the wake row, because the 0.5 V output step, which needs twice the input step of range 0, kicked the output common mode +9 then -10.9 mV (range 0 4.8 mV, other corners 6 to 8 mV). The summing nodes jumped about 75 mV and the input pair switched fully. The folded branch on the side that took the whole 80 uA tail then starved, because each PMOS source gave only 70 uA, so the two outputs slewed with unequal currents. The attempts, each run as the wake bench at ss_cold in range 1 on the schematic:
+  1. The bank switch at w = 1 and w = 6 um left the kick at 11.8 and 10.4 mV.
+  2. Twice VB's decoupling raised it to 11.5 mV.
+  3. PMOS sources of 80 and 75 uA brought it to 3.4 and 5.9 mV, with ota_ac at 65.5 and 68.2 dB at ss_hot. The design review then stepped the output by 1 V and by 2 V: with 75 uA sources the common mode left its band by up to 16 mV in range 1 and by 17 mV for the 2 V step in range 0 at ss_cold.
+
+  The tail is now 60 uA (12 units, the replica's 3) under the 70 uA sources, so each folded branch keeps 10 uA when the pair switches fully. In copies of the review's deck at ss_cold (schematic) the 2 V step kicks the common mode 3.7 mV in range 0, and the 1 V step 6.7 mV in range 1. ota_ac gives 64.4 dB at ss_hot (schematic), the cost of the smaller tail. A 2 V step in range 1 still kicks 13.6 mV at ss_cold and 16.1 mV at ss_hot for about 20 ns, because the summing node then rises 0.37 V and the bank switch on that side loses most of its gate drive. That case is in the design review, not in a row.
+
 ## Sleep current
 
 - **10 uA drawn while asleep.** In power-down the bench bias current still flowed through the replica's always-on pass device into the VBN pull, so harcap drew 10.03 uA with EN low (sleep bench at tt, old netlist). The IBIAS pin now reaches the replica's diode only through a gate in harcap_switch that opens with PD, and the benches feed IBIAS from a PMOS mirror whose output stops at its compliance. The sleep bench gives 0.027 uA at tt.
