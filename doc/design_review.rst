@@ -379,3 +379,122 @@ The review found no fault in the sequence's timing, the handling of falling EN, 
 pulses, TM left high from a previous window, RSTN, the clock gate (no glitch, gating checks
 met on the mapped netlist) or the metastability of the gate's enable. It did not run
 transistor-level benches, the full flow or the power report.
+
+Review of the second range
+--------------------------
+
+The plan's last section, the C_F bank for a second sensor range, was reviewed before it was
+built, with the specification, that section and the built netlists as the only input, by
+reading and hand calculation. Its cases, numbered 10 to 14 in that review, are cases 27 to
+31 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A bank switch in the C_F gates' well, which is pulled to VSS once open, has 0.82 V
+       of gate drive against a threshold of 0.8 to 0.9 V at ss_cold and 1.62 V. It
+       measures 50 kOhm to over 1 MOhm, a pole of 15 to 300 ns through 0.3 pF, so the
+       range-1 step misses 0.1% in 1 us and the phase margin loses about 15 deg.
+     - serious
+     - The bank and parking switches sit in an isolated p-well of their own, tied to
+       VREFCM in every state. Both are w = 2 um: 7.8 kOhm and 6.4 kOhm at ss_cold.
+     - settle_range1, pm_diff_range1, park_switch_ron, open_gate_leakage_range1 (every
+       corner)
+   * - 28
+     - C_T moved into the array as the trimmed 0.315 pF device takes its own wiring share,
+       so the test output becomes 1.048 V and the comparison against 1.05 V fails with
+       about one comparator sigma of margin. Each 12 fF from a bank plate to an output
+       moves the range-1 gain by about 1%.
+     - serious
+     - C_T and C_T2 are plain 0.3 pF units with the plate tracks of C_F's units. The
+       bank sits in the middle column of the array, so its top-plate tracks are short and
+       couple 0.8 to 1.3 fF to the opposite output.
+     - test_output, test_output_range1, test_first_step_range1, gain_range1 (extracted
+       core, every corner)
+   * - 29
+     - If the second test capacitor switched with the bank, a RANGE stuck at 0 would
+       inject 1.0 V at gain 5 and raise PASS, and so would a bank stuck on in range 0.
+     - serious
+     - C_T2 has its own line, INJ2, which never moves in range 0. Range 1 injects C_T
+       alone (0.5 V, one comparison that expects below 0.95 V), then C_T2 and the four
+       comparisons.
+     - selftest_range1 (every corner); planted fault bank_gate_parked, caught by
+       selftest_range1; logic bench (range-1 pass, each step failing alone, bank stuck
+       on and off)
+   * - 30
+     - A reset shortened to reach a wake of 0.5 us opens the VX gate about 0.25 us before
+       VB settles at ss_cold, and the remaining error shows as a static offset that a
+       common-mode check against its own final value cannot see.
+     - serious
+     - The reset keeps its 16 cycles in this change, so VB settles within it. A faster
+       bias start, a VB row at the fall of RSTX and a wake judged against VREFCM come
+       with the faster wake.
+     - vb_drift and wake_cm (every corner, both ranges through wake_cm_range1); the wake
+       bench prints cm_ref_mv against VREFCM
+   * - 31
+     - Smaller items: the feedback factor with C_T2 and the bank route, the array's
+       growth, the doubled VTH - VTL noise gain of C_T2 at rest, RANGE's synchroniser and
+       the logic's sleep share, 0.25 um PMOS in new drivers, RANGE in the mode-change
+       bench, the model in range 1.
+     - minor
+     - Adopted as planned. The drawn wells of the switch block are judged when that
+       block is drawn.
+     - modes_gain_range1, modes_cm_range1, model_agreement_range1,
+       model_cap_gain_range1, idd_sleep, idd_sleep_logic_cells; the datasheet's noise
+       section
+
+Review of the built second range
+--------------------------------
+
+The built change (RANGE, the bank and parking switches, C_T2 and INJ2, the range-1 tester
+sequence, the model's bank, the new rows) was reviewed with only the specification, the
+plan and the change as input. The review ran its own decks on the schematic: the wake
+bench with 1 V and 2 V differential output steps, and the routed sequencer asleep after
+wake-ups in both ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A step that switches the input pair fully starves one folded branch, because the
+       PMOS sources gave 75 uA against an 80 uA tail. The output common mode then leaves
+       its 10 mV band: by 11.9 to 15.7 mV for a 1 V step in range 1 at tt and ss_cold,
+       and by 17.4 mV for a 2 V step in range 0 at ss_cold.
+     - serious
+     - The tail is 60 uA under 70 uA sources, so each folded branch keeps 10 uA. A 2 V step
+       now kicks 3.7 mV in range 0 and a 1 V step 6.7 mV in range 1 at ss_cold. A 2 V step
+       in range 1 still kicks 13.6 mV (ss_cold) to 16.1 mV (ss_hot) for about 20 ns,
+       because the summing node rises 0.37 V and its bank switch loses most of its gate
+       drive. A stronger bank switch was not built, and no row holds that case.
+     - wake_cm_full_step, wake_cm_full_step_range1 (1.0 V step, every corner); the
+       review's 2 V decks, outside CI
+   * - 33
+     - Asleep after a range-1 wake-up with TM and RANGE held high, the routed sequencer
+       draws 2.0005 uA at ff_hot against the 2.0 uA row, which its bench measures only
+       after RSTN (1.979 uA).
+     - minor
+     - No change. The excess is 0.5 nA, within the method's resolution. Clearing the
+       synchronisers while asleep would lose the TM and RANGE taken at wake-up, and
+       lower-leakage flip-flops for the four new registers were not tried.
+     - idd_sleep_logic_cells (after RSTN only)
+
+The review found no fault in the range-1 sequence (cycle by cycle, with EN dropped in the
+second step and RANGE changed in a window), the stuck-range and stuck-bank cases, the
+extracted array's ratios, the forward bias of the VREFCM well (0.30 V at most, for about
+20 ns, on a full-scale range-1 step), the idle bank plate in range 0, the switch
+resistances, the range-1 phase margins or the analog sleep current with BANK high. It did
+not check the extracted switch block, OpenROAD timing, the model rows, the common-mode
+error over mismatch in range 1, or the noise, supply rejection and distortion in range 1.

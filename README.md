@@ -1,45 +1,46 @@
 # harcap
 
-harcap is a fully differential capacitive-gain front end for differential MEMS pressure and acceleration sensors on SKY130. It amplifies the sensor's differential voltage by C_I/C_F = 5 (C_I = 3 pF, C_F = 0.6 pF) with a folded-cascode OTA whose output common mode is held by continuous-time capacitive common-mode feedback. Two sense capacitors couple the outputs onto the gate node of the folded branches' NMOS sinks (VX), a 2C_CM capacitor ties that node to VB, and a replica bias makes VB, so the feedback draws no current and loads the outputs only with capacitance. The sensor is duty-cycled, so harcap sleeps between samples and resets VX, the outputs, the summing nodes and the input pins on every wake-up before a sample is taken. A test-charge injector, a StrongARM comparator and a SystemVerilog sequencer with a tester mode complete the IP.
+harcap is a fully differential capacitive-gain front end for differential MEMS pressure and acceleration sensors on SKY130. It amplifies the sensor's differential voltage by C_I/C_F = 5 (C_I = 3 pF, C_F = 0.6 pF), or by 2.5 in a second range for a sensor with twice the signal (RANGE = 1, a bank C_B of 0.6 pF beside C_F), with a folded-cascode OTA whose output common mode is held by continuous-time capacitive common-mode feedback. Two sense capacitors couple the outputs onto the gate node of the folded branches' NMOS sinks (VX), a 2C_CM capacitor ties that node to VB, and a replica bias makes VB, so the feedback draws no current and loads the outputs only with capacitance. The sensor is duty-cycled, so harcap sleeps between samples and resets VX, the outputs, the summing nodes and the input pins on every wake-up before a sample is taken. A test-charge injector, a StrongARM comparator and a SystemVerilog sequencer with a tester mode complete the IP.
 
 ## Block diagram
 
 ```
-             EN CLK TM RSTN                               READY DONE PASS
-              |  |  |   |                                    ^    ^    ^
-        +-----v--v--v---v------------------------------------+----+----+
+             EN CLK TM RANGE RSTN                         READY DONE PASS
+              |  |  |    |   |                               ^    ^    ^
+        +-----v--v--v----v---v-------------------------------+----+----+
         | harcap_seq (rtl/harcap_seq.sv)                                |
         +--+----------+-------------+------------------------^----------+
-           | PD, RST, | INJ         | CTRK, CSEL[1:0], CFIRE | CQ
-           | RSTX     |             |                        |
+           | PD, RST, | INJ, INJ2   | CTRK, CSEL[1:0], CFIRE | CQ
+           | RSTX,    |             |                        |
+           | BANK     |             |                        |
         +--v-------+  +--v-------------+            +--------+--------+
         | replica  |  | inject         |  OUTP,OUTN>| comp            |<- THDxP/N, THCx
-VREFCM->| VB, bias |  | C_T on SUMP/N  |            | StrongARM, caps |
-        | IBIAS_REP|  |                |            |                 |
+VREFCM->| VB, bias |  | bottom plates  |            | StrongARM, caps |
+        | IBIAS_REP|  | of C_T, C_T2   |            |                 |
         +--+-------+  +--+-------------+            +-----------------+
            |             |
         +--v-------------v---------------------------------------+
-INP  -->| amp: C_I, C_F, folded-cascode OTA, C to VX, 2C_CM to VB |--> OUTP
-INN  -->|                                                         |--> OUTN
+INP  -->| amp: C_I, C_F, bank C_B, C_T, C_T2, folded-cascode OTA, |--> OUTP
+INN  -->| C to VX, 2C_CM to VB                                    |--> OUTN
         +--^------------------------------------------------------+
            |
         +--+------------------------------------------------------+
-        | switch: reset, power-down and IBIAS gates, drivers      |<- VREFCM, VCMI, IBIAS
+        | switch: reset, power-down, IBIAS and bank gates, drivers |<- VREFCM, VCMI, IBIAS
         +---------------------------------------------------------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| Amplifier | ip/harcap_amp.spice | NMOS-input folded-cascode OTA, C_I, C_F, sense capacitors C to VX, 2C_CM to VB, as equal 0.3 pF MIM units |
+| Amplifier | ip/harcap_amp.spice | NMOS-input folded-cascode OTA, C_I, C_F, the range bank C_B, the test capacitors C_T and C_T2, sense capacitors C to VX, 2C_CM to VB, as equal 0.3 pF MIM units |
 | Replica bias | ip/harcap_replica.spice | Bias lines from IBIAS_REP, half-scale replica of one OTA half with its input at VREFCM, making VB |
-| Reset and power-down gates | ip/harcap_switch.spice | VX-VB gate with a half-size dummy, output, C_F and input gates in switched isolated p-wells, bias-line pulls, IBIAS input gate (IBIAS to IBIAS_REP, open while PD is high), drivers |
-| Test-charge injector | ip/harcap_inject.spice | C_T = 0.3 pF on each summing node, bottom plates moved between VTL and VTH |
+| Reset and power-down gates | ip/harcap_switch.spice | VX-VB gate with a half-size dummy, output, C_F and input gates in switched isolated p-wells, bias-line pulls, IBIAS input gate (IBIAS to IBIAS_REP, open while PD is high), bank and parking switches in an isolated p-well on VREFCM, drivers |
+| Test-charge injector | ip/harcap_inject.spice | Gates that move the bottom plates of C_T (INJ) and C_T2 (INJ2) between VTL and VTH |
 | Comparator | ip/harcap_comp.spice | Switched-capacitor input network, StrongARM latch, SR latch output CQ |
-| Sequencer | rtl/harcap_seq.sv, rtl/harcap_clock_gate.sv | EN and TM synchronisers, clock gated while asleep, wake-up, reset and release, READY; tester mode with a dummy comparison in the reset, the injection, four comparisons, DONE and PASS |
+| Sequencer | rtl/harcap_seq.sv, rtl/harcap_clock_gate.sv | EN, TM and RANGE synchronisers, clock gated while asleep, wake-up, reset and release, READY, the bank set within the reset; tester mode with a dummy comparison in the reset, the injection (in two steps in range 1), four comparisons (five in range 1), DONE and PASS |
 | Model | model/harcap.va | Verilog-A macro-model of the closed-loop amplifier, fitted per corner from transistor runs |
 | Top level | ip/harcap.spice | The analog top level that the whole-circuit benches include |
 
-The amplifier and replica netlists are typed out by ip/type_amp.py from its size table, and a test checks that the committed files match it.
+Every netlist is written by hand, one device a line, with the reason for a size beside the device where it is not obvious.
 
 ## Results
 
@@ -72,7 +73,7 @@ The drawn blocks are signed off on their own in configurations of kind analog, w
 | signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 85.4 deg | ss_cold |
 | signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction | output common mode settled after wake-up, at most 2 us | 0.83 us | ss_cold |
 
-Four planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.8 at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails.
+Five planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.8 at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails. tests/faults/bank_gate_parked.patch puts the gates of both bank switches on VSS, their range-0 level, so range 1 keeps the gain of 5, and the range-1 tester mode (row selftest_range1) clears PASS at every corner.
 
 The project's own rows are judged in the same run as the specification's.
 
@@ -102,7 +103,7 @@ The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim sig
 
 ## Layout
 
-The drawn core is harcap_amp (153.4 by 274.9 um, 42,174 um2) and harcap_replica (72.2 by 165.6 um, 11,953 um2), both placed by one Magic script, layout/harcap_core.tcl, from the PDK's device generators. Every transistor sits in a row with its own tap ring, and its P and N halves are interdigitated with dummies at both ends. The input pair is drawn in common centroid over two rows, and the PMOS sources over two rows in mirrored order. The 34 capacitor units of the amplifier form one 6 by 6 common-centroid array with two inner dummies, ringed by 28 dummy units. The summing nodes and VX are on the top plates and run on metal5 over every unit, and the bottom plates are wired on metal2. Each net runs from its row tracks into a vertical spine at the right of the cell, where its port is labelled.
+The drawn core is harcap_amp (177.7 by 274.9 um, 48,855 um2) and harcap_replica (72.2 by 165.6 um, 11,953 um2), both placed by one Magic script, layout/harcap_core.tcl, from the PDK's device generators. Every transistor sits in a row with its own tap ring, and its P and N halves are interdigitated with dummies at both ends. The input pair is drawn in common centroid over two rows, and the PMOS sources over two rows in mirrored order. The 42 capacitor units of the amplifier (C_I, C_F, the bank C_B, the test capacitors C_T and C_T2, the sense capacitors and 2C_CM) form one 6 by 7 array that is point-symmetric about its centre, ringed by 30 dummy units. The bank sits in the middle column, so its top-plate tracks run short and clear of the outputs' units. The summing nodes, VX and the bank plates are on the top plates and run on metal5 over every unit, and the bottom plates are wired on metal2, C_T and C_T2 like C_F. Each unit carries about 14 fF of its own wiring, so C_T/C_F and C_I/C_F keep their ratios on the extracted core. Each net runs from its row tracks into a vertical spine at the right of the cell, where its port is labelled.
 
 ![harcap_amp and harcap_replica as drawn](doc/harcap_core.png)
 
@@ -115,15 +116,16 @@ harcap needs ngspice 45 with XSPICE and its Icarus Verilog co-simulation, Icarus
 The two commands that do all the set-up are:
 
 ```
-make sim CORNER=tt      # builds the sequencer and runs the gain-of-5 wake bench at typical
+make sim CORNER=tt      # builds the sequencer, draws the core and runs the gain-of-5 wake bench at typical
 make test               # the project's own tests, then signoff run on every configuration
 ```
 
-`.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, and calls `make test`, which draws the core before its sign-off runs.
+Both work as written in a fresh clone, from a shell with no TMPDIR. Every target builds what it reads (the sequencer for d_cosim, the drawn core, the compiled model, the Python packages), and the Makefile keeps CORNER, TEMP and RANGE out of the tools' environment, because iverilog would take TEMP as its temporary folder. `.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, runs `make sim CORNER=tt` and `make sim CORNER=ss TEMP=-40` without TMPDIR, and calls `make test`.
 
 | Target | What it does |
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | wake bench on transistors at a corner (tt; ss with TEMP -40 or 125; ff) |
+| `make sim RANGE=1` | the same in range 1, gain 2.5 (RANGE works with `mc`, `selftest` and `model` too) |
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
 | `make crossings JOBS=6` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (13 minutes with JOBS=6) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
@@ -144,20 +146,21 @@ Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENC
 | ota_ac | OTA with its bias and loads, DC loop closed for bias only | a0_db |
 | dm_loop | gain-of-5 loop broken at the OTA input, 2 pF per side, C_T, the comparator and the released gates | pm_deg |
 | cm_loop | common-mode loop broken at the sink gates, same loads | pm_deg |
-| wake | whole circuit with the sequencer in d_cosim, EN from sleep, 0.5 V differential output step at 2 us | t_cm_us, t_settle_us, gain, idd_ua, vb_drift_mv |
+| wake | whole circuit with the sequencer in d_cosim, EN from sleep, a differential output step at 2 us (0.5 V, or `vstep`; the input step doubles in range 1) | t_cm_us, t_settle_us, gain, idd_ua, vb_drift_mv, cm_ref_mv, bank_plate_mv, sum_kick_mv |
 | cm_mc | amplifier, replica, gates and injector through a reset driven by the gates' own drivers | cm_err_mv, vx_err_mv, vx_settled_mv |
 | comp_os | comparator with its input network, binary search of the switching point | offset_mv |
 | switch_leak | reset gates, bias input gate and injector, opened at full output swing | leak_hold_na, leak_out_na, ibias_drop_mv |
-| modes | whole circuit with the sequencer in d_cosim, EN dropped at 0.41 us within the reset and raised at 0.61 us, asleep from 2.51 to 3.51 us, 0.5 V differential output steps at 2 us and 5 us | t_cm_us, gain |
+| modes | whole circuit with the sequencer in d_cosim, EN dropped at 0.41 us within the reset and raised at 0.61 us, asleep from 2.51 to 3.51 us while RANGE changes to `range`, 0.5 V differential output steps at 2 us and 5 us | t_cm_us, gain of the second window |
 | sleep | whole circuit with the sequencer in d_cosim, EN held low | idd_sleep_ua |
-| selftest | whole circuit with the sequencer in d_cosim, TM high, run to DONE | pass, done, vod_v, vcm_v, the four answers, plate errors |
+| selftest | whole circuit with the sequencer in d_cosim, TM high, run to DONE (two injection steps in range 1) | pass, done, vod_v, vcm_v, vod1_v and its answer in range 1, the four answers, plate errors |
 | noise | released amplifier with its loads, `.noise`, plus the reset's kT/C estimate | output density at 1 and 100 kHz, integrated noise, input-referred total |
+| supply | released amplifier with harcap's ground apart from the bench's, AC ripple on VDD and on that ground | common-mode gain from each, differential and common-mode rejection against the signal gain |
 | logic | command bench: Icarus bench around a behavioural model of the analog side, and reset test | failures, unknown_outputs |
 | flow | command bench: stock OpenROAD flow, timing at four libraries, power asleep, and a check that tb/harcap_seq_cells.spice comes from this routing | violations, setup_slack_ns, hold_slack_ns, sleep_ua |
 | sleep_logic | the routed sequencer on its cells' extracted layouts, EN low, clock running | idd_ua |
-| model | command bench: AC, ramp and step runs of the amplifier fit the Verilog-A model, then model and transistors step side by side | settle_err_pct, thd_dbc, cap_gain, the fitted parameters |
+| model | command bench: AC, ramp and step runs of the amplifier fit the Verilog-A model (the bank and its switch in range 1), then model and transistors step side by side | settle_err_pct, thd_dbc, cap_gain, the fitted parameters |
 
-Every bench but comp_os takes its supply, bias source and references from tb/references.inc. The bias current comes from a PMOS mirror whose reference branch takes the bench's 10 uA from a supply of its own, so the VDD current of a bench counts harcap and the mirror's output branch. ota_ac, dm_loop and cm_loop share the sensor, loads and reset paths of tb/ac_fixture.inc, and dm_loop and cm_loop the released blocks of tb/released_blocks.inc. comp_os keeps its own 200 Ohm sources and has no bias source.
+Every bench but comp_os takes its supply, bias source and references from tb/references.inc. The bias current comes from a PMOS mirror whose reference branch takes the bench's 10 uA from a supply of its own, so the VDD current of a bench counts harcap and the mirror's output branch. ota_ac, dm_loop and cm_loop share the sensor, loads and reset paths of tb/ac_fixture.inc, and dm_loop and cm_loop the released blocks of tb/released_blocks.inc. comp_os keeps its own 200 Ohm sources and has no bias source. tb/references.inc also sets `range` (0), which `--at range=1` on any bench, or RANGE=1 on a make target, changes to the second range.
 
 ## Documents
 

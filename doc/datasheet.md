@@ -1,6 +1,6 @@
 # harcap datasheet
 
-harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F = 5 (C_I = 3 pF, C_F = 0.6 pF) on SKY130. A fully differential folded-cascode OTA with NMOS inputs closes the loop through the capacitors, and continuous-time capacitive common-mode feedback holds its output common mode at VREFCM without resistors or extra current. Every wake-up starts with a reset that returns the feedback's floating node to the replica bias voltage VB, holds the outputs at VREFCM, shorts C_F and sets the input pins to VCMI. You then have an active window of up to 20 us, in which the outputs follow the sensor with a gain of 5. A tester mode injects a known charge, checks the output with an on-chip comparator and reports one PASS bit.
+harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F = 5 (C_I = 3 pF, C_F = 0.6 pF) on SKY130, or by 2.5 in its second range, where a bank C_B of 0.6 pF joins C_F for a sensor with twice the signal. A fully differential folded-cascode OTA with NMOS inputs closes the loop through the capacitors, and continuous-time capacitive common-mode feedback holds its output common mode at VREFCM without resistors or extra current. Every wake-up starts with a reset that returns the feedback's floating node to the replica bias voltage VB, holds the outputs at VREFCM, shorts C_F and sets the input pins to VCMI. You then have an active window of up to 20 us, in which the outputs follow the sensor with a gain of 5, or 2.5 in range 1. A tester mode injects a known charge, checks the output with an on-chip comparator and reports one PASS bit.
 
 ## Operation
 
@@ -8,11 +8,13 @@ You start a window by raising EN. The sequencer synchronises EN to CLK, releases
 
 Drop EN to end the window, and keep CLK running for three more cycles. At the third rising edge harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the first stage of EN's synchroniser and the clock gate stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
 
+RANGE selects the gain for the next window. It passes its own synchroniser and is taken with TM, one cycle after power-down is released, while the reset still holds every node, so the bank is switched in or out only within the reset and never moves charge in an active window. A change of RANGE takes effect at the next wake-up. In range 1 the bank switch joins the top plate of C_B to each summing node, and the reset empties C_B together with C_F. In range 0 a parking switch holds the idle top plate at VREFCM, so the bank is only load on the outputs. Both switches are NMOS in an isolated p-well of their own, tied to VREFCM.
+
 The sensor must present its signal as a differential voltage on INP and INN through its own capacitance. The benches model it as 3 pF in series and 1 pF to VSS on each side. Each output drives 2 pF and the comparator's input network.
 
 ### Tester mode
 
-Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. Each C_T is 0.315 pF, 5% above a 0.3 pF unit, to match the drawn C_F with the 30 fF of wiring that its extraction shows. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
+Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. C_T is one 0.3 pF unit of the amplifier's common-centroid array, wired like the units of C_F, so the ratio C_T/C_F holds the wiring as well. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
 
 | Order | CSEL | Comparison | Comparator answer CQ of a good part |
 |---|---|---|---|
@@ -25,7 +27,14 @@ Every answer differs from the one before it, and the dummy comparison leaves CQ 
 
 The differential window of +-50 mV is wide against the comparator's offset (sigma 2.24 mV, comp_os over 30 samples at tt). The common-mode window of +-40 mV is narrowed by the comparator's trip errors in its common-mode setting. At ss_cold the THCL comparison trips with the output common mode 2.2 to 4.7 mV above THCL (whole circuit, THCL and THCH swept by hand on the selftest bench), and with VREFCM moved 35 mV each way PASS stays set at ss_cold and ss_hot with 2 to 3 mV to spare.
 
-DONE rises about 2.8 us after EN, and PASS rises with it if all four answers were as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
+In range 1 the same injection gives only 0.5 V, and the test runs in two steps, so that a range stuck at 0 or a bank stuck on fails it. The first comparison (differential against 0.95 V) then expects 1, below. The sequencer next moves the second test capacitor C_T2 of each side with INJ2, which brings the output to 2 (C_T + C_T2)(VTH - VTL) / (C_F + C_B) = 1.0 V, closes the tracking switches again, waits 20 cycles and makes the four comparisons of the table. PASS needs all five answers right. The first answer repeats the dummy comparison's high CQ, and a comparator that stops deciding still fails at the next comparison, which expects 0. In range 0, C_T2 never moves.
+
+| Range | Injection | Comparisons | DONE after EN |
+|---|---|---|---|
+| 0 | C_T at count 17 (0.8 us after PD falls) | four | 2.78 us |
+| 1 | C_T at count 17, C_T2 at count 41 | one, then four | 3.98 us |
+
+DONE rises with the last comparison, and PASS rises with it if every answer was as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
 
 ![Tester-mode sequence at tt](selftest.png)
 
@@ -44,13 +53,14 @@ DONE rises about 2.8 us after EN, and PASS rises with it if all four answers wer
 | THCL, THCH | input | Common-mode thresholds of the tester mode |
 | EN | input | 1 = awake; a rising edge starts a wake-up |
 | TM | input | Tester mode |
+| RANGE | input | Sensor range of the next window: 0 for a gain of 5, 1 for 2.5 |
 | CLK | input | Sequencer clock |
 | RSTN | input | Asynchronous reset of the sequencer, active low |
 | READY | output | Reset released, outputs valid |
 | DONE | output | Tester-mode sequence finished |
-| PASS | output | All four tester-mode comparisons as expected |
+| PASS | output | All tester-mode comparisons as expected |
 
-EN and TM may come from another clock domain or a pin, because each passes two flip-flops before use. RSTN must be pulsed low after power-up, because the sequencer's registers are undefined until then. CLK must run while harcap is awake and for three cycles after EN falls, because a falling EN is acted on through the synchroniser.
+EN, TM and RANGE may come from another clock domain or a pin, because each passes two flip-flops before use. Set RANGE with TM, no later than EN. RSTN must be pulsed low after power-up, because the sequencer's registers are undefined until then. CLK must run while harcap is awake and for three cycles after EN falls, because a falling EN is acted on through the synchroniser.
 
 ## Operating conditions
 
@@ -110,6 +120,15 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 | C_I/C_F of the model as fitted from AC runs of the amplifier, against the closed-loop gain window (extracted core) | at least 4.9, at most 5.05 |  | 5 | 5 | 4.999 | 4.999 | model against extracted core |
 | Sequencer supply current asleep with EN low and the 20 MHz clock running, routed netlist on the cell library's transistors; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 0.7777 | 0.6689 | 1.34 | 1.917 | routed sequencer, extracted cells |
 <!-- results table: end -->
+
+## Second range
+
+In range 1 the bank C_B (two 0.3 pF units a side in the same common-centroid array as C_I and C_F) joins C_F through the bank switch, so the gain is C_I/(C_F + C_B) = 2.5 and a sensor with twice the signal reaches the same output swing. The feedback factor rises from about 0.13 to 0.23, so the loop's crossover moves up by about 1.8 times and range 1 sets the phase margin, while range 0, with the idle bank as 0.6 pF more load on each output, sets the settling time. The bank switch is about 8 kOhm at ss_cold, a pole near 70 MHz with C_F and C_B in series.
+
+The table holds the range-1 rows of the same run at each corner. The wake bench doubles its input step in range 1, so its output step stays 0.5 V, and the mode-change bench in range 1 wakes in range 0 and changes to range 1 across its sleep.
+
+<!-- range 1 table: begin -->
+<!-- range 1 table: end -->
 
 ## Supply current
 
