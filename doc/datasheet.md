@@ -136,26 +136,49 @@ The active current is 225 uA at tt (wake bench, whole circuit). The OTA takes 14
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise below is an estimate. The OTA's part comes from a `.noise` analysis of the released amplifier with its loads and the idle comparator (`signoff sim signoff/harcap.toml noise --corner CORNER`, extracted core and schematic gates; the bench has no row, so CI does not run it), and the reset's part from kT/C on the nominal capacitances at the corner's temperature.
+ngspice has no periodic noise analysis, so the noise below is an estimate. The OTA's part comes from a `.noise` analysis of the released amplifier with its loads and the idle comparator (`signoff sim signoff/harcap.toml noise --corner CORNER --at range=R`, extracted core and schematic gates; the bench has no row, so CI does not run it), and the reset's part from kT/C on the nominal capacitances at the corner's temperature.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Output noise density at 1 kHz, differential (nV/rtHz) | 1204 | 1081 | 1202 | 1406 |
-| Output noise density at 100 kHz, differential (nV/rtHz) | 184 | 163 | 190 | 220 |
-| OTA output noise, 1 kHz to 100 MHz (uV rms) | 259 | 220 | 276 | 314 |
-| Reset kT/C noise at the output (uV rms) | 318 | 281 | 367 | 367 |
-| Total output noise (uV rms) | 410 | 357 | 459 | 483 |
-| Total referred to the input pins (uV rms) | 82 | 71 | 92 | 97 |
+| Figure | Range | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Output noise density at 1 kHz, differential (nV/rtHz) | 0 | 1848 | 1653 | 1863 | 2165 |
+| | 1 | 1091 | 981 | 1108 | 1274 |
+| Output noise density at 100 kHz, differential (nV/rtHz) | 0 | 281 | 248 | 291 | 336 |
+| | 1 | 166 | 147 | 173 | 198 |
+| OTA output noise, 1 kHz to 100 MHz (uV rms) | 0 | 324 | 279 | 340 | 390 |
+| | 1 | 230 | 201 | 249 | 279 |
+| Reset kT/C noise at the output (uV rms) | 0 | 329 | 290 | 379 | 379 |
+| | 1 | 175 | 154 | 201 | 201 |
+| Total output noise (uV rms) | 0 | 461 | 402 | 509 | 544 |
+| | 1 | 289 | 253 | 320 | 344 |
+| Total referred to the input pins (uV rms) | 0 | 92 | 80 | 102 | 109 |
+| | 1 | 116 | 101 | 128 | 138 |
 
-The reset samples kT/C twice. As C_F's short opens, the summing node keeps the charge noise of about 3.1 pF (C_F, C_T, the input pair, wiring and C_I in series with the released pin), which reaches the output multiplied by C_sum/C_F. The input pins keep the charge noise of 7 pF (sensor, pin capacitance and C_I), which the amplifier multiplies by 5.
+The reset samples kT/C twice. As C_F's short opens, the summing node keeps the charge noise of its capacitance (C_F, and C_B in range 1, C_T, C_T2, the input pair, wiring and C_I in series with the released pin), which reaches the output multiplied by C_sum/(C_F + C_B). The input pins keep the charge noise of 7 pF (sensor, pin capacitance and C_I), which the amplifier multiplies by its gain. In range 1 the output noise falls with the gain, but less than the signal, so the input-referred noise is about 25% higher than in range 0, against a sensor signal twice as large.
 
-The test capacitors stay on the summing nodes in every mode, with the P side on VTH and the N side on VTL outside the test. Noise and ripple on VTH - VTL therefore reach the differential output at C_T/C_F = 0.5, or 0.1 referred to the input. To add no more than 10% to the output noise power, the noise of VTH - VTL must stay below 0.63 times the output noise density above (about 116 nV/rtHz at 100 kHz at tt), and its ripple below 0.8 mV, which refers to 80 uV at the input, about the input-referred noise at tt. Noise common to VTH and VTL cancels. In the tester mode VTH - VTL sets the injected output directly, so it must be within 1% of 1.0 V.
+The test capacitors stay on the summing nodes in every mode, C_T and C_T2 each with the P side on VTH and the N side on VTL outside the test. Noise and ripple on VTH - VTL therefore reach the differential output at (C_T + C_T2)/(C_F + C_B), which is 1.0 in range 0 and 0.5 in range 1, or 0.2 referred to the input in either range. C_T2 at rest doubles this coupling against a design with C_T alone. To add no more than 10% to the output noise power, the noise of VTH - VTL must stay below 0.32 times the range-0 output noise density above (about 90 nV/rtHz at 100 kHz at tt), and its ripple below 0.45 mV, which refers to 90 uV at the input, about the input-referred noise at tt. Noise common to VTH and VTL cancels. In the tester mode VTH - VTL sets the injected output directly, so it must be within 1% of 1.0 V.
+
+## Supply and ground rejection
+
+Between resets the output common mode is held by the charge on the sense capacitors against VB, which the replica makes from harcap's own supply and ground. The output common mode therefore follows harcap's ground, and part of VDD, not VREFCM. The supply bench (`signoff sim signoff/harcap.toml supply`, extracted core and schematic gates, no row) puts an AC ripple on VDD and then on harcap's ground apart from the bench's, on which the sensor, the loads and the references stay. Rejection is given against the closed-loop gain, so it refers the ripple to the input pins.
+
+| Figure at 1 kHz | Range | tt, 30 mismatch samples | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Output common mode per volt of VDD ripple (dB) | 0 | -3.85 to -3.70 | -3.75 | -3.69 | -3.26 |
+| Output common mode per volt of ground ripple (dB) | 0 | 0.52 to 0.53 | 0.45 | 0.45 | 0.60 |
+| Differential rejection of VDD ripple (dB) | 0 | 49.0 to 86.3 | 68.7 | 69.8 | 72.0 |
+| | 1 | 44.8 to 75.6 | | | |
+| Differential rejection of ground ripple (dB) | 0 | 66.4 to 105.7 | 84.6 | 84.5 | 83.4 |
+| | 1 | 52.3 to 54.7 | | | |
+
+The common-mode figures hold to 100 kHz and are the same in range 1 within 0.2 dB. The differential figures at tt come from 30 fixed-seed mismatch samples, and those at the other corners from the nominal circuit. In range 1 the differential rejection of ground ripple barely varies over mismatch, so it is set by the circuit and not by matching. Its cause has not been traced.
+
+For your system this means that a ripple or a step on harcap's ground moves both outputs together about one to one within a window, and VDD ripple reaches them at about 0.65. A following stage that reads OUTP and OUTN against VREFCM, or against a ground of its own, sees that as common-mode error, so it must reject the common mode (a differential ADC with its own common-mode range) or share harcap's ground and supply. A differential reading rejects both ripples by at least 44 dB referred to the input (30 samples at tt). Every reset returns the common mode to VREFCM.
 
 ## Model
 
-model/harcap.va is a Verilog-A macro-model of the closed-loop amplifier for system simulation, compiled by OpenVAF (`make model`). It holds C_I, C_F and the summing-node, pin and output capacitances, a tanh input stage limited by the tail's share of current, a second pole at the fold node, the output resistance with the bends of the output swing at both rails, and a common-mode loop that pulls the outputs toward VREFCM. It is continuous in time and has no events.
+model/harcap.va is a Verilog-A macro-model of the closed-loop amplifier for system simulation, compiled by OpenVAF (`make model`). It holds C_I, C_F and the summing-node, pin and output capacitances, the bank C_B behind the bank switch's resistance (parameter range = 1), a tanh input stage limited by the tail's share of current, a second pole at the fold node, the output resistance with the bends of the output swing at both rails, and a common-mode loop that pulls the outputs toward VREFCM. It is continuous in time and has no events.
 
-The model bench fits every parameter at the corner it runs at, from AC runs of the amplifier with its released blocks, a gate step for the slew current and a slow output ramp for the swing, all on the extracted core. It then steps the model and the transistors by 0.5 V differential in the same fixture and compares their 0.1% settling times, and it runs the model with a 1.6 Vpp, 50 kHz sine for the THD.
+The model bench fits every parameter at the corner and in the range it runs at, from AC runs of the amplifier with its released blocks, a gate step for the slew current and a slow output ramp for the swing, all on the extracted core. In range 1 the feedback admittance between 5 and 50 MHz, where the bank switch's pole lies, splits the feedback capacitance into C_F, C_B and the switch's resistance. In range 0 the parked bank is only output load, which the fitted output capacitance holds. It then steps the model and the transistors by 0.5 V differential in the same fixture and compares their 0.1% settling times, and it runs the model with a 1.6 Vpp, 50 kHz sine for the THD.
 
 | Parameter (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
