@@ -9,6 +9,7 @@ import time as clock
 
 import model_decks as md
 import model_figures as mf
+import model_swing as ms
 from wake_figures import FigureError, emit
 
 OSDI = os.path.join(md.ROOT, "build", "model", "harcap.osdi")
@@ -132,11 +133,11 @@ def fit(folder, header, netlist, range_, vrefcm, vdd):
     # A DC sweep of the output needs gmin stepping at nearly every point at some corners and
     # takes up to ten minutes, so the characteristic comes from a slow ramp instead.
     progress("ramping the output through its characteristic")
-    turns = mf.ramp_turns(vrefcm, SWING_MARGIN, vdd - SWING_MARGIN, SWING_RATE, SWING_HOLD)
+    turns = ms.ramp_turns(vrefcm, SWING_MARGIN, vdd - SWING_MARGIN, SWING_RATE, SWING_HOLD)
     run_deck(folder, "swing", md.swing_deck(header, netlist, range_, turns, SWING_POINTS), ["swing.dat"])
     time, columns = mf.read_columns(os.path.join(folder, "swing.dat"), "time", ["v(outp)", "idraw"])
-    level, current = mf.ramp_characteristic(time, columns["v(outp)"], columns["idraw"], turns, SWING_STEP)
-    swing = mf.swing_fit(level, current, vrefcm)
+    level, current = ms.ramp_characteristic(time, columns["v(outp)"], columns["idraw"], turns, SWING_STEP)
+    swing = ms.swing_fit(level, current, vrefcm)
     for name in SWING_NAMES:
         parameters[name] = swing[name]
 

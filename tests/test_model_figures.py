@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import model_bench as mb  # noqa: E402
 import model_figures as mf  # noqa: E402
+import model_swing as ms  # noqa: E402
 from wake_figures import FigureError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -80,7 +81,7 @@ def model_ratio(p, level):
 
 def test_swing_fit_recovers_edges_and_the_characteristic():
     print("fitting a DC output characteristic made from known triode edges and bends")
-    found = mf.swing_fit(*swing_sweep(SWING), 0.8)
+    found = ms.swing_fit(*swing_sweep(SWING), 0.8)
     for name in ("v_high", "v_low"):
         assert found[name] == pytest.approx(SWING[name], abs=0.005), name
     for name in ("v_soft_high", "v_soft_low"):
@@ -92,7 +93,7 @@ def test_swing_fit_recovers_edges_and_the_characteristic():
 @pytest.mark.parametrize("first, second", [(0.025, 0.05), (0.05, 0.025)])
 def test_swing_fit_keeps_each_side_its_own_softness(first, second):
     print(f"high side softness {first} V, low side {second} V")
-    found = mf.swing_fit(*swing_sweep(SWING | {"v_soft_high": first, "v_soft_low": second}), 0.8)
+    found = ms.swing_fit(*swing_sweep(SWING | {"v_soft_high": first, "v_soft_low": second}), 0.8)
     assert found["v_soft_high"] == pytest.approx(first, rel=0.03)
     assert found["v_soft_low"] == pytest.approx(second, rel=0.03)
 
@@ -101,10 +102,10 @@ def test_swing_fit_rejects_a_reversed_current_and_a_short_sweep():
     print("a sweep with the wrong sense, then one that stops before the triode edge")
     level, current = swing_sweep(SWING)
     with pytest.raises(FigureError):
-        mf.swing_fit(level, -current, 0.8)
+        ms.swing_fit(level, -current, 0.8)
     inside = (level > 0.3) & (level < 1.4)
     with pytest.raises(FigureError):
-        mf.swing_fit(level[inside], current[inside], 0.8)
+        ms.swing_fit(level[inside], current[inside], 0.8)
 
 
 def test_slew_fit_takes_the_mean_plateau_and_checks_its_sense():
@@ -239,18 +240,18 @@ def test_bench_fails_outside_signoff(monkeypatch, tmp_path):
 
 def test_ramp_characteristic_cancels_the_charging_current():
     print("a ramp over a 0.25 uS output with 3 pF, at 2 kV/s")
-    turns = mf.ramp_turns(0.8, 0.02, 1.78, 2e3, 1e-6)
+    turns = ms.ramp_turns(0.8, 0.02, 1.78, 2e3, 1e-6)
     assert [level for _, level in turns] == [0.8, 0.8, 0.02, 1.78, 0.8]
     assert turns[-1][0] == pytest.approx(1e-6 + (0.78 + 1.76 + 0.98) / 2e3)
     time = np.linspace(0, turns[-1][0], 20001)
     level = np.interp(time, *zip(*turns))
     slope = np.gradient(level, time)
     current = (level - 0.8) * 0.25e-6 + 3e-12 * slope
-    grid, mean = mf.ramp_characteristic(time, level, current, turns, 2.5e-3)
+    grid, mean = ms.ramp_characteristic(time, level, current, turns, 2.5e-3)
     clear = np.abs(grid - 0.8) > 0.01
     assert mean[clear] == pytest.approx((grid[clear] - 0.8) * 0.25e-6, abs=2e-12)
     with pytest.raises(FigureError):
-        mf.ramp_characteristic(time[: len(time) // 2], level[: len(time) // 2], current[: len(time) // 2], turns, 2.5e-3)
+        ms.ramp_characteristic(time[: len(time) // 2], level[: len(time) // 2], current[: len(time) // 2], turns, 2.5e-3)
 
 
 def test_a_cm_pole_beyond_the_sweep_is_flagged_not_measured():
