@@ -46,52 +46,73 @@ Every netlist is written by hand, one device a line, with the reason for a size 
 
 Every figure below comes from `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in SIGNOFF PASS with nothing in `signoff/pending`. Mismatch rows use 30 fixed-seed samples at tt. In these benches harcap_amp and harcap_replica are the netlists extracted from their layout (capacitance only), and the reset gates, the injector and the comparator are their schematics with junction areas and estimated wire loads. "Extracted core" in the tables means that mix, "whole circuit" means it joined to the sequencer's RTL through d_cosim, and "schematic" means a bench with no drawn block in it. doc/datasheet.md gives every row at every corner.
 
-| Row | Limit | Worst | Where | Run and view |
-|---|---|---|---|---|
-| Open-loop DC gain | at least 60 dB | 69.9 dB | ss_cold | ota_ac, extracted core |
-| Differential loop phase margin | at least 60 deg | 85.2 deg | ss_cold | dm_loop, extracted core |
-| Common-mode loop phase margin | at least 45 deg | 88.1 deg | ff_hot | cm_loop, extracted core |
-| 0.5 V step settles to 0.1% | at most 1 us | 0.23 us | ff_hot | wake, whole circuit |
-| Output common mode settled after wake-up | at most 2 us (1 us stretch) | 0.93 us | ff_hot | wake, whole circuit |
-| Output common-mode error over mismatch, 3 sigma | at most 20 mV | 9.5 mV | tt | cm_mc, extracted core |
-| Active supply current | at most 400 uA | 225 uA | tt | wake, whole circuit |
-| Closed-loop gain at typical | 4.95 to 5.02 | 4.987 | tt | wake, whole circuit |
-| Closed-loop gain | 4.90 to 5.05 | 4.986 | ff_hot | wake, whole circuit |
-| Tester mode raises PASS | PASS = 1 | 1 | all | selftest, whole circuit |
-| Comparator offset sigma | at most 5 mV | 2.24 mV | tt | comp_os, schematic |
-| Model settling against transistors | within 15% | 1.1% | ss_cold | model, model against extracted core |
-| THD, 1.6 Vpp at 50 kHz (stretch) | at most -60 dBc | -85.9 dBc | ss_hot | model, model |
-| Sequencer bench failures | 0 | 0 | | logic, RTL in Icarus |
-| Sequencer outputs unknown after reset | 0 | 0 | | logic, RTL in Icarus |
-| Sequencer routed, violations | 0 | 0 | | flow, routed sequencer |
-| Worst setup and hold slack, slow and fast, 5% derate | 0 ns or more | 35.7 ns, 0.23 ns | | flow, routed sequencer |
+| Row | Range | Limit | Worst | Where | Run and view |
+|---|---|---|---|---|---|
+| Open-loop DC gain | | at least 60 dB | 63.4 dB | ss_hot | ota_ac, extracted core |
+| Differential loop phase margin | 0 | at least 60 deg | 88.0 deg | tt | dm_loop, extracted core |
+| | 1 | at least 60 deg | 82.5 deg | ss_cold | dm_loop, extracted core |
+| Common-mode loop phase margin | 0 | at least 45 deg | 88.2 deg | ff_hot | cm_loop, extracted core |
+| | 1 | at least 45 deg | 88.1 deg | ff_hot | cm_loop, extracted core |
+| 0.5 V step settles to 0.1% | 0 | at most 1 us | 0.41 us | ss_hot | wake, whole circuit |
+| | 1 | at most 1 us | 0.22 us | ss_hot | wake, whole circuit |
+| Output common mode settled after wake-up | 0 | at most 2 us (1 us stretch) | 0.93 us | ff_hot | wake, whole circuit |
+| | 1 | at most 2 us | 0.93 us | ff_hot | wake, whole circuit |
+| Output common-mode error over mismatch, 3 sigma | 0 | at most 20 mV | 11.1 mV | tt | cm_mc, extracted core |
+| Active supply current | 0 | at most 400 uA | 223 uA | tt | wake, whole circuit |
+| Closed-loop gain at typical | 0 | 4.95 to 5.02 | 4.969 | tt | wake, whole circuit |
+| | 1 | 2.475 to 2.51 | 2.490 | tt | wake, whole circuit |
+| Closed-loop gain | 0 | 4.90 to 5.05 | 4.967 | ff_hot | wake, whole circuit |
+| | 1 | 2.45 to 2.525 | 2.490 | ss_cold | wake, whole circuit |
+| Tester mode raises PASS | 0 | PASS = 1 | 1 | all | selftest, whole circuit |
+| | 1 | PASS = 1 | 1 | all | selftest, whole circuit |
+| Comparator offset sigma | | at most 5 mV | 2.24 mV | tt | comp_os, schematic |
+| Model settling against transistors | 0 | within 15% | 1.3% | ss_cold | model, model against extracted core |
+| | 1 | within 15% | 0.47% | ss_cold | model, model against extracted core |
+| THD, 1.6 Vpp at 50 kHz (stretch) | 0 | at most -60 dBc | -78.7 dBc | ss_hot | model, model |
+| Sequencer bench failures | | 0 | 0 | | logic, RTL in Icarus |
+| Sequencer outputs unknown after reset | | 0 | 0 | | logic, RTL in Icarus |
+| Sequencer routed, violations | | 0 | 0 | | flow, routed sequencer |
+| Worst setup and hold slack, slow and fast, 5% derate | | 0 ns or more | 35.6 ns, 0.24 ns | | flow, routed sequencer |
+
+The specification's rows are those of range 0, and every range-1 row is the project's, with the specification's limit or its gain window scaled to 2.5. A blank range means that the range does not bear on the row.
 
 The drawn blocks are signed off on their own in configurations of kind analog, which simulate the one block extracted and everything else from its schematic. Both end in SIGNOFF PASS.
 
 | Configuration | Checks | Row | Worst | Where |
 |---|---|---|---|---|
-| signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 85.4 deg | ss_cold |
-| signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction | output common mode settled after wake-up, at most 2 us | 0.83 us | ss_cold |
+| signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 88.0 deg | tt |
+| signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction | output common mode settled after wake-up, at most 2 us | 0.93 us | ss_cold |
 
-Five planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.8 at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails. tests/faults/bank_gate_parked.patch puts the gates of both bank switches on VSS, their range-0 level, so range 1 keeps the gain of 5, and the range-1 tester mode (row selftest_range1) clears PASS at every corner.
+Five planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.79 at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails. tests/faults/bank_gate_parked.patch puts the gates of both bank switches on VSS, their range-0 level, so range 1 keeps the gain of 5, and the range-1 tester mode (row selftest_range1) clears PASS at every corner.
 
 The project's own rows are judged in the same run as the specification's.
 
-| Row | Limit | Worst | Where | Run and view |
-|---|---|---|---|---|
-| VX - VB at the fall of RST, 3 sigma | within 3 mV | 0.020 mV | tt | cm_mc, extracted core |
-| Settled VX - VB after release, 3 sigma | within 6 mV | 4.51 mV | tt | cm_mc, extracted core |
-| VB drift from the opening of the VX gate to 20 us | within 3 mV | 0.024 mV | ss_cold | wake, whole circuit |
-| Open-gate current into a summing node or VX | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
-| Open-gate current into an output | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
-| Supply current asleep, analog blocks and the bias source's output branch | at most 0.25 uA | 0.065 uA | ff_hot | sleep, whole circuit |
-| Sequencer's supply current asleep, flow's power report | at most 2.0 uA | 1.65 uA | ff_100C_1v95 | flow, routed sequencer |
-| Sequencer's supply current asleep, routed netlist on extracted cells | at most 2.0 uA | 1.92 uA | ff_hot | sleep_logic, routed sequencer |
-| Output common mode settled after the mode changes, from the last rising EN | at most 2 us | 0.92 us | ff_hot | modes, whole circuit |
-| Gain of a step after the second wake-up | 4.90 to 5.05 | 4.986 | ff_hot | modes, whole circuit |
-| Tester mode with THCL and THCH 60 mV up clears PASS | PASS = 0 | 0 | all | selftest, whole circuit |
-| Tester mode with VREFCM 35 mV down and up keeps PASS | PASS = 1 | 1 | ss_cold, ss_hot | selftest, whole circuit |
-| C_I/C_F of the fitted model | 4.90 to 5.05 | 4.9994 | ss_hot | model, model against extracted core |
+| Row | Range | Limit | Worst | Where | Run and view |
+|---|---|---|---|---|---|
+| VX - VB at the fall of RST, 3 sigma | 0 | within 3 mV | 0.018 mV | tt | cm_mc, extracted core |
+| Settled VX - VB after release, 3 sigma | 0 | within 6 mV | 5.10 mV | tt | cm_mc, extracted core |
+| VB drift from the opening of the VX gate to 20 us | 0 | within 3 mV | 0.0098 mV | ss_cold | wake, whole circuit |
+| Output common mode settled after wake-up, 1.0 V step at 2 us | 0 | at most 2 us | 0.93 us | ff_hot | wake, whole circuit |
+| | 1 | at most 2 us | 0.93 us | ff_hot | wake, whole circuit |
+| Open-gate current into a summing node or VX | 0 | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
+| | 1 | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
+| Open-gate current into an output | | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
+| Closed parking switch | | at most 20 kOhm | 6.44 kOhm | ss_cold | switch_leak, schematic |
+| Idle bank plate from VREFCM through the wake and the step | 0 | at most 100 mV | 17.4 mV | ss_cold | wake, whole circuit |
+| Supply current asleep, analog blocks and the bias source's output branch | | at most 0.25 uA | 0.064 uA | ff_hot | sleep, whole circuit |
+| Sequencer's supply current asleep, flow's power report | | at most 2.0 uA | 1.79 uA | ff_100C_1v95 | flow, routed sequencer |
+| Sequencer's supply current asleep, routed netlist on extracted cells | | at most 2.0 uA | 1.98 uA | ff_hot | sleep_logic, routed sequencer |
+| Output common mode settled after the mode changes, from the last rising EN | 1 to 0 | at most 2 us | 0.92 us | ff_hot | modes, whole circuit |
+| | 0 to 1 | at most 2 us | 0.92 us | ff_hot | modes, whole circuit |
+| Gain of a step after the second wake-up | 1 to 0 | 4.90 to 5.05 | 4.967 | ff_hot | modes, whole circuit |
+| | 0 to 1 | 2.45 to 2.525 | 2.490 | tt | modes, whole circuit |
+| Tester mode with THCL and THCH 60 mV up clears PASS | 0 | PASS = 0 | 0 | all | selftest, whole circuit |
+| Tester mode with VREFCM 35 mV down and up keeps PASS | 0 | PASS = 1 | 1 | ss_cold, ss_hot | selftest, whole circuit |
+| Test output after the injection | 0 | 0.98 to 1.02 V | 0.990 V | ss_hot | selftest, whole circuit |
+| | 1 | 0.98 to 1.02 V | 0.994 V | ff_hot | selftest, whole circuit |
+| Test output after the first step, C_T alone | 1 | 0.49 to 0.51 V | 0.497 V | ff_hot | selftest, whole circuit |
+| C_I/C_F of the fitted model | 0 | 4.90 to 5.05 | 4.996 | ss_cold | model, model against extracted core |
+| C_I/(C_F + C_B) of the fitted model | 1 | 2.45 to 2.525 | 2.498 | ss_cold | model, model against extracted core |
 
 The sleep budget of 2.25 uA is split between the analog blocks with the bench's bias source (sleep bench, at most 0.25 uA) and the sequencer (at most 2.0 uA). The sequencer's clock is gated while it sleeps, and only EN's first synchroniser stage and the clock gate see the running clock. Its share is taken twice: from the flow's power report at the cell library's fast hot and typical Liberty, and from the routed netlist simulated on the cell library's extracted layouts at every corner (sleep_logic bench), which reaches 125 C.
 

@@ -4,7 +4,7 @@ harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F
 
 ## Operation
 
-You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a step at the input settles to 0.1% within 0.25 us.
+You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a 0.5 V step at the output settles to 0.1% within 0.41 us (0.22 us in range 1).
 
 Drop EN to end the window, and keep CLK running for three more cycles. At the third rising edge harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the first stage of EN's synchroniser and the clock gate stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
 
@@ -87,38 +87,42 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 <!-- results table: begin -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | View |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 60 | dB | 70.5 | 69.88 | 69.99 | 70.22 | extracted core |
-| Differential loop phase margin, 2 pF per side plus the feedback network | at least 60 | deg | 85.45 | 85.2 | 85.58 | 85.96 | extracted core, schematic gates |
-| Common-mode loop phase margin | at least 45 | deg | 88.28 | 88.51 | 88.62 | 88.05 | extracted core, schematic gates |
-| 0.5 V differential step settles to 0.1% of its final value | at most 1 | us | 0.1873 | 0.1684 | 0.2228 | 0.228 | whole circuit |
-| From wake-up, output common mode within 10 mV of its settled value and held there to 20 us | at most 2 | us | 0.5276 | 0.6027 | 0.5285 | 0.9305 | whole circuit |
-| Wake-up within 1 us | at most 1 (stretch) | us | 0.5276 | 0.6027 | 0.5285 | 0.9305 | whole circuit |
-| Output common-mode error from V_refCM over mismatch, untrimmed (3sigma, 30 samples) | at least -20, at most 20 | mV | -9.493 to 8.377 |  |  |  | extracted core, schematic gates |
-| Active supply current at typical, 1.8 V, 27 C | at most 400 | uA | 225.5 |  |  |  | whole circuit |
-| Closed-loop gain of 5 after a wake-up, whole circuit at typical | at least 4.95, at most 5.02 |  | 4.987 |  |  |  | whole circuit |
-| Closed-loop gain of 5 after a wake-up, whole circuit | at least 4.9, at most 5.05 |  | 4.987 | 4.987 | 4.987 | 4.986 | whole circuit |
+| Open-loop DC gain | at least 60 | dB | 64.24 | 63.73 | 63.45 | 63.91 | extracted core |
+| Differential loop phase margin, 2 pF per side plus the feedback network | at least 60 | deg | 87.97 | 88.67 | 88.37 | 88.14 | extracted core, schematic gates |
+| Common-mode loop phase margin | at least 45 | deg | 88.79 | 92.01 | 90.52 | 88.24 | extracted core, schematic gates |
+| 0.5 V differential step settles to 0.1% of its final value | at most 1 | us | 0.3299 | 0.3042 | 0.4056 | 0.3928 | whole circuit |
+| From wake-up, output common mode within 10 mV of its settled value and held there to 20 us | at most 2 | us | 0.4891 | 0.5569 | 0.01513 | 0.9285 | whole circuit |
+| Wake-up within 1 us | at most 1 (stretch) | us | 0.4891 | 0.5569 | 0.01513 | 0.9285 | whole circuit |
+| Output common-mode error from V_refCM over mismatch, untrimmed (3sigma, 30 samples) | at least -20, at most 20 | mV | -11.06 to 10.72 |  |  |  | extracted core, schematic gates |
+| Active supply current at typical, 1.8 V, 27 C | at most 400 | uA | 223.1 |  |  |  | whole circuit |
+| Closed-loop gain of 5 after a wake-up, whole circuit at typical | at least 4.95, at most 5.02 |  | 4.969 |  |  |  | whole circuit |
+| Closed-loop gain of 5 after a wake-up, whole circuit | at least 4.9, at most 5.05 |  | 4.969 | 4.969 | 4.967 | 4.967 | whole circuit |
 | Tester mode on the whole circuit raises PASS | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
 | Comparator offset sigma, input switches included (sigma, 30 samples) | at most 5 | mV | 2.242 |  |  |  | schematic |
-| Model 0.1% settling time against the transistors at the same corner | at least -15, at most 15 | % | 0.8 | 1.109 | 0.6535 | 0.5592 | model against extracted core |
-| THD for 1.6 Vpp differential at 50 kHz | at most -60 (stretch) | dBc | -94.39 | -91.89 | -85.93 | -91.93 | model against extracted core |
+| Model 0.1% settling time against the transistors at the same corner | at least -15, at most 15 | % | 0.01862 | -1.307 | -0.4768 | 0.1634 | model against extracted core |
+| THD for 1.6 Vpp differential at 50 kHz | at most -60 (stretch) | dBc | -87.02 | -85.17 | -78.72 | -84.35 | model against extracted core |
 | Self-checking sequencer bench around the model, failures | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | Sequencer outputs unknown after reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | Sequencer routed in the stock OpenROAD flow, violations | at most 0 |  | 0 |  |  |  | routed sequencer |
-| Worst setup slack at slow and fast corners with a 5% derate | at least 0 | ns | 35.71 |  |  |  | routed sequencer |
-| Worst hold slack at slow and fast corners with a 5% derate | at least 0 | ns | 0.2275 |  |  |  | routed sequencer |
-| VX minus VB at the fall of RST, over mismatch (3sigma, 30 samples) | at least -3, at most 3 | mV | -0.02029 to 0.01528 |  |  |  | extracted core, schematic gates |
-| Settled VX minus VB after release, over mismatch (3sigma, 30 samples) | at least -6, at most 6 | mV | -4.512 to 3.935 |  |  |  | extracted core, schematic gates |
-| VB drift from the opening of the VX gate to the end of the 20 us window | at least -3, at most 3 | mV | -0.0003 | 0.0242 | 0.0005 | -0.0022 | whole circuit |
-| Worst current into a summing node or VX through the open gates at full output swing | at most 0.05 | nA | 0.0008016 | 0.0008076 | 0.009452 | 0.009516 | schematic |
-| Worst current into an output through the open gates at full output swing | at most 1 | nA | 0.00261 | 0.0026 | 0.113 | 0.113 | schematic |
-| Supply current asleep with EN low, harcap's VDD and the bias source's output branch (transistors); the analog 0.25 uA share of a 2.25 uA sleep budget, 1% of the 225 uA typical active current | at most 0.25 | uA | 0.02094 | 0.01897 | 0.03874 | 0.06526 | whole circuit |
-| After EN dropped within the reset and a 1 us sleep, output common mode within 10 mV of its settled value from the last rising EN | at most 2 | us | 0 | 0 | 0 | 0.9201 | whole circuit |
-| Closed-loop gain of a step after the second wake-up of the mode-change bench | at least 4.9, at most 5.05 |  | 4.987 | 4.987 | 4.987 | 4.986 | whole circuit |
+| Worst setup slack at slow and fast corners with a 5% derate | at least 0 | ns | 35.64 |  |  |  | routed sequencer |
+| Worst hold slack at slow and fast corners with a 5% derate | at least 0 | ns | 0.2366 |  |  |  | routed sequencer |
+| VX minus VB at the fall of RST, over mismatch (3sigma, 30 samples) | at least -3, at most 3 | mV | -0.01773 to 0.01544 |  |  |  | extracted core, schematic gates |
+| Settled VX minus VB after release, over mismatch (3sigma, 30 samples) | at least -6, at most 6 | mV | -5.098 to 4.892 |  |  |  | extracted core, schematic gates |
+| VB drift from the opening of the VX gate to the end of the 20 us window | at least -3, at most 3 | mV | -0.0003 | 0.0098 | -0.0006 | -0.0022 | whole circuit |
+| Worst current into a summing node or VX through the open gates at full output swing | at most 0.05 | nA | 0.0008008 | 0.0008 | 0.009451 | 0.009516 | schematic |
+| Worst current into an output through the open gates at full output swing | at most 1 | nA | 0.002611 | 0.0026 | 0.113 | 0.113 | schematic |
+| Supply current asleep with EN low, harcap's VDD and the bias source's output branch (transistors); the analog 0.25 uA share of a 2.25 uA sleep budget, 1% of the 225 uA typical active current | at most 0.25 | uA | 0.01929 | 0.01728 | 0.03131 | 0.06353 | whole circuit |
+| After EN dropped within the reset and a 1 us sleep that changes range 1 to 0, output common mode within 10 mV of its settled value from the last rising EN | at most 2 | us | 0 | 0 | 0 | 0.9183 | whole circuit |
+| Closed-loop gain of a step after the second wake-up of the mode-change bench, which changes range 1 to 0 across the sleep | at least 4.9, at most 5.05 |  | 4.969 | 4.969 | 4.967 | 4.967 | whole circuit |
 | Tester mode with THCL and THCH 60 mV above the bench's 0.76 and 0.84 V clears PASS, so the common-mode comparisons can fail a part | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
 | Tester mode with VREFCM 35 mV below and above 0.80 V still raises PASS | at least 1 |  |  | 1 | 1 |  | whole circuit |
-| Sequencer supply current asleep with EN low and the clock running, from the flow's power report at the fast hot and typical libraries; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 1.65 |  |  |  | routed sequencer |
-| C_I/C_F of the model as fitted from AC runs of the amplifier, against the closed-loop gain window (extracted core) | at least 4.9, at most 5.05 |  | 5 | 5 | 4.999 | 4.999 | model against extracted core |
-| Sequencer supply current asleep with EN low and the 20 MHz clock running, routed netlist on the cell library's transistors; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 0.7777 | 0.6689 | 1.34 | 1.917 | routed sequencer, extracted cells |
+| Sequencer supply current asleep with EN low and the clock running, from the flow's power report at the fast hot and typical libraries; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 1.786 |  |  |  | routed sequencer |
+| C_I/C_F of the model as fitted from AC runs of the amplifier, against the closed-loop gain window (extracted core) | at least 4.9, at most 5.05 |  | 4.996 | 4.996 | 4.996 | 4.995 | model against extracted core |
+| Sequencer supply current asleep with EN low and the 20 MHz clock running, routed netlist on the cell library's transistors; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 0.7777 | 0.6694 | 1.341 | 1.979 | routed sequencer, extracted cells |
+| From wake-up, output common mode within 10 mV of its settled value and held there to 20 us, with a 1.0 V differential output step at 2 us, where the input pair switches fully | at most 2 | us | 0.4895 | 0.5576 | 0.01611 | 0.9284 | whole circuit |
+| Differential test output after the injection, as the first of the four comparisons fires, 1.0 V within 2% | at least 0.98, at most 1.02 | V | 0.9903 | 0.9904 | 0.9896 | 0.9897 | whole circuit |
+| Closed parking switch with its body on VREFCM | at most 20 | kOhm | 1.138 | 6.439 | 3.584 | 0.7703 | schematic |
+| Range 0: idle bank plate within 0.1 V of VREFCM through the wake and the output step | at most 100 | mV | 9.631 | 17.44 | 7.737 | 9.456 | whole circuit |
 <!-- results table: end -->
 
 ## Second range
@@ -128,11 +132,28 @@ In range 1 the bank C_B (two 0.3 pF units a side in the same common-centroid arr
 The table holds the range-1 rows of the same run at each corner. The wake bench doubles its input step in range 1, so its output step stays 0.5 V, and the mode-change bench in range 1 wakes in range 0 and changes to range 1 across its sleep.
 
 <!-- range 1 table: begin -->
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | View |
+|---|---|---|---|---|---|---|---|
+| Model's 0.1% settling time of a 0.5 V step against the transistors' in range 1 (extracted core) | at least -15, at most 15 | % | -0.225 | -0.4673 | -0.3651 | -0.121 | model against extracted core |
+| C_I/(C_F + C_B) of the model as fitted from AC runs of the amplifier in range 1, against the range-1 gain window (extracted core) | at least 2.45, at most 2.525 |  | 2.497 | 2.498 | 2.498 | 2.497 | model against extracted core |
+| Range 1: closed-loop gain of 2.5 after a wake-up, whole circuit at typical | at least 2.475, at most 2.51 |  | 2.49 |  |  |  | whole circuit |
+| Range 1: closed-loop gain of 2.5 after a wake-up, whole circuit | at least 2.45, at most 2.525 |  | 2.49 | 2.49 | 2.489 | 2.489 | whole circuit |
+| Range 1: 0.5 V differential step settles to 0.1% of its final value | at most 1 | us | 0.1872 | 0.1616 | 0.2226 | 0.2216 | whole circuit |
+| Range 1: differential loop phase margin with the bank switch in the loop, 2 pF per side plus the feedback network | at least 60 | deg | 85.37 | 82.49 | 84.78 | 86 | extracted core, schematic gates |
+| Range 1: common-mode loop phase margin | at least 45 | deg | 88.5 | 90.16 | 89.54 | 88.09 | extracted core, schematic gates |
+| Range 1: from wake-up, output common mode within 10 mV of its settled value and held there to 20 us | at most 2 | us | 0.489 | 0.5568 | 0.01511 | 0.929 | whole circuit |
+| Range 1: from wake-up, output common mode within 10 mV of its settled value and held there to 20 us, with a 1.0 V differential output step at 2 us | at most 2 | us | 0.4895 | 0.5574 | 0.01604 | 0.9288 | whole circuit |
+| Range 1: worst current into a summing node or VX through the open gates at full output swing, bank switched in | at most 0.05 | nA | 0.0007953 | 0.0007978 | 0.009444 | 0.009514 | schematic |
+| Closed-loop gain of a step after the second wake-up of the mode-change bench, which changes range 0 to 1 across the sleep | at least 2.45, at most 2.525 |  | 2.49 | 2.49 | 2.489 | 2.489 | whole circuit |
+| After EN dropped within the reset and a 1 us sleep that changes range 0 to 1, output common mode within 10 mV of its settled value from the last rising EN | at most 2 | us | 0 | 0 | 0 | 0.9189 | whole circuit |
+| Tester mode in range 1, C_T alone and then with C_T2, five comparisons, raises PASS | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
+| Range 1: differential test output after C_T and C_T2 are injected, as the first of the four comparisons fires, 1.0 V within 2% | at least 0.98, at most 1.02 | V | 0.9941 | 0.9941 | 0.9937 | 0.9937 | whole circuit |
+| Range 1: differential output of C_T alone, as its comparison fires, 0.5 V within 2% | at least 0.49, at most 0.51 | V | 0.4971 | 0.4971 | 0.4972 | 0.497 | whole circuit |
 <!-- range 1 table: end -->
 
 ## Supply current
 
-The active current is 225 uA at tt (wake bench, whole circuit). The OTA takes 140 uA and the replica bias with the 10 uA input about 65 uA. Asleep, the analog blocks and the bias source's output branch draw at most 0.065 uA (sleep bench, ff_hot, whole circuit), against their 0.25 uA share of a 2.25 uA sleep budget. The sequencer's 2.0 uA share is given under Sequencer below.
+The active current is 223 uA at tt (wake bench, whole circuit). The OTA takes 140 uA in its two 70 uA PMOS sources, of which the 60 uA tail takes 60 uA and the folded branches 40 uA each, and the replica bias with the 10 uA input takes about 83 uA. Asleep, the analog blocks and the bias source's output branch draw at most 0.064 uA (sleep bench, ff_hot, whole circuit), against their 0.25 uA share of a 2.25 uA sleep budget. The sequencer's 2.0 uA share is given under Sequencer below.
 
 ## Noise
 
@@ -182,20 +203,22 @@ The model bench fits every parameter at the corner and in the range it runs at, 
 
 | Parameter (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| C_I / C_F (pF) | 3.085 / 0.617 | 3.476 / 0.695 | 3.476 / 0.695 | 2.719 / 0.544 |
-| gm (mS) | 0.814 | 0.904 | 0.666 | 0.676 |
-| r_out (MOhm) | 4.11 | 3.45 | 4.74 | 4.80 |
-| Open-loop gain (dB) | 70.5 | 69.9 | 70.0 | 70.2 |
-| Second pole (MHz) | 66.9 | 70.3 | 56.3 | 62.1 |
-| Slew current (uA) | 31.6 | 29.5 | 30.3 | 33.1 |
-| Output swing, low / high (V) | 0.168 / 1.584 | 0.134 / 1.435 | 0.215 / 1.357 | 0.216 / 1.725 |
-| 0.1% settling, model / transistors (us) | 0.190 / 0.188 | 0.172 / 0.170 | 0.227 / 0.225 | 0.228 / 0.226 |
+| C_I / C_F (pF) | 3.085 / 0.617 | 3.476 / 0.696 | 3.476 / 0.696 | 2.719 / 0.544 |
+| C_B (pF) and bank switch (kOhm), range 1 | 0.617 / 1.31 | 0.695 / 7.34 | 0.693 / 4.09 | 0.546 / 0.89 |
+| gm (mS) | 0.613 | 0.685 | 0.499 | 0.507 |
+| r_out (MOhm) | 2.65 | 2.24 | 2.98 | 3.09 |
+| Open-loop gain (dB) | 64.2 | 63.7 | 63.4 | 63.9 |
+| Second pole (MHz) | 75.7 | 79.9 | 64.4 | 69.7 |
+| Slew current (uA) | 27.5 | 26.2 | 28.0 | 28.4 |
+| Output swing, low / high (V) | 0.164 / 1.592 | 0.131 / 1.441 | 0.207 / 1.367 | 0.210 / 1.734 |
+| 0.1% settling, model / transistors, range 0 (us) | 0.330 / 0.330 | 0.300 / 0.304 | 0.404 / 0.406 | 0.394 / 0.393 |
+| 0.1% settling, model / transistors, range 1 (us) | 0.187 / 0.187 | 0.161 / 0.162 | 0.222 / 0.223 | 0.222 / 0.222 |
 
-The capacitances follow the kit's MIM corners, and their ratio stays within 0.01% of 5. The model's THD at 1.6 Vpp and 50 kHz is -94 dBc at tt and -86 dBc at ss_hot. One period of the same sine on the transistors after a wake-up (`make thd`, outside CI, model/thd.md) gives -92.1 dBc at tt and -83.7 dBc at ss_hot, so the model carries the transistors' distortion within about 2.3 dB, on the optimistic side.
+The figures come from the model bench of the CI run, on the extracted core. The capacitances follow the kit's MIM corners, and their ratios stay within 0.12% of 5 and 2.5. The model's THD at 1.6 Vpp and 50 kHz is -87.0 dBc at tt and -78.7 dBc at ss_hot in range 0, and -91.6 and -83.2 dBc in range 1. One period of the same sine on the transistors after a wake-up (`make thd`, outside CI, model/thd.md) was last run before the tail was reduced to 60 uA. It gave -92.1 dBc at tt and -83.7 dBc at ss_hot then, within about 2.3 dB of the model of that time, on the optimistic side.
 
 ## Sequencer
 
-The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 139 cells including the clock gate. The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.7 ns and 0.23 ns. Asleep, with CLK running and every other input static, the flow's power report gives 1.65 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80. The cell library has no Liberty above 100 C, so the sleep_logic bench also simulates the routed netlist on the cells' extracted layouts at every corner. It gives 0.78 uA at tt and 1.92 uA at ff_hot (125 C, 1.98 V), against the logic's 2.0 uA share. About 90% of it is the running clock inside EN's first synchroniser stage and the clock gate, so you can bring harcap's sleep current down to about 0.25 uA by stopping CLK while EN is low, once the three cycles after the falling EN have passed, and starting it again before you raise EN.
+The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 154 cells including the clock gate. The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.6 ns and 0.24 ns. Asleep, with CLK running and every other input static, the flow's power report gives 1.79 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80. The cell library has no Liberty above 100 C, so the sleep_logic bench also simulates the routed netlist on the cells' extracted layouts at every corner. It gives 0.67 to 1.98 uA over the corners, 1.98 uA at ff_hot (125 C, 1.98 V), against the logic's 2.0 uA share. The four registers of the second range (RANGE's two synchroniser stages, BANK and INJ2) took that figure from 1.92 uA, so the share has 21 nA left. About 90% of it is the running clock inside EN's first synchroniser stage and the clock gate, so you can bring harcap's sleep current down to about 0.25 uA by stopping CLK while EN is low, once the three cycles after the falling EN have passed, and starting it again before you raise EN.
 
 ## Plots
 
