@@ -55,6 +55,11 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   3. PMOS sources of 80 and 75 uA brought it to 3.4 and 5.9 mV, with ota_ac at 65.5 and 68.2 dB at ss_hot. The design review then stepped the output by 1 V and by 2 V: with 75 uA sources the common mode left its band by up to 16 mV in range 1 and by 17 mV for the 2 V step in range 0 at ss_cold.
 
   The tail is now 60 uA (12 units, the replica's 3) under the 70 uA sources, so each folded branch keeps 10 uA when the pair switches fully. In copies of the review's deck at ss_cold (schematic) the 2 V step kicks the common mode 3.7 mV in range 0, and the 1 V step 6.7 mV in range 1. ota_ac gives 64.4 dB at ss_hot (schematic), the cost of the smaller tail. A 2 V step in range 1 still kicks 13.6 mV at ss_cold and 16.1 mV at ss_hot for about 20 ns, because the summing node then rises 0.37 V and the bank switch on that side loses most of its gate drive. That case is in the design review, not in a row.
+- **The logic benches would not build.** The bench and the reset test connect the sequencer by name with `.*`, and lacked the new pins, so neither elaborated. Both now carry RANGE, BANK and INJ2.
+- **A clipped model output hid a failing part.** The logic bench's analog model first clipped the differential output at 1.0 V, so a part at 1.1 V read as good and the comparison against 1.05 V could not fail. The model clips at 1.3 V.
+- **The range-1 figures tied on one clock edge.** The selftest figures waited for CFIRE to fall before INJ2 rose, but both move at the same edge. The first answer is read at the first fall of CFIRE after its firing.
+- **A rest-condition slip went uncaught.** A copy of the sequencer with INJ2 left out of the clock gate's rest condition passed the logic bench, because its upset case forced INJ high with INJ2 and kept the gate open. The bench now upsets INJ2 alone.
+- **make seq-spice could not refresh a stale netlist.** It ran the flow first, and the flow bench fails while the committed transistor netlist differs from the routing. The flow script now writes that netlist into tb/ when make seq-spice asks, and compares it otherwise.
 
 ## Sleep current
 
