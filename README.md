@@ -141,7 +141,7 @@ make sim CORNER=tt      # builds the sequencer, draws the core and runs the gain
 make test               # the project's own tests, then signoff run on every configuration
 ```
 
-Both work as written in a fresh clone, from a shell with no TMPDIR. Every target builds what it reads (the sequencer for d_cosim, the drawn core, the compiled model, the Python packages), and the Makefile keeps CORNER, TEMP and RANGE out of the tools' environment, because iverilog would take TEMP as its temporary folder. `.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, runs `make sim CORNER=tt` and `make sim CORNER=ss TEMP=-40` without TMPDIR, and calls `make test`.
+Both work as written in a fresh clone, from a shell with no TMPDIR. Every target builds what it reads (the sequencer for d_cosim, the drawn core, the compiled model, the Python packages), and the Makefile keeps CORNER, TEMP and RANGE out of the tools' environment, because iverilog would take TEMP as its temporary folder. `.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, then runs `make sim CORNER=tt`, `make sim CORNER=ss TEMP=-40` and `make test`, all in an environment with no TMPDIR.
 
 | Target | What it does |
 |---|---|
