@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import corner_table  # noqa: E402
+import signoff_runs  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- results table: begin -->"
@@ -43,8 +43,8 @@ class TableError(Exception):
 def load_rows(config):
     """Return the rows of a configuration and of the files it includes, in order."""
     try:
-        rows = list(corner_table.load_config(config)[0].values())
-    except corner_table.RunError as error:
+        rows = list(signoff_runs.load_config(config)[0].values())
+    except signoff_runs.RunError as error:
         raise TableError(str(error))
     if not rows:
         raise TableError(f"{config} holds no rows")
@@ -54,8 +54,8 @@ def load_rows(config):
 def load_values(path):
     """Return {(row, corner): [values]} from a values.csv of signoff."""
     try:
-        rows = corner_table.read_values(path)
-    except corner_table.RunError as error:
+        rows = signoff_runs.read_values(path)
+    except signoff_runs.RunError as error:
         raise TableError(str(error))
     values = {}
     for row, found in rows.items():
@@ -74,7 +74,7 @@ def sensor_range(row):
 
 
 def limit_text(row):
-    text = corner_table.limit_text(row)
+    text = signoff_runs.limit_text(row)
     return text + " (stretch)" if row.get("stretch") else text
 
 

@@ -8,6 +8,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import corner_table as ct  # noqa: E402
+import signoff_runs as sr  # noqa: E402
 
 LIMITS = """
 kind = "models"
@@ -136,7 +137,7 @@ def page(root, runs):
 
 def test_figures_of_one_run():
     print("parse one crossing's output")
-    result = ct.parse_sim(crossing_log("hot", 70.388), "hot", ["ota_ac", "cm_mc"])
+    result = sr.parse_sim(crossing_log("hot", 70.388), "hot", ["ota_ac", "cm_mc"])
     assert result["figures"]["ota_ac"] == {"cm_dc_mv": -0.2, "idd_ua": 226.86, "a0_db": 70.388}
     assert result["figures"]["cm_mc"]["vx_err_mv"] == 0.0021
     assert result["rows"]["dc_gain"]["status"] == "met"
@@ -144,9 +145,22 @@ def test_figures_of_one_run():
     assert result["view"] == "Schematic of harcap_amp"
 
 
+def test_shortened_line_keeps_its_shown_figures():
+    print("a summary line that signoff cut after two figures, then one cut inside a figure")
+    assert sr.parse_figures("a_v=1.5, b_na=0.0095 and 2 more") == {"a_v": 1.5, "b_na": 0.0095}
+    assert sr.parse_figures("a_v=1.5, b_na= and 2 more") is None
+
+
+def test_verdict_gives_a_figure_that_the_line_left_out():
+    print("a row's verdict line read for its figure, then one that names none")
+    assert ct.verdict_value({"text": "0.49704 V (at least 0.49, at most 0.51) at sf_cold range=1"}) == 0.49704
+    assert ct.verdict_value({"text": "-5.1 mV (at least -6) at tt"}) == -5.1
+    assert ct.verdict_value({"text": "no value: the run failed"}) is None
+
+
 def test_spread_of_samples():
     print("parse a mismatch summary")
-    result = ct.parse_sim(mismatch_log("cold"), "cold", ["cm_mc"])
+    result = sr.parse_sim(mismatch_log("cold"), "cold", ["cm_mc"])
     assert result["figures"]["cm_mc"]["cm_err_mv"] == (-9.5, -1.2, 2.1)
     assert result["rows"]["cm_error_mean"]["status"] == "measured"
 
@@ -293,14 +307,14 @@ def test_variant_runs_kept_apart():
     text = crossing_log("hot", 70.4).replace(
         "cm_mc hot:", "ota_ac hot ref=0.9: cm_dc_mv=0.1, idd_ua=1, a0_db=-3\n"
         "ota_ac hot ref=0.7: cm_dc_mv=0.1, idd_ua=1, a0_db=-5\ncm_mc hot:")
-    result = ct.parse_sim(text, "hot", ["ota_ac", "cm_mc"])
+    result = sr.parse_sim(text, "hot", ["ota_ac", "cm_mc"])
     assert result["figures"]["ota_ac"]["a0_db"] == 70.4
     assert sorted(v["figures"]["a0_db"] for v in result["variants"].values()) == [-5, -3]
     assert ct.variant_value(result, "ota_ac", "a0_db", VARIANT_ROWS["pass_shifted"], "hot") == [-3, -5]
 
 
 def test_variant_without_its_run_fails():
-    result = ct.parse_sim(crossing_log("hot", 70.4), "hot", ["ota_ac", "cm_mc"])
+    result = sr.parse_sim(crossing_log("hot", 70.4), "hot", ["ota_ac", "cm_mc"])
     with pytest.raises(ct.RunError):
         ct.variant_value(result, "ota_ac", "a0_db", VARIANT_ROWS["pass_shifted"], "hot")
 
@@ -309,4 +323,4 @@ def test_variant_printed_twice_fails():
     line = "ota_ac hot ref=0.9: a0_db=-3\n"
     text = crossing_log("hot", 70.4).replace("cm_mc hot:", line + line + "cm_mc hot:")
     with pytest.raises(ct.RunError):
-        ct.parse_sim(text, "hot", ["ota_ac", "cm_mc"])
+        sr.parse_sim(text, "hot", ["ota_ac", "cm_mc"])

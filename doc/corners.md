@@ -25,21 +25,23 @@ Every binding row is met at every crossing and over mismatch at ss_cold and ff_h
 
 The analysis is written by hand from the figures on this page, so a rerun that moves them needs it revised.
 
-The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with harcap_amp and harcap_replica extracted from their layout and the other blocks simulated from their schematics.
+The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with harcap_amp and harcap_replica extracted from their layout and the other blocks simulated from their schematics. Rows with range = 1 ran the same benches in the second range, and rows with vstep = 1.0 ran the wake bench with a 1.0 V output step.
 
-**Common-mode wake-up at 1.98 V.** t_cm_us is 0.93 us at ss_1v98_cold, against 0.50 to 0.55 us at the other crossings. Every crossing is 0.10 us later than in the run before EN's synchroniser was added, which delays the release of power-down by two clock cycles. In the wake waveform of that earlier run the output common mode sat within 0.06 mV of its final value just before RST fell, then dipped by 10.9 mV and was back within 0.1 mV 45 ns later. The dip is the charge that the reset gates inject as their gate drive falls from VDD, so it grows with the supply and the temperature: it was 7.8 mV at ff_1v62_hot, 8.8 to 9.2 mV at the cold crossings at 1.8 V and 9.5 to 9.9 mV at the hot ones. Once the dip leaves the 10 mV band, t_cm_us moves from the end of the bias settling to the release itself, which now comes at 0.925 us. The sign-off corner ff_hot, also at 1.98 V, behaves the same way (0.93 us in `signoff run signoff/harcap.toml`). Both wake_cm (2 us) and the 1 us stretch row are met. At 1.98 V the stretch row's margin, 0.07 us, is set by the synchroniser and the length of the reset (16 clock cycles) and not by the loop. The dip sizes were not measured again in this run.
+**Open-loop gain.** a0_db is 63.1 dB at ff_1v62_hot and 63.6 to 64.0 dB at the other crossings, against 60 dB. The tail was reduced from 80 to 60 uA so that a fully switched input pair cannot starve a folded branch, which lowered the gain by about 6 dB against the first design. The closed-loop gain stays between 4.965 and 4.969 in range 0 and between 2.488 and 2.490 in range 1.
 
-**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -4.57 to 4.01 mV at ss_cold and -4.55 to 3.90 mV at ff_hot, against 6 mV. Sigma is 1.43 and 1.41 mV, and the means (-0.28 and -0.33 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.26 mV). With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws.
+**Common-mode wake-up at 1.98 V.** t_cm_us is 0.93 us at ss_1v98_cold in range 0, against 0.52 us at the other cold crossings and 0.02 to 0.03 us at the hot ones, where the output common mode never leaves its 10 mV band after the first few nanoseconds of the wake. At 1.98 V the charge that the reset gates inject as their gate drive falls from VDD dips the output common mode by about 10 mV at the release (measured in an earlier run), so t_cm_us moves from the end of the bias settling to the release itself at 0.925 us. In range 1 at the same crossing the figure is 0.53 us, so with C_B in the feedback the dip stays inside the band. The dip itself was not measured in this run. The sign-off corner ff_hot, also at 1.98 V, behaves the same way. Both wake_cm (2 us) and the 1 us stretch row are met, and so are the rows with a 1.0 V output step in both ranges.
 
-**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.44 mV at sf_cold, against 0.18 to 1.47 mV at the other cold crossings and at most 1.40 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.42 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. Before the comparator's logic PMOS were lengthened, the same crossing gave 3.87 mV, and a copy of that run's deck with the cycle time doubled (tcycle = 100 ns, run directly in ngspice) gave 3.64 mV, so slow settling of the input switches is not the cause. The offset follows the skew between the two device types (0.18 mV at fs_cold, 3.44 mV at sf_cold). The most likely cause is therefore an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
+**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -5.14 to 4.98 mV at ss_cold and -5.14 to 4.85 mV at ff_hot, against 6 mV. Sigma is 1.69 and 1.66 mV, and the means (-0.08 and -0.15 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.3 mV). With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws. The smaller tail raised sigma from about 1.4 mV in the run before.
 
-**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, equal to four digits whatever the process and supply. This indicates junction leakage of the open gates, whose parameters the kit's process corners leave unchanged. The worst figure, 0.113 nA against 1 nA, is at 125 C. The supply current asleep stays at or below 0.057 uA at every crossing (ff_1v62_hot), against the analog blocks' 0.25 uA share.
+**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.44 mV at sf_cold, against 0.18 to 1.47 mV at the other cold crossings and at most 1.40 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.42 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. The offset follows the skew between the two device types (0.18 mV at fs_cold, 3.44 mV at sf_cold). The most likely cause is an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
 
-**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gain at 4.987. The absolute value moves vod_step_v (0.448 V with cap high, 0.496 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
+**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, whatever the process and supply, which points to the junction leakage of the open gates. The summing-node figure leak_hold_na is at most 0.0095 nA in both ranges, against 0.05 nA. The supply current asleep stays at or below 0.052 uA at every crossing (ff_1v62_hot), against the analog blocks' 0.25 uA share.
 
-**Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.526 V at sf_hot and 0.590 V at fs_hot.
+**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gains. The absolute value moves vod_step_v (0.446 V with cap high, 0.494 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
 
-**Tester mode.** PASS is set at every crossing, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.994 V (ss_hot_rc_low) and 1.005 V (ff_cold_rc_high), most likely because C_T is a schematic capacitor whose corner follows the passives while the extracted C_F carries wiring that does not. The P plate is within 0.24 mV of OUTP when a common-mode comparison fires (sf_hot), the plates are within 0.012 mV of the outputs at the end of the tracking, and the comparator's latches are set by the dummy comparison at every crossing.
+**Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.543 V at sf_hot and 0.606 V at fs_hot.
+
+**Tester mode.** PASS is set at every crossing in both ranges, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.989 and 0.991 V in range 0 and between 0.993 and 0.994 V in range 1, and the first step of range 1 between 0.4969 and 0.4972 V. C_T and C_T2 are units of the extracted array with the plate tracks of C_F, so their ratio to C_F follows the passives' corner and the spread is 2 mV. The plates are within 0.012 mV of the outputs at the end of the tracking, and the comparator's latches are set by the dummy comparison at every crossing.
 
 ## Figures at the crossings
 
@@ -49,65 +51,76 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_dc_mv |  |  | -0.22606 | -0.085122 | -0.12488 | -0.17077 | -0.13448 | -0.21692 | -0.079321 | -0.16357 |
-| idd_ua |  |  | 227.19 | 225.57 | 221.71 | 229.74 | 220.28 | 230.53 | 220.91 | 230.79 |
-| a0_db | dc_gain | at least 60 | 69.532 | 69.887 | 69.573 | 70.483 | 69.932 | 70.358 | 69.581 | 70.15 |
+| cm_dc_mv |  |  | -0.27661 | -0.097951 | -0.14664 | -0.20846 | -0.15968 | -0.26697 | -0.090125 | -0.19766 |
+| idd_ua |  |  | 224.91 | 222.94 | 219.12 | 227.46 | 217.51 | 228.18 | 218.43 | 228.6 |
+| a0_db | dc_gain | at least 60 | 63.074 | 64.006 | 63.598 | 64.003 | 63.856 | 63.87 | 63.677 | 63.761 |
 
 ### dm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_diff | at least 60 | 85.696 | 85.6 | 85.421 | 85.777 | 85.333 | 85.668 | 85.572 | 85.858 |
-| ugf_mhz |  |  | 4.7549 | 6.3833 | 6.5517 | 4.6468 | 6.4804 | 4.7864 | 6.3466 | 4.6987 |
+| pm_deg | pm_diff | at least 60 | 88.235 | 87.977 | 87.966 | 88.126 | 87.9 | 88.094 | 88.031 | 88.208 |
+| pm_deg | pm_diff_range1 | at least 60 | 85.296 | 85.598 | 85.404 | 85.641 | 85.341 | 85.705 | 85.255 | 85.703 |
+| ugf_mhz |  |  | 2.7562 | 3.7444 | 3.7936 | 2.7294 | 3.7963 | 2.7704 | 3.7305 | 2.7257 |
 
 ### cm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_cm | at least 45 | 88.525 | 87.988 | 88.585 | 87.734 | 88.227 | 88.584 | 88.005 | 88.138 |
-| ugf_mhz |  |  | 12.149 | 17.731 | 17.133 | 12.481 | 16.832 | 12.557 | 17.121 | 12.623 |
+| pm_deg | pm_cm | at least 45 | 89.527 | 88.208 | 89.077 | 88.236 | 88.579 | 89.051 | 88.499 | 88.812 |
+| pm_deg | pm_cm_range1 | at least 45 | 88.968 | 88.059 | 88.773 | 87.956 | 88.349 | 88.77 | 88.176 | 88.454 |
+| ugf_mhz |  |  | 12.249 | 17.125 | 16.447 | 12.652 | 16.493 | 12.541 | 16.672 | 12.564 |
 
 ### cm_mc
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_late |  |  | 0.79982 | 0.8 | 0.79993 | 0.79992 | 0.79991 | 0.79983 | 0.80001 | 0.79992 |
+| cm_late |  |  | 0.79975 | 0.79998 | 0.7999 | 0.79987 | 0.79988 | 0.79977 | 0.79998 | 0.79987 |
 | ref_late |  |  | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
 | t_rst |  |  | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 |
-| vx_at_rst |  |  | 0.53735 | 0.68991 | 0.65263 | 0.57563 | 0.63798 | 0.52623 | 0.70212 | 0.58952 |
-| vb_at_rst |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63798 | 0.52623 | 0.70212 | 0.58952 |
-| vx_late |  |  | 0.53724 | 0.68988 | 0.65257 | 0.57555 | 0.63792 | 0.52612 | 0.7021 | 0.58945 |
-| vb_late |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
-| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.1833 | 0.0042 | -0.0737 | -0.0826 | -0.0852 | -0.1675 | 0.0077 | -0.0844 |
-| vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0021 | -0.0045 | 0.0001 | -0.0054 | 0.003 | 0.0043 | -0.0056 | -0.0046 |
-| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.1072 | -0.0291 | -0.0541 | -0.076 | -0.059 | -0.1019 | -0.0253 | -0.0725 |
+| vx_at_rst |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64952 | 0.54337 | 0.71312 | 0.60626 |
+| vb_at_rst |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64951 | 0.54337 | 0.71312 | 0.60626 |
+| vx_late |  |  | 0.55473 | 0.70064 | 0.66389 | 0.59246 | 0.64944 | 0.54324 | 0.71308 | 0.60617 |
+| vb_late |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64951 | 0.54337 | 0.71312 | 0.60626 |
+| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.2478 | -0.0195 | -0.1045 | -0.1316 | -0.1201 | -0.2284 | -0.0158 | -0.1296 |
+| vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0015 | -0.0043 | 0.0001 | -0.0054 | 0.0029 | 0.0036 | -0.0054 | -0.0048 |
+| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.136 | -0.0425 | -0.0693 | -0.0999 | -0.0759 | -0.1306 | -0.0383 | -0.0947 |
 
 ### switch_leak
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| closed_out_v |  |  | 0.0062325 | 0.0034388 | 0.0033488 | 0.0050891 | 0.0038142 | 0.0045125 | 0.0044695 | 0.0050155 |
-| closed_out_i |  |  | -3.8216e-05 | -6.577e-05 | -6.6756e-05 | -4.9364e-05 | -6.2114e-05 | -5.5069e-05 | -5.5701e-05 | -5.0111e-05 |
+| closed_out_v |  |  | 0.0062319 | 0.0034384 | 0.0033484 | 0.0050887 | 0.0038139 | 0.0045121 | 0.0044691 | 0.0050151 |
+| closed_out_i |  |  | -3.8228e-05 | -6.579e-05 | -6.6773e-05 | -4.9377e-05 | -6.2132e-05 | -5.5084e-05 | -5.5714e-05 | -5.0124e-05 |
 | closed_vx_v |  |  | 0.009252 | 0.0086382 | 0.0085416 | 0.0092683 | 0.0085977 | 0.0090432 | 0.0089124 | 0.0092419 |
 | closed_vx_i |  |  | -3.7398e-06 | -6.8088e-06 | -7.2921e-06 | -3.6586e-06 | -7.0114e-06 | -4.7839e-06 | -5.4381e-06 | -3.7905e-06 |
+| park_p_hi |  |  | 0.0011874 | 0.00034674 | 0.00041585 | 0.00076969 | 0.00041875 | 0.0005665 | 0.00065841 | 0.00077691 |
+| park_p_lo |  |  | -0.0011768 | -0.00034634 | -0.00041495 | -0.00076723 | -0.00041791 | -0.00056543 | -0.00065516 | -0.00077411 |
+| park_n_hi |  |  | 0.0011874 | 0.00034674 | 0.00041585 | 0.00076969 | 0.00041875 | 0.0005665 | 0.00065841 | 0.00077691 |
+| park_n_lo |  |  | -0.0011768 | -0.00034634 | -0.00041495 | -0.00076723 | -0.00041791 | -0.00056543 | -0.00065516 | -0.00077411 |
+| bank_p_hi |  |  | 0.0012762 | 0.00035609 | 0.00043416 | 0.00079933 | 0.00043583 | 0.00058306 | 0.0007049 | 0.00081048 |
+| bank_p_lo |  |  | -0.0012634 | -0.00035563 | -0.00043309 | -0.00079656 | -0.00043484 | -0.00058188 | -0.00070086 | -0.00080728 |
+| bank_n_hi |  |  | 0.0011098 | 0.00033803 | 0.00039934 | 0.00074256 | 0.00040326 | 0.0005511 | 0.00061817 | 0.00074642 |
+| bank_n_lo |  |  | -0.0011009 | -0.00033764 | -0.00039851 | -0.00074029 | -0.00040248 | -0.00055007 | -0.0006154 | -0.00074387 |
 | closed_ibias_v |  |  | 0.018356 | 0.0115 | 0.010605 | 0.020117 | 0.010819 | 0.014507 | 0.017362 | 0.01957 |
-| op_a |  |  | -1.1299e-10 | -2.6003e-12 | -2.6002e-12 | -1.1299e-10 | -2.6002e-12 | -1.1299e-10 | -2.6001e-12 | -1.1299e-10 |
-| on_a |  |  | -1.1079e-10 | -5.9978e-13 | -5.9984e-13 | -1.1082e-10 | -5.9988e-13 | -1.1077e-10 | -5.997e-13 | -1.1085e-10 |
-| sp_a |  |  | -9.4501e-12 | -7.9998e-13 | -7.9999e-13 | -9.4501e-12 | -8.0001e-13 | -9.4502e-12 | -8e-13 | -9.4501e-12 |
-| sn_a |  |  | -9.5159e-12 | -8e-13 | -8e-13 | -9.4515e-12 | -8.0003e-13 | -9.4772e-12 | -8.0002e-13 | -9.4536e-12 |
-| vx_a |  |  | -1.9926e-19 | 3.9504e-20 | -3.3861e-20 | -1.0905e-18 | -3.1126e-19 | 2.1706e-20 | -6.5378e-19 | -1.0258e-18 |
-| op_b |  |  | -1.1079e-10 | -5.995e-13 | -5.9962e-13 | -1.1082e-10 | -6.0061e-13 | -1.1077e-10 | -5.9946e-13 | -1.1085e-10 |
-| on_b |  |  | -1.1299e-10 | -2.6004e-12 | -2.6003e-12 | -1.1299e-10 | -2.5995e-12 | -1.1299e-10 | -2.6004e-12 | -1.1299e-10 |
-| sp_b |  |  | -9.5162e-12 | -7.9813e-13 | -7.9765e-13 | -9.452e-12 | -8.0299e-13 | -9.4776e-12 | -8.004e-13 | -9.4538e-12 |
-| sn_b |  |  | -9.45e-12 | -8.0129e-13 | -8.0044e-13 | -9.4509e-12 | -7.9936e-13 | -9.4502e-12 | -8.0072e-13 | -9.4506e-12 |
-| vx_b |  |  | 2.9911e-19 | -1.2125e-18 | 4.3108e-19 | -1.3102e-18 | -2.3875e-19 | -1.2537e-18 | -3.907e-20 | -2.2287e-18 |
-| leak_hold_na | open_gate_leakage | at most 0.05 | 0.0095162 | 0.00080129 | 0.00080044 | 0.009452 | 0.00080299 | 0.0094776 | 0.00080072 | 0.0094538 |
-| leak_out_na | open_output_leakage | at most 1 | 0.11299 | 0.0026004 | 0.0026003 | 0.11299 | 0.0026001 | 0.11299 | 0.0026004 | 0.11299 |
-| leak_sum_na |  |  | 0.0095162 | 0.00080129 | 0.00080044 | 0.009452 | 0.00080299 | 0.0094776 | 0.00080072 | 0.0094538 |
-| leak_vx_na |  |  | 2.9911e-10 | 1.2125e-09 | 4.3108e-10 | 1.3102e-09 | 3.1126e-10 | 1.2537e-09 | 6.5378e-10 | 2.2288e-09 |
-| ron_out_ohm |  |  | 163.09 | 52.285 | 50.164 | 103.09 | 61.407 | 81.941 | 80.24 | 100.09 |
+| op_a |  |  | -1.1299e-10 | -2.6005e-12 | -2.6005e-12 | -1.1299e-10 | -2.6004e-12 | -1.1299e-10 | -2.6001e-12 | -1.1299e-10 |
+| on_a |  |  | -1.1079e-10 | -5.9983e-13 | -5.9988e-13 | -1.1082e-10 | -5.9983e-13 | -1.1077e-10 | -5.9949e-13 | -1.1085e-10 |
+| sp_a |  |  | -9.4502e-12 | -7.9998e-13 | -7.9997e-13 | -9.4502e-12 | -7.9998e-13 | -9.4502e-12 | -8.0003e-13 | -9.4502e-12 |
+| sn_a |  |  | -9.5159e-12 | -7.9997e-13 | -7.9997e-13 | -9.4515e-12 | -7.9998e-13 | -9.4772e-12 | -8.0003e-13 | -9.4537e-12 |
+| vx_a |  |  | -1.133e-19 | -1.8537e-19 | -2.3355e-19 | -3.8723e-19 | -1.7495e-19 | -9.8544e-20 | -1.0297e-18 | -6.9372e-19 |
+| op_b |  |  | -1.1079e-10 | -5.9921e-13 | -5.9934e-13 | -1.1082e-10 | -5.9934e-13 | -1.1077e-10 | -6.0129e-13 | -1.1085e-10 |
+| on_b |  |  | -1.13e-10 | -2.6007e-12 | -2.6006e-12 | -1.13e-10 | -2.6006e-12 | -1.13e-10 | -2.5987e-12 | -1.13e-10 |
+| sp_b |  |  | -9.516e-12 | -8e-13 | -8e-13 | -9.4515e-12 | -8e-13 | -9.4772e-12 | -7.9999e-13 | -9.4537e-12 |
+| sn_b |  |  | -9.4502e-12 | -8e-13 | -8e-13 | -9.4502e-12 | -8e-13 | -9.4502e-12 | -7.9999e-13 | -9.4502e-12 |
+| vx_b |  |  | -1.166e-18 | 9.5937e-20 | -9.3942e-19 | -9.5766e-19 | -7.7707e-20 | -5.8953e-19 | -5.0342e-19 | -1.0206e-18 |
+| leak_hold_na | open_gate_leakage | at most 0.05 | 0.009516 | 0.0008 | 0.0008 | 0.0094515 | 0.0008 | 0.0094772 | 0.00080003 | 0.0094537 |
+| leak_hold_na | open_gate_leakage_range1 | at most 0.05 | 0.0095118 | 0.00079623 | 0.00079502 | 0.00945 | 0.00079857 | 0.0094628 | 0.00079574 | 0.0094486 |
+| leak_out_na | open_output_leakage | at most 1 | 0.11299 | 0.0026007 | 0.0026006 | 0.11299 | 0.0026006 | 0.11299 | 0.0026001 | 0.11299 |
+| leak_sum_na |  |  | 0.009516 | 0.0008 | 0.0008 | 0.0094515 | 0.0008 | 0.0094772 | 0.00080003 | 0.0094537 |
+| leak_vx_na |  |  | 1.166e-09 | 1.8537e-10 | 9.3942e-10 | 9.5766e-10 | 1.7495e-10 | 5.8953e-10 | 1.0297e-09 | 1.0206e-09 |
+| ron_out_ohm |  |  | 163.02 | 52.263 | 50.147 | 103.06 | 61.383 | 81.912 | 80.215 | 100.05 |
 | ron_vx_kohm |  |  | 2.4739 | 1.2687 | 1.1714 | 2.5333 | 1.2263 | 1.8904 | 1.6389 | 2.4382 |
-| ibias_drop_mv |  |  | 18.356 | 11.5 | 10.605 | 20.117 | 10.819 | 14.507 | 17.362 | 19.57 |
+| ron_park_kohm | park_switch_ron | at most 20 | 2.3641 | 0.69308 | 0.8308 | 1.5369 | 0.83666 | 1.1319 | 1.3136 | 1.551 |
 
 ### comp_os
 
@@ -120,9 +133,9 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| idd_sleep |  |  | 5.6698e-08 | 1.8927e-08 | 1.7252e-08 | 3.8915e-08 | 1.717e-08 | 4.4516e-08 | 1.886e-08 | 5.2124e-08 |
+| idd_sleep |  |  | 5.1985e-08 | 1.7546e-08 | 1.6067e-08 | 3.5992e-08 | 1.5989e-08 | 4.1272e-08 | 1.7516e-08 | 4.8805e-08 |
 | pin_sleep |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
-| idd_sleep_ua | idd_sleep | at most 0.25 | 0.056697 | 0.018927 | 0.017252 | 0.038915 | 0.01717 | 0.044516 | 0.01886 | 0.052124 |
+| idd_sleep_ua | idd_sleep | at most 0.25 | 0.051985 | 0.017546 | 0.016067 | 0.035992 | 0.015989 | 0.041272 | 0.017516 | 0.048805 |
 | ibias_pin_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
 
 ### wake
@@ -130,16 +143,32 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
 | t_open |  |  | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 |
-| vb_open |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
-| vb_end |  |  | 0.53734 | 0.68991 | 0.65263 | 0.57563 | 0.63797 | 0.52623 | 0.70212 | 0.58952 |
-| vb_drift_mv | vb_drift | at least -3, at most 3 | -0.0009 | -0.0001 | -0.0002 | -0.0012 | -0.0001 | -0.0006 | 0 | -0.0027 |
-| t_cm_us | wake_cm | at most 2 | 0.50113 | 0.92949 | 0.50753 | 0.50809 | 0.52663 | 0.50223 | 0.54691 | 0.51051 |
-| t_cm_us | wake_1us | at most 1, stretch | 0.50113 | 0.92949 | 0.50753 | 0.50809 | 0.52663 | 0.50223 | 0.54691 | 0.51051 |
-| t_settle_us | settle | at most 1 | 0.22448 | 0.17002 | 0.1646 | 0.23014 | 0.16673 | 0.22236 | 0.17081 | 0.22743 |
-| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9853 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
-| gain | gain | at least 4.9, at most 5.05 | 4.9853 | 4.9868 | 4.9865 | 4.9868 | 4.9867 | 4.987 | 4.9862 | 4.9867 |
-| idd_ua | idd | at most 400, at tt only | 226.77 | 225.54 | 221.68 | 229.67 | 220.25 | 230.47 | 220.86 | 230.5 |
-| vod_step_v |  |  | 0.47172 | 0.47183 | 0.44816 | 0.49631 | 0.47183 | 0.47185 | 0.47178 | 0.47181 |
+| vb_open |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59257 | 0.64951 | 0.54337 | 0.71312 | 0.60627 |
+| vb_end |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64951 | 0.54337 | 0.71312 | 0.60626 |
+| vb_drift_mv | vb_drift | at least -3, at most 3 | -0.001 | 0 | -0.0002 | -0.0012 | -0.0001 | -0.0006 | 0 | -0.0027 |
+| cm_end |  |  | 0.79956 | 0.79979 | 0.79973 | 0.79965 | 0.79969 | 0.79958 | 0.79979 | 0.79968 |
+| ref_end |  |  | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
+| cm_ref_mv |  |  | -0.4425 | -0.2103 | -0.2669 | -0.3534 | -0.3128 | -0.4158 | -0.2082 | -0.3159 |
+| dev_bankp_max |  |  | 0.0089562 | 0.0098094 | 0.011677 | 0.007005 | 0.010655 | 0.0083798 | 0.010574 | 0.0078169 |
+| dev_bankn_max |  |  | 0.0089404 | 0.0097884 | 0.011663 | 0.0069834 | 0.010638 | 0.008359 | 0.010557 | 0.0077968 |
+| dev_sump_max |  |  | 0.034812 | 0.033805 | 0.033533 | 0.034889 | 0.033632 | 0.03495 | 0.033618 | 0.03499 |
+| dev_sumn_max |  |  | 0.034558 | 0.033829 | 0.033882 | 0.034418 | 0.033961 | 0.034584 | 0.033861 | 0.03448 |
+| bank_plate_mv | bank_plate | at most 100 | 8.9562 | 9.8094 | 11.677 | 7.005 | 10.655 | 8.3798 | 10.574 | 7.8169 |
+| sum_kick_mv |  |  | 34.812 | 33.829 | 33.882 | 34.889 | 33.961 | 34.95 | 33.861 | 34.99 |
+| t_cm_us | wake_cm | at most 2 | 0.021674 | 0.92828 | 0.51797 | 0.02597 | 0.51981 | 0.024239 | 0.51668 | 0.028638 |
+| t_cm_us | wake_1us | at most 1, stretch | 0.021674 | 0.92828 | 0.51797 | 0.02597 | 0.51981 | 0.024239 | 0.51668 | 0.028638 |
+| t_cm_us | wake_cm_range1 | at most 2 | 0.021616 | 0.52831 | 0.51797 | 0.025958 | 0.51981 | 0.024228 | 0.51669 | 0.028629 |
+| t_cm_us | wake_cm_full_step | at most 2 | 0.023815 | 0.52872 | 0.51847 | 0.026446 | 0.52026 | 0.024569 | 0.51711 | 0.029095 |
+| t_cm_us | wake_cm_full_step_range1 | at most 2 | 0.023663 | 0.5287 | 0.51844 | 0.026403 | 0.52024 | 0.024539 | 0.51709 | 0.029059 |
+| t_settle_us | settle | at most 1 | 0.39677 | 0.29596 | 0.29249 | 0.39964 | 0.29158 | 0.39416 | 0.29715 | 0.40116 |
+| t_settle_us | settle_range1 | at most 1 | 0.22067 | 0.1706 | 0.16823 | 0.22401 | 0.16756 | 0.2215 | 0.17012 | 0.2249 |
+| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9646 | 4.9687 | 4.9683 | 4.9669 | 4.9681 | 4.9677 | 4.9675 | 4.9674 |
+| gain | gain | at least 4.9, at most 5.05 | 4.9646 | 4.9687 | 4.9683 | 4.9669 | 4.9681 | 4.9677 | 4.9675 | 4.9674 |
+| gain | gain_range1_tt | at least 2.475, at most 2.51, at tt only | 2.4884 | 2.4896 | 2.4897 | 2.4889 | 2.4894 | 2.4893 | 2.4893 | 2.4892 |
+| gain | gain_range1 | at least 2.45, at most 2.525 | 2.4884 | 2.4896 | 2.4897 | 2.4889 | 2.4894 | 2.4893 | 2.4893 | 2.4892 |
+| idd_ua | idd | at most 400, at tt only | 224.47 | 222.91 | 219.09 | 227.39 | 217.48 | 228.12 | 218.38 | 228.29 |
+| vod_step_v |  |  | 0.4693 | 0.4696 | 0.44611 | 0.49374 | 0.46957 | 0.46953 | 0.46951 | 0.46949 |
+| vod_rest_mv |  |  | 0.022394 | 0.01952 | 0.015567 | 0.027817 | 0.017797 | 0.023252 | 0.018918 | 0.023946 |
 
 ### selftest
 
@@ -149,18 +178,21 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 | pass | selftest | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | pass | selftest_cm_window | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | pass | selftest_vrefcm_margin | at least 1, at ss_cold, ss_hot only | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| pass | selftest_range1 | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | t_done_us |  |  | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 |
-| vod_v |  |  | 0.99975 | 1.0003 | 1.0053 | 0.99433 | 1.0003 | 1.0005 | 1.0002 | 1.0003 |
-| vcm_v |  |  | 0.79897 | 0.79973 | 0.79962 | 0.79925 | 0.79958 | 0.79916 | 0.7997 | 0.79927 |
+| vod_v | test_output | at least 0.98, at most 1.02 | 0.98896 | 0.9903 | 0.99058 | 0.98944 | 0.99023 | 0.9902 | 0.98999 | 0.98989 |
+| vod_v | test_output_range1 | at least 0.98, at most 1.02 | 0.99328 | 0.99405 | 0.99426 | 0.99352 | 0.994 | 0.994 | 0.99389 | 0.99384 |
+| vcm_v |  |  | 0.79886 | 0.79952 | 0.79944 | 0.7991 | 0.79938 | 0.79903 | 0.7995 | 0.79914 |
 | cq_thdl |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | cq_thcl |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | cq_thch |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | cq_thdh |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| track_err_p_mv |  |  | 0.0027895 | -0.00018955 | 0.00015077 | 0.0041567 | -0.00028974 | 0.0025299 | 0.00011277 | 0.0083698 |
-| track_err_n_mv |  |  | 0.0040977 | -1.6565e-05 | 0.00011907 | 0.0051035 | -0.00018086 | 0.0029707 | 0.00010156 | 0.011729 |
-| hold_err_mv |  |  | 0.096772 | 0.15975 | 0.16556 | 0.11736 | 0.21506 | 0.23897 | 0.047519 | 0.086989 |
+| track_err_p_mv |  |  | 0.0027879 | -0.00015969 | 5.0857e-05 | 0.0040926 | -0.00029083 | 0.0025535 | 1.2802e-05 | 0.0083147 |
+| track_err_n_mv |  |  | 0.0040836 | -6.5512e-06 | 0.00011526 | 0.0050514 | -0.00017147 | 0.0029146 | 0.00010784 | 0.011646 |
+| hold_err_mv |  |  | 0.097041 | 0.16219 | 0.16814 | 0.11732 | 0.21752 | 0.24033 | 0.048282 | 0.087056 |
 | latch_split_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
 | arm_split_v |  |  | 1.62 | 1.98 | 1.7999 | 1.8 | 1.7999 | 1.7999 | 1.8 | 1.8 |
+| vod1_v | test_first_step_range1 | at least 0.49, at most 0.51 | 0.49696 | 0.49706 | 0.49716 | 0.49693 | 0.49704 | 0.49721 | 0.49695 | 0.49708 |
 
 ## Mismatch away from typical
 
@@ -168,28 +200,28 @@ cm_mc and comp_os ran 30 fixed-seed mismatch samples at each corner. Value is th
 
 | Row | Figure | Corner | Samples | Mean | Statistic | Value | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -0.65685 | 3 sigma about the mean | -10.401 to 9.087 | at least -20, at most 20 mV | met |
-| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.62446 | 3 sigma about the mean | -9.5518 to 8.3029 | at least -20, at most 20 mV | met |
+| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -0.20684 | 3 sigma about the mean | -12.147 to 11.733 | at least -20, at most 20 mV | met |
+| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.24311 | 3 sigma about the mean | -11.091 to 10.605 | at least -20, at most 20 mV | met |
 | comp_offset | comp_os.offset_mv | ss_cold | 30 | 0.20801 | sigma | 2.0994 | at most 5 mV | met |
 | comp_offset | comp_os.offset_mv | ff_hot | 30 | -0.68164 | sigma | 2.4195 | at most 5 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.01998 | 3 sigma about the mean | -0.08304 to 0.123 | at least -3, at most 3 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.00042333 | 3 sigma about the mean | -0.019945 to 0.020792 | at least -3, at most 3 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.28208 | 3 sigma about the mean | -4.571 to 4.0068 | at least -6, at most 6 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.32885 | 3 sigma about the mean | -4.554 to 3.8963 | at least -6, at most 6 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.018893 | 3 sigma about the mean | -0.09652 to 0.13431 | at least -3, at most 3 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.0017867 | 3 sigma about the mean | -0.017225 to 0.020798 | at least -3, at most 3 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.078913 | 3 sigma about the mean | -5.138 to 4.9801 | at least -6, at most 6 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.14557 | 3 sigma about the mean | -5.1402 to 4.849 | at least -6, at most 6 mV | met |
 
 ## Commands
 
 `make crossings` ran these, in this order:
 
 ```
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ff_1v62_hot --samples 0 -j 6 --out build/crossings/crossing_ff_1v62_hot
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ss_1v98_cold --samples 0 -j 6 --out build/crossings/crossing_ss_1v98_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ff_cold_rc_high --samples 0 -j 6 --out build/crossings/crossing_ff_cold_rc_high
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ss_hot_rc_low --samples 0 -j 6 --out build/crossings/crossing_ss_hot_rc_low
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner sf_cold --samples 0 -j 6 --out build/crossings/crossing_sf_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner sf_hot --samples 0 -j 6 --out build/crossings/crossing_sf_hot
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner fs_cold --samples 0 -j 6 --out build/crossings/crossing_fs_cold
-signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner fs_hot --samples 0 -j 6 --out build/crossings/crossing_fs_hot
-signoff sim corners/crossings.toml cm_mc comp_os --corner ss_cold --samples 30 -j 6 --out build/crossings/mismatch_ss_cold
-signoff sim corners/crossings.toml cm_mc comp_os --corner ff_hot --samples 30 -j 6 --out build/crossings/mismatch_ff_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ff_1v62_hot --samples 0 -j 4 --out build/crossings/crossing_ff_1v62_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ss_1v98_cold --samples 0 -j 4 --out build/crossings/crossing_ss_1v98_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ff_cold_rc_high --samples 0 -j 4 --out build/crossings/crossing_ff_cold_rc_high
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner ss_hot_rc_low --samples 0 -j 4 --out build/crossings/crossing_ss_hot_rc_low
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner sf_cold --samples 0 -j 4 --out build/crossings/crossing_sf_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner sf_hot --samples 0 -j 4 --out build/crossings/crossing_sf_hot
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner fs_cold --samples 0 -j 4 --out build/crossings/crossing_fs_cold
+signoff sim corners/crossings.toml ota_ac dm_loop cm_loop cm_mc switch_leak comp_os sleep wake selftest --corner fs_hot --samples 0 -j 4 --out build/crossings/crossing_fs_hot
+signoff sim corners/crossings.toml cm_mc comp_os --corner ss_cold --samples 30 -j 4 --out build/crossings/mismatch_ss_cold
+signoff sim corners/crossings.toml cm_mc comp_os --corner ff_hot --samples 30 -j 4 --out build/crossings/mismatch_ff_hot
 ```
