@@ -116,7 +116,7 @@ The project's own rows are judged in the same run as the specification's.
 
 The sleep budget of 2.25 uA is split between the analog blocks with the bench's bias source (sleep bench, at most 0.25 uA) and the sequencer (at most 2.0 uA). The sequencer's clock is gated while it sleeps, and only EN's first synchroniser stage and the clock gate see the running clock. Its share is taken twice: from the flow's power report at the cell library's fast hot and typical Liberty, and from the routed netlist simulated on the cell library's extracted layouts at every corner (sleep_logic bench), which reaches 125 C.
 
-The benches were also run at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, the passives against the transistors, and the skewed processes), and cm_mc and comp_os over mismatch at ss_cold and ff_hot. Every row is met there, and doc/corners.md gives the figures.
+The benches were also run at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, the passives against the transistors, and the skewed processes), and cm_mc and comp_os over mismatch at ss_cold and ff_hot, with the range-1 rows and the 1.0 V step among them. Every row is met there, and doc/corners.md gives the figures.
 
 ![Output common mode and differential output of the wake bench at tt](doc/wake_tt.png)
 
@@ -148,7 +148,7 @@ Both work as written in a fresh clone, from a shell with no TMPDIR. Every target
 | `make sim CORNER=ss TEMP=-40` | wake bench on transistors at a corner (tt; ss with TEMP -40 or 125; ff) |
 | `make sim RANGE=1` | the same in range 1, gain 2.5 (RANGE works with `mc`, `selftest` and `model` too) |
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
-| `make crossings JOBS=6` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (13 minutes with JOBS=6) |
+| `make crossings JOBS=4` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (43 minutes with JOBS=4, beside a sign-off run) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws harcap_amp and harcap_replica with Magic (layout/harcap_core.tcl) into build/layout/ |
 | `make extract` | draws the core, then `signoff extract` on both analog configurations, which matches each cell against its schematic and writes build/extracted/ |
