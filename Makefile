@@ -20,6 +20,8 @@ corner_ff := ff_hot
 corner := $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 at_range := $(if $(RANGE),--at range=$(RANGE))
+# the wake and model benches have a bench of their own for range 1, whose rows alone it runs
+range_bench = $(1)$(if $(filter 1,$(RANGE)),_range1)
 
 COSIM := build/rtl/harcap_seq_cosim.vvp
 PYDEPS := build/python.stamp
@@ -46,7 +48,7 @@ $(COSIM): $(RTL) tb/harcap_seq_cosim.sv
 	iverilog -g2012 -o $@ tb/harcap_seq_cosim.sv $(RTL)
 
 sim: rtl $(LAYOUT_GDS) $(PYDEPS)
-	$(SIGNOFF) sim $(CONFIG) wake --corner $(corner) $(at_temp) $(at_range)
+	$(SIGNOFF) sim $(CONFIG) $(call range_bench,wake) --corner $(corner) $(at_temp)
 
 mc: $(LAYOUT_GDS)
 	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30 $(at_range)
@@ -90,7 +92,7 @@ $(MODEL_OSDI): model/harcap.va
 	openvaf model/harcap.va -o $@
 
 model: rtl $(LAYOUT_GDS) $(MODEL_OSDI) $(PYDEPS)
-	$(SIGNOFF) sim $(CONFIG) model --corner $(corner) $(at_temp) $(at_range)
+	$(SIGNOFF) sim $(CONFIG) $(call range_bench,model) --corner $(corner) $(at_temp)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Model bench
+import argparse
 import math
 import os
 import re
@@ -234,9 +235,9 @@ def environment(name):
     return value
 
 
-def sensor_range():
-    """The range that signoff passes as a parameter, 0 when the run sets none."""
-    value = os.environ.get("SIGNOFF_RANGE", "0")
+def sensor_range(given=None):
+    """The range given on the command line, or else as signoff's parameter, 0 when neither sets one."""
+    value = given if given is not None else os.environ.get("SIGNOFF_RANGE", "0")
     try:
         number = float(value)
     except ValueError:
@@ -246,7 +247,7 @@ def sensor_range():
     return int(number)
 
 
-def signoff_setting():
+def signoff_setting(given_range=None):
     """Folder, header, netlist, range and supply of this run, as signoff sets them."""
     if not os.path.isfile(OSDI):
         raise BenchError(f"no compiled model at {OSDI}; run make model")
@@ -254,15 +255,18 @@ def signoff_setting():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
-    range_ = sensor_range()
+    range_ = sensor_range(given_range)
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, range {range_}, in {folder}")
     return folder, header, netlist, range_, vdd
 
 
 def main(argv):
+    parser = argparse.ArgumentParser(description="Fit the Verilog-A model and compare its step with the transistors'")
+    parser.add_argument("--range", help="sensor range, 0 or 1, in place of signoff's parameter")
+    arguments = parser.parse_args(argv[1:])
     started = clock.monotonic()
     try:
-        figures = bench(*signoff_setting())
+        figures = bench(*signoff_setting(arguments.range))
     except (BenchError, FigureError, md.DeckError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -21,6 +21,7 @@ VIEWS = {
     "dm_loop": "extracted core, schematic gates",
     "cm_loop": "extracted core, schematic gates",
     "wake": "whole circuit",
+    "wake_range1": "whole circuit",
     "modes": "whole circuit",
     "sleep": "whole circuit",
     "selftest": "whole circuit",
@@ -30,6 +31,7 @@ VIEWS = {
     "noise": "extracted core, schematic gates",
     "supply": "extracted core, schematic gates",
     "model": "model against extracted core",
+    "model_range1": "model against extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed sequencer",
     "sleep_logic": "routed sequencer, extracted cells",
@@ -66,7 +68,9 @@ def load_values(path):
 
 
 def sensor_range(row):
-    """The range that a row's runs set, 0 where it sets none."""
+    """The range that a row's runs or its bench set, 0 where neither sets one."""
+    if row.get("figure", "").split(".")[0].endswith("_range1"):
+        return 1
     value = row.get("at", {}).get("range", 0)
     if value not in (0, 1):
         raise TableError(f"row {row['name']} sets range {value!r}, not 0 or 1")

@@ -111,6 +111,12 @@ def test_script_splits_the_rows_by_range(tmp_path):
     assert "2.497" in second and "4.99" not in second
 
 
+def test_a_range_bench_puts_its_rows_in_range_1():
+    print("a row on the range-1 wake bench, then one on the plain wake bench")
+    assert rt.sensor_range({"name": "gain_range1", "figure": "wake_range1.gain"}) == 1
+    assert rt.sensor_range({"name": "gain", "figure": "wake.gain"}) == 0
+
+
 def test_a_row_in_both_ranges_is_refused():
     print("a row whose runs set range 0 and 1 at once")
     with pytest.raises(rt.TableError):

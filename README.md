@@ -146,7 +146,7 @@ Both work as written in a fresh clone, from a shell with no TMPDIR. Every target
 | Target | What it does |
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | wake bench on transistors at a corner (tt; ss with TEMP -40 or 125; ff) |
-| `make sim RANGE=1` | the same in range 1, gain 2.5 (RANGE works with `mc`, `selftest` and `model` too) |
+| `make sim RANGE=1` | the range-1 wake bench (wake_range1), gain 2.5, with its rows; RANGE=1 also works with `mc`, `selftest` and `model` (which runs model_range1) |
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
 | `make crossings JOBS=4` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (43 minutes with JOBS=4, beside a sign-off run) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
@@ -167,7 +167,7 @@ Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENC
 | ota_ac | OTA with its bias and loads, DC loop closed for bias only | a0_db |
 | dm_loop | gain-of-5 loop broken at the OTA input, 2 pF per side, C_T, the comparator and the released gates | pm_deg |
 | cm_loop | common-mode loop broken at the sink gates, same loads | pm_deg |
-| wake | whole circuit with the sequencer in d_cosim, EN from sleep, a differential output step at 2 us (0.5 V, or `vstep`; the input step doubles in range 1) | t_cm_us, t_settle_us, gain, idd_ua, vb_drift_mv, cm_ref_mv, bank_plate_mv, sum_kick_mv |
+| wake, wake_range1 | whole circuit with the sequencer in d_cosim, EN from sleep, a differential output step at 2 us (0.5 V, or `vstep`; the input step doubles in range 1) | t_cm_us, t_settle_us, gain, idd_ua, vb_drift_mv, cm_ref_mv, bank_plate_mv, sum_kick_mv |
 | cm_mc | amplifier, replica, gates and injector through a reset driven by the gates' own drivers | cm_err_mv, vx_err_mv, vx_settled_mv |
 | comp_os | comparator with its input network, binary search of the switching point | offset_mv |
 | switch_leak | reset gates, bias input gate and injector, opened at full output swing | leak_hold_na, leak_out_na, ibias_drop_mv |
@@ -179,9 +179,9 @@ Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENC
 | logic | command bench: Icarus bench around a behavioural model of the analog side, and reset test | failures, unknown_outputs |
 | flow | command bench: stock OpenROAD flow, timing at four libraries, power asleep, and a check that tb/harcap_seq_cells.spice comes from this routing | violations, setup_slack_ns, hold_slack_ns, sleep_ua |
 | sleep_logic | the routed sequencer on its cells' extracted layouts, EN low, clock running | idd_ua |
-| model | command bench: AC, ramp and step runs of the amplifier fit the Verilog-A model (the bank and its switch in range 1), then model and transistors step side by side | settle_err_pct, thd_dbc, cap_gain, the fitted parameters |
+| model, model_range1 | command bench: AC, ramp and step runs of the amplifier fit the Verilog-A model (the bank and its switch in range 1), then model and transistors step side by side | settle_err_pct, thd_dbc, cap_gain, the fitted parameters |
 
-Every bench but comp_os takes its supply, bias source and references from tb/references.inc. The bias current comes from a PMOS mirror whose reference branch takes the bench's 10 uA from a supply of its own, so the VDD current of a bench counts harcap and the mirror's output branch. ota_ac, dm_loop and cm_loop share the sensor, loads and reset paths of tb/ac_fixture.inc, and dm_loop and cm_loop the released blocks of tb/released_blocks.inc. comp_os keeps its own 200 Ohm sources and has no bias source. tb/references.inc also sets `range` (0), which `--at range=1` on any bench, or RANGE=1 on a make target, changes to the second range.
+Every bench but comp_os takes its supply, bias source and references from tb/references.inc. The bias current comes from a PMOS mirror whose reference branch takes the bench's 10 uA from a supply of its own, so the VDD current of a bench counts harcap and the mirror's output branch. ota_ac, dm_loop and cm_loop share the sensor, loads and reset paths of tb/ac_fixture.inc, and dm_loop and cm_loop the released blocks of tb/released_blocks.inc. comp_os keeps its own 200 Ohm sources and has no bias source. tb/references.inc also sets `range` (0), which `--at range=1` on any bench changes to the second range. The wake and model benches have range-1 twins, wake_range1 (tb/wake_range1.sp, which includes the body of the wake bench, tb/wake.inc) and model_range1, which carry the range-1 rows of those benches, so that `--at range=1` never holds a range-1 run to a gain-of-5 row.
 
 ## Documents
 

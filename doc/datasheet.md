@@ -214,7 +214,7 @@ The model bench fits every parameter at the corner and in the range it runs at, 
 | 0.1% settling, model / transistors, range 0 (us) | 0.330 / 0.330 | 0.300 / 0.304 | 0.404 / 0.406 | 0.394 / 0.393 |
 | 0.1% settling, model / transistors, range 1 (us) | 0.187 / 0.187 | 0.161 / 0.162 | 0.222 / 0.223 | 0.222 / 0.222 |
 
-The figures come from the model bench of the CI run, on the extracted core. The capacitances follow the kit's MIM corners, and their ratios stay within 0.12% of 5 and 2.5. The model's THD at 1.6 Vpp and 50 kHz is -87.0 dBc at tt and -78.7 dBc at ss_hot in range 0, and -91.6 and -83.2 dBc in range 1. One period of the same sine on the transistors after a wake-up (`make thd`, outside CI, model/thd.md) was last run before the tail was reduced to 60 uA. It gave -92.1 dBc at tt and -83.7 dBc at ss_hot then, within about 2.3 dB of the model of that time, on the optimistic side.
+The figures come from the model bench of the CI run, on the extracted core. The capacitances follow the kit's MIM corners, and their ratios stay within 0.12% of 5 and 2.5. The model's THD at 1.6 Vpp and 50 kHz is -87.0 dBc at tt and -78.7 dBc at ss_hot in range 0, and -91.6 and -83.2 dBc in range 1. One period of the same sine on the transistors after a wake-up (`make thd`, outside CI, model/thd.md, range 0) gives -85.2 dBc at tt and -77.2 dBc at ss_hot, so the model carries the transistors' distortion within about 1.8 dB, on the optimistic side.
 
 ## Sequencer
 

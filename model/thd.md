@@ -11,5 +11,5 @@ also gives three periods after its first. THD sums the second to the ninth harmo
 
 | Corner | THD transistors (dBc) | THD model, same period (dBc) | THD model, three periods (dBc) | Vpp transistors | Vpp model |
 |---|---|---|---|---|---|
-| tt | -92.1 | -94.4 | -94.4 | 1.590 | 1.600 |
-| ss_hot | -83.7 | -86.0 | -86.0 | 1.590 | 1.600 |
+| tt | -85.2 | -87.0 | -87.0 | 1.592 | 1.600 |
+| ss_hot | -77.2 | -78.7 | -78.7 | 1.592 | 1.599 |
