@@ -176,6 +176,18 @@ COUTP outp 0 2p
 COUTN outn 0 2p
 """
 
+# the transient and its output, shared by the transistor and model decks
+STEP_RUN = """set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(outp) v(outn)
+tran 1n <stop> 0 <tmax>
+wrdata <data> v(outp) v(outn)
+.endc
+.end
+"""
+
 CIRCUIT = """<title>
 .include "<header>"
 .include "<netlist>"
@@ -210,16 +222,7 @@ XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 
 .options reltol=1e-4
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save v(outp) v(outn)
-tran 1n <stop> 0 <tmax>
-wrdata <data> v(outp) v(outn)
-.endc
-.end
-"""
+""" + STEP_RUN
 
 MODEL = """<title>
 .param vdd=<vdd> vrefcm=<vrefcm> vcmi=<vcmi> rref=100
@@ -240,16 +243,7 @@ RPINN inn vcmi 1e12
 .options reltol=1e-5
 .control
 pre_osdi <osdi>
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save v(outp) v(outn)
-tran 1n <stop> 0 <tmax>
-wrdata <data> v(outp) v(outn)
-.endc
-.end
-"""
+""" + STEP_RUN
 
 
 def characterise_deck(header, netlist, range_):
