@@ -90,4 +90,6 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 ## Benches and tools
 
 - **A signoff deck run by hand gives other figures.** signoff runs its decks with `set ngbehavior=hsa`, so a deck copied out of build/signoff/ must set it too.
+- **A long bench line is shortened.** signoff prints at most about 30 figures on a bench's summary line and ends it with "and 2 more", which the crossing page first read as a failed run (switch_leak), and it hid the range-1 first step's figure (selftest). The page now reads the figures shown and takes a row's figure from the row's own verdict where the line left it out.
+- **`--at range=1` holds a range-1 run to the gain-of-5 rows.** `make sim RANGE=1` first passed `--at range=1` to the wake bench, so the specification's gain rows judged the gain of 2.5 and the command failed. The wake and model benches have range-1 twins (wake_range1, model_range1) that carry the range-1 rows, and `make sim RANGE=1` and `make model RANGE=1` run those.
 - **A parameter named `ln` clashes with the kit's models.** Bench parameters avoid the names of functions in the model files.
