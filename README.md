@@ -124,7 +124,7 @@ The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim sig
 
 ## Layout
 
-The drawn core is harcap_amp (177.7 by 274.9 um, 48,855 um2) and harcap_replica (72.2 by 165.6 um, 11,953 um2), both placed by one Magic script, layout/harcap_core.tcl, from the PDK's device generators. Every transistor sits in a row with its own tap ring, and its P and N halves are interdigitated with dummies at both ends. The input pair is drawn in common centroid over two rows, and the PMOS sources over two rows in mirrored order. The 42 capacitor units of the amplifier (C_I, C_F, the bank C_B, the test capacitors C_T and C_T2, the sense capacitors and 2C_CM) form one 6 by 7 array that is point-symmetric about its centre, ringed by 30 dummy units. The bank sits in the middle column, so its top-plate tracks run short and clear of the outputs' units. The summing nodes, VX and the bank plates are on the top plates and run on metal5 over every unit, and the bottom plates are wired on metal2, C_T and C_T2 like C_F. Each unit carries about 14 fF of its own wiring, so C_T/C_F and C_I/C_F keep their ratios on the extracted core. Each net runs from its row tracks into a vertical spine at the right of the cell, where its port is labelled.
+The drawn core is harcap_amp (177.7 by 274.9 um, 48,855 um2) and harcap_replica (72.2 by 165.6 um, 11,953 um2), both placed by one Magic script, layout/harcap_core.tcl, from the PDK's device generators. Every transistor sits in a row with its own tap ring, and its P and N halves are interdigitated with dummies at both ends. The input pair is drawn in common centroid over two rows, and the PMOS sources over two rows in mirrored order. The 42 capacitor units of the amplifier (C_I, C_F, the bank C_B, the test capacitors C_T and C_T2, the sense capacitors and 2C_CM) form one 6 by 7 array that is point-symmetric about its centre, ringed by 30 dummy units. The bank sits in the middle column, so its top-plate tracks run short and clear of the outputs' units. The summing nodes, VX and the bank plates are on the top plates and run on metal5 over every unit, and the bottom plates are wired on metal2, C_T and C_T2 like C_F. Each unit carries about 14 fF of its own wiring (build/extracted/harcap_amp.spice from `make extract`), so C_T/C_F and C_I/C_F keep their ratios on the extracted core. Each net runs from its row tracks into a vertical spine at the right of the cell, where its port is labelled.
 
 ![harcap_amp and harcap_replica as drawn](doc/harcap_core.png)
 

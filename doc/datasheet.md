@@ -4,7 +4,7 @@ harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F
 
 ## Operation
 
-You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a 0.5 V step at the output settles to 0.1% within 0.41 us (0.22 us in range 1).
+You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a 0.5 V step at the output settles to 0.1% within 0.41 us (0.22 us in range 1), the worst corner of the wake bench on the whole circuit.
 
 Drop EN to end the window, and keep CLK running for three more cycles. At the third rising edge harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the first stage of EN's synchroniser and the clock gate stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
 
@@ -111,7 +111,7 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 | VB drift from the opening of the VX gate to the end of the 20 us window | at least -3, at most 3 | mV | -0.0003 | 0.0098 | -0.0006 | -0.0022 | whole circuit |
 | Worst current into a summing node or VX through the open gates at full output swing | at most 0.05 | nA | 0.0008008 | 0.0008 | 0.009451 | 0.009516 | schematic |
 | Worst current into an output through the open gates at full output swing | at most 1 | nA | 0.002611 | 0.0026 | 0.113 | 0.113 | schematic |
-| Supply current asleep with EN low, harcap's VDD and the bias source's output branch (transistors); the analog 0.25 uA share of a 2.25 uA sleep budget, 1% of the 225 uA typical active current | at most 0.25 | uA | 0.01929 | 0.01728 | 0.03131 | 0.06353 | whole circuit |
+| Supply current asleep with EN low, harcap's VDD and the bias source's output branch (transistors); the analog 0.25 uA share of a 2.25 uA sleep budget, about 1% of the typical active current | at most 0.25 | uA | 0.01929 | 0.01728 | 0.03131 | 0.06353 | whole circuit |
 | After EN dropped within the reset and a 1 us sleep that changes range 1 to 0, output common mode within 10 mV of its settled value from the last rising EN | at most 2 | us | 0 | 0 | 0 | 0.9183 | whole circuit |
 | Closed-loop gain of a step after the second wake-up of the mode-change bench, which changes range 1 to 0 across the sleep | at least 4.9, at most 5.05 |  | 4.969 | 4.969 | 4.967 | 4.967 | whole circuit |
 | Tester mode with THCL and THCH 60 mV above the bench's 0.76 and 0.84 V clears PASS, so the common-mode comparisons can fail a part | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
@@ -127,7 +127,7 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 
 ## Second range
 
-In range 1 the bank C_B (two 0.3 pF units a side in the same common-centroid array as C_I and C_F) joins C_F through the bank switch, so the gain is C_I/(C_F + C_B) = 2.5 and a sensor with twice the signal reaches the same output swing. The feedback factor rises from about 0.13 to 0.23, so the loop's crossover moves up by about 1.8 times and range 1 sets the phase margin, while range 0, with the idle bank as 0.6 pF more load on each output, sets the settling time. The bank switch is about 8 kOhm at ss_cold, a pole near 70 MHz with C_F and C_B in series.
+In range 1 the bank C_B (two 0.3 pF units a side in the same common-centroid array as C_I and C_F) joins C_F through the bank switch, so the gain is C_I/(C_F + C_B) = 2.5 and a sensor with twice the signal reaches the same output swing. The feedback factor rises from about 0.13 to 0.23, so the loop's crossover moves up by about 1.8 times and range 1 sets the phase margin, while range 0, with the idle bank as 0.6 pF more load on each output, sets the settling time. The bank switch is 7.8 kOhm at ss_cold (switch_leak bench, schematic), a pole near 70 MHz with C_F and C_B in series.
 
 The table holds the range-1 rows of the same run at each corner. The wake bench doubles its input step in range 1, so its output step stays 0.5 V, and the mode-change bench in range 1 wakes in range 0 and changes to range 1 across its sleep.
 
