@@ -26,7 +26,8 @@ range_bench = $(1)$(if $(filter 1,$(RANGE)),_range1)
 COSIM := build/rtl/harcap_seq_cosim.vvp
 PYDEPS := build/python.stamp
 MODEL_OSDI := build/model/harcap.osdi
-LAYOUT_GDS := build/layout/harcap_amp.gds build/layout/harcap_replica.gds
+LAYOUT_CORE := build/layout/harcap_amp.gds build/layout/harcap_replica.gds
+LAYOUT_GDS := $(LAYOUT_CORE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model thd plots clean
@@ -72,9 +73,13 @@ pending:
 
 test: pytest signoff
 
-# draw the core; `make layout` always redraws, since a planted fault patches the script
-$(LAYOUT_GDS) &: layout/harcap_core.tcl
+# draw the core and each leaf, with their LEF abstracts;
+# `make layout` always redraws, since a planted fault patches a script
+$(LAYOUT_CORE) &: layout/harcap_core.tcl layout/harcap_draw.tcl
 	$(MAGIC) layout/harcap_core.tcl
+
+build/layout/%.gds: layout/%.tcl layout/harcap_draw.tcl
+	$(MAGIC) layout/$*.tcl
 
 layout:
 	$(MAGIC) layout/harcap_core.tcl
