@@ -26,14 +26,4 @@ XB2PL BOT2P INJ2_BUF VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XB2PH BOT2P INJ2_BUF VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB2NL BOT2N INJ2_INV VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB2NH BOT2N INJ2_INV VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads, estimated
-CWINI INJ_INV VSS 4f
-CWINB INJ_BUF VSS 4f
-CWJNI INJ2_INV VSS 4f
-CWJNB INJ2_BUF VSS 4f
-CWBP BOTP VSS 35f
-CWBN BOTN VSS 35f
-CWB2P BOT2P VSS 35f
-CWB2N BOT2N VSS 35f
 .ends
