@@ -89,24 +89,4 @@ XBKN SUMN BANK_BUF BANKN VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XPKP BANKP BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 6.4 kOhm at ss_cold, the idle plate within 0.1 V of VREFCM while the output slews
 XPKN BANKN BANK_INV VREFCM VREFCM sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads, estimated
-CWPDI PD_INV VSS 4f
-CWPDB PD_BUF VSS 4f
-CWRXI RSTX_INV VSS 2f
-CWVXG VX_GATE VSS 2f
-CWVXD VX_DUMMY VSS 2f
-CWRSI RST_INV VSS 2f
-CWING IN_GATE VSS 3f
-CWINO IN_OPEN VSS 2f
-CWCFG CF_GATE VSS 3f
-CWCFO CF_OPEN VSS 2f
-CWOUG OUT_GATE VSS 8f
-CWOUO OUT_OPEN VSS 2f
-CWINW IN_WELL VSS 10f
-CWOUW OUT_WELL VSS 30f
-CWIBR IBIAS_REP VSS 5f
-CWBKI BANK_INV VSS 3f
-CWBKB BANK_BUF VSS 3f
-CWBKP BANKP VSS 10f
-CWBKN BANKN VSS 10f
 .ends
