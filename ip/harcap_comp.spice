@@ -226,81 +226,4 @@ XSRN4 Q QB SRS2 VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98
 XOUT1 CQ QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOUT2 CQ QB VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.96 as=0.96 pd=7.18 ps=7.18    $ 0.25 um against sleep leakage
 
-* wire loads, estimated
-CWPLP PLATEP VSS 35f
-CWPLN PLATEN VSS 35f
-CWGTP GATEP VSS 4f
-CWGTN GATEN VSS 4f
-CWTAIL TAIL VSS 3f
-CWDRP DRAINP VSS 2f
-CWDRN DRAINN VSS 2f
-CWLTP LATCHP VSS 3f
-CWLTN LATCHN VSS 3f
-CWWG WELLG VSS 5f
-CWWOP WELLOP VSS 5f
-CWWON WELLON VSS 5f
-CWWCPL WELLCPL VSS 5f
-CWWCPH WELLCPH VSS 5f
-CWWCNL WELLCNL VSS 5f
-CWWCNH WELLCNH VSS 5f
-CWTRK TRK VSS 4f
-CWTRKB TRKB VSS 3f
-CWTRKD TRKD VSS 4f
-CWTRKDB TRKDB VSS 4f
-CWDLY1 DLY1 VSS 1f
-CWDLY2 DLY2 VSS 1f
-CWFIRE FIRE VSS 5f
-CWFIREB FIREB VSS 2f
-CWDIFF DIFF VSS 3f
-CWCM CM VSS 3f
-CWSELL SELL VSS 3f
-CWSELH SELH VSS 3f
-CWARM ARM VSS 1f
-CWARMB ARMB VSS 1f
-CWARMS1 ARMS1 VSS 1f
-CWARMS2 ARMS2 VSS 1f
-CWARMF ARMFIRE VSS 1f
-CWARMS3 ARMS3 VSS 1f
-CWHOLD HOLD VSS 4f
-CWHOLDB HOLDB VSS 1f
-CWHLDS1 HLDS1 VSS 1f
-CWHLDS2 HLDS2 VSS 1f
-CWPTRK PTRACKB VSS 1f
-CWPHLD PHOLDB VSS 1f
-CWEPOS1 EPOS1 VSS 1f
-CWEPOS2 EPOS2 VSS 1f
-CWEPOS3 EPOS3 VSS 1f
-CWEPO EPOUT VSS 2f
-CWEPOB EPOUTB VSS 2f
-CWETL ETHDL VSS 2f
-CWETLB ETHDLB VSS 2f
-CWETLS1 ETLS1 VSS 1f
-CWETLS2 ETLS2 VSS 1f
-CWETH ETHDH VSS 2f
-CWETHB ETHDHB VSS 2f
-CWETHS1 ETHS1 VSS 1f
-CWETHS2 ETHS2 VSS 1f
-CWECPL ETCPL VSS 2f
-CWECPLB ETCPLB VSS 2f
-CWECPLS1 ECPLS1 VSS 1f
-CWECPLS2 ECPLS2 VSS 1f
-CWECPH ETCPH VSS 2f
-CWECPHB ETCPHB VSS 2f
-CWECPHS1 ECPHS1 VSS 1f
-CWECPHS2 ECPHS2 VSS 1f
-CWECNL ETCNL VSS 2f
-CWECNLB ETCNLB VSS 2f
-CWECNLS1 ECNLS1 VSS 1f
-CWECNLS2 ECNLS2 VSS 1f
-CWECNH ETCNH VSS 2f
-CWECNHB ETCNHB VSS 2f
-CWECNHS1 ECNHS1 VSS 1f
-CWECNHS2 ECNHS2 VSS 1f
-CWQ Q VSS 2f
-CWQB QB VSS 2f
-CWSRS1 SRS1 VSS 1f
-CWSRS2 SRS2 VSS 1f
-CWSETP SETP VSS 1f
-CWSETN SETN VSS 1f
-CWFIREC FIREC VSS 5f
 .ends
