@@ -5,69 +5,71 @@ file mkdir $out
 
 source [file join [file dirname [info script]] harcap_draw.tcl]
 
-# draw an NMOS row in its own isolated p-well, tied to well
-# This follows row in harcap_draw.tcl with two changes. The n-well ring is tied below the gate tracks,
+# draw an NMOS row in its own isolated p-well, tied to well, with the drain tracks of lead first
+# This follows row in harcap_draw.tcl with four changes. The n-well ring is tied below the gate tracks,
 # because at middle + pitch the VDD track overlaps the first drain track of a row under 1.2 um wide.
-# Under 0.26 um the generator puts every second finger's gate contact on top at a 0.48 um pitch,
-# so a two-finger device gets its second gate through a poly bridge, strips that clear the top contact
-# and a first drain track 0.2 um higher, over which that contact's metal grows to its minimum area.
-proc well_row {y devices well} {
+# Devices are aligned to the row's top, so a short one keeps short strips and does not run them
+# the height of its neighbours. The tracks of lead come first, so that a summing node's track and
+# its output's can be kept apart. Under 0.26 um the generator puts every second finger's gate contact
+# on top at a 0.48 um pitch: a two-finger device then gets its second gate through a poly bridge,
+# strips that clear the top contact, and a first drain track 0.2 um higher, over which that contact's
+# metal grows to its minimum area.
+proc well_row {y devices well {lead {}}} {
     global pitch gap
     set y [expr {$y + 4.5 + 2.0}]
     set x 0
     set gates {}
-    set drains {}
-    set w 0
+    set drains $lead
+    set height 0
+    set clear 0.7
     foreach device $devices {
-        lassign $device name d g s size
-        set w [expr {max($w, $size)}]
+        lassign $device name d g s w l nf
+        set height [expr {max($height, $w)}]
+        if {$nf > 1 && $l < 0.26} {set clear 0.9}
         if {$g ne $well && $g ni $gates} {lappend gates $g}
         foreach n [list $s $d] {if {$n ni $drains} {lappend drains $n}}
     }
     set base [expr {$y + 1.2 + [llength $gates] * $pitch + 0.99}]
-    set clear 0.7
-    foreach device $devices {
-        if {[lindex $device 6] > 1 && [lindex $device 5] < 0.26} {set clear 0.9}
-    }
-    set top [expr {$base + $w + $clear}]
+    set top [expr {$base + $height + $clear}]
 
     # place the devices, run strips up to the drain tracks and gates down
     foreach device $devices {
         lassign $device name d g s w l nf
+        set low [expr {$base + $height - $w}]
         set split [expr {$nf > 1 && $l < 0.26}]
         if {$split && $nf != 2} {error "$name: only two fingers can alternate their gate contacts"}
         set step [expr {$l + ($split ? 0.33 : 0.29)}]
-        set width [device nfet $name $w $l $nf $x [expr {$base - 0.44}]]
+        set width [device nfet $name $w $l $nf $x [expr {$low - 0.44}]]
         set center [expr {$x + $width / 2.0}]
         set first [expr {$center - $nf * $step / 2.0}]
         set last [expr {$center + $nf * $step / 2.0}]
 
         # join the fingers' gate contacts
         if {$nf > 1 || ($d eq $g && $g eq $s)} {
-            rect metal1 [expr {$first + 0.165}] [expr {$base - 0.39}] [expr {$last - 0.165}] [expr {$base - 0.16}]
+            rect metal1 [expr {$first + 0.165}] [expr {$low - 0.39}] [expr {$last - 0.165}] [expr {$low - 0.16}]
         }
         if {$split} {
-            rect poly [expr {$first + $step / 2.0}] [expr {$base - 0.33}] [expr {$last - $step / 2.0 + $l / 2.0}] [expr {$base - 0.12}]
-            rect metal1 [expr {$center + 0.095}] [expr {$base + $w + 0.16}] [expr {$center + 0.385}] [expr {$base + $w + 0.55}]
+            rect poly [expr {$first + $step / 2.0}] [expr {$low - 0.33}] [expr {$last - $step / 2.0 + $l / 2.0}] [expr {$low - 0.12}]
+            rect metal1 [expr {$center + 0.095}] [expr {$low + $w + 0.16}] [expr {$center + 0.385}] [expr {$low + $w + 0.55}]
         }
 
         # A dummy has every terminal on the well, so that LVS drops it.
         if {$d eq $g && $g eq $s} {
-            rect metal1 [expr {$first - 0.115}] [expr {$base - 0.39}] [expr {$last + 0.115}] [expr {$base + 0.3}]
+            rect metal1 [expr {$first - 0.115}] [expr {$low - 0.39}] [expr {$last + 0.115}] [expr {$low + 0.3}]
         } else {
             set at [expr {$y + 1.2 + [lsearch $gates $g] * $pitch}]
-            rect metal1 [expr {$center - 0.13}] [expr {$at - 0.16}] [expr {$center + 0.13}] [expr {$base - 0.19}]
+            rect metal1 [expr {$center - 0.13}] [expr {$at - 0.16}] [expr {$center + 0.13}] [expr {$low - 0.19}]
             via via1 $center $at
             reach metal2 $g $at $center
         }
 
-        # run each strip up to its track, the split device's strips clear of the top gate contact
+        # run each strip up to its track, a split device's strips clear of the top gate contact
         for {set i 0} {$i <= $nf} {incr i} {
             set n [expr {$i % 2 ? $d : $s}]
             set strip_x [expr {$first + $i * $step}]
             lassign [expr {$split ? [lindex {{-0.13 0.06} {-0.2 -0.05} {0.05 0.2}} $i] : {-0.13 0.13}}] left right
             set at [expr {$top + [lsearch $drains $n] * $pitch}]
-            rect metal1 [expr {$strip_x + $left}] [expr {$base + $w - 0.3}] [expr {$strip_x + $right}] [expr {$at + 0.16}]
+            rect metal1 [expr {$strip_x + $left}] [expr {$low + $w - 0.3}] [expr {$strip_x + $right}] [expr {$at + 0.16}]
             set strip_x [expr {$strip_x + ($left + $right) / 2.0}]
             via via1 $strip_x $at
             reach metal2 $n $at $strip_x
@@ -78,9 +80,8 @@ proc well_row {y devices well} {
     # ring the row with taps inside its deep n-well
     # Magic turns a p-tap that the deep n-well is painted over into an n-tap, so the well comes first.
     set ytop [expr {$top + [llength $drains] * $pitch + 0.3}]
-    set w [expr {$top - $clear - $base}]
     set right [expr {$x - $gap + 1.0}]
-    set middle [expr {$base + $w / 2.0}]
+    set middle [expr {$base + $height / 2.0}]
     set next [isolate -1.265 [expr {$y - 0.265}] [expr {$right + 0.265}] [expr {$ytop + 0.265}] [expr {$y + 0.3}]]
     set params [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
     dict set params plus_diff_type psd
@@ -138,11 +139,12 @@ proc switches {} {
     set y [row nfet $y [pattern IO $map] VSS]
 
     # draw the output and C_F gates and their well tie
+    # The summing nodes take the lowest drain tracks, away from the outputs', because their coupling adds to C_F.
     set map {
         A {XCFP SUMP CF_GATE OUTP 1 0.15 2} P {XOUTP OUTP OUT_GATE VREFCM 13.5 0.15 2} T {XOUTT OUT_WELL OUT_GATE VREFCM 0.42 0.15 1}
         N {XOUTN OUTN OUT_GATE VREFCM 13.5 0.15 2} B {XCFN SUMN CF_GATE OUTN 1 0.15 2}
     }
-    set y [well_row $y [pattern APTNB $map] OUT_WELL]
+    set y [well_row $y [pattern APTNB $map] OUT_WELL {SUMP VREFCM SUMN OUT_WELL OUTP OUTN}]
 
     # draw the bank and parking switches
     set map {K {XPKP BANKP BANK_INV VREFCM 2 0.15 1} P {XBKP SUMP BANK_BUF BANKP 2 0.15 1} N {XBKN SUMN BANK_BUF BANKN 2 0.15 1} L {XPKN BANKN BANK_INV VREFCM 2 0.15 1}}
@@ -168,15 +170,15 @@ proc switches {} {
     property FIXED_BBOX {}
 
     # wire the switch spines and ports
-    # The well, bank and gate lines come first, nearest the rows, and each summing node keeps
-    # its spine away from its output, because that coupling adds to C_F.
+    # The wells, summing nodes, bank plates and gate lines take the spines nearest the rows.
+    # VREFCM runs between the two summing nodes, and the outputs' spines stay apart from theirs.
     select top cell
     set right [magic::i2u [lindex [box values] 2]]
     select clear
     set order {}
     foreach net {
-        OUT_WELL IN_WELL BANKP BANKN SUMP SUMN OUT_GATE CF_GATE IN_GATE VX_GATE VX_DUMMY VX VB
-        OUTP OUTN VREFCM VCMI INP INN IBIAS IBIAS_REP PD_INV PD_BUF BANK_INV BANK_BUF
+        OUT_WELL IN_WELL BANKP SUMP VREFCM SUMN BANKN OUT_GATE CF_GATE IN_GATE VX_GATE VX_DUMMY VX VB
+        OUTP OUTN VCMI INP INN IBIAS IBIAS_REP PD_INV PD_BUF BANK_INV BANK_BUF
         OUT_OPEN IN_OPEN CF_OPEN RST_INV RSTX_INV RST RSTX PD BANK VBN VCN VBP VCP VSS VDD
     } {
         lappend order [list metal3 $net]
