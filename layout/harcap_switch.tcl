@@ -171,14 +171,15 @@ proc switches {} {
 
     # wire the switch spines and ports
     # The wells, summing nodes, bank plates and gate lines take the spines nearest the rows.
-    # VREFCM runs between the two summing nodes, and the outputs' spines stay apart from theirs.
+    # VREFCM runs between the two summing nodes, the outputs' spines stay apart from theirs,
+    # and VX has quiet neighbours (VB and VCMI), so that its gates' edges reach it only through their own row.
     select top cell
     set right [magic::i2u [lindex [box values] 2]]
     select clear
     set order {}
     foreach net {
-        OUT_WELL IN_WELL BANKP SUMP VREFCM SUMN BANKN OUT_GATE CF_GATE IN_GATE VX_GATE VX_DUMMY VX VB
-        OUTP OUTN VCMI INP INN IBIAS IBIAS_REP PD_INV PD_BUF BANK_INV BANK_BUF
+        OUT_WELL IN_WELL BANKP SUMP VREFCM SUMN BANKN OUT_GATE CF_GATE IN_GATE VX_GATE VX_DUMMY VB VX
+        VCMI OUTP OUTN INP INN IBIAS IBIAS_REP PD_INV PD_BUF BANK_INV BANK_BUF
         OUT_OPEN IN_OPEN CF_OPEN RST_INV RSTX_INV RST RSTX PD BANK VBN VCN VBP VCP VSS VDD
     } {
         lappend order [list metal3 $net]
