@@ -8,6 +8,7 @@ module harcap_seq (
     input  logic       RANGE,
     input  logic       CQ,
     output logic       PD,
+    output logic       BOOST,
     output logic       RST,
     output logic       RSTX,
     output logic       INJ,
@@ -22,7 +23,8 @@ module harcap_seq (
 );
 
     // Counts of cycles from the release of power-down
-    localparam int ResetCycles  = 16;
+    localparam int ResetCycles  = 7;
+    localparam int BoostCycles  = 3;
     localparam int InjectAt     = ResetCycles + 1;
     localparam int SettleCycles = 20;
     localparam int CompareAt    = InjectAt + SettleCycles;
@@ -40,8 +42,9 @@ module harcap_seq (
     localparam logic [7:0] Order    = {2'd1, 2'd3, 2'd2, 2'd0};
     localparam logic [3:0] Expected = 4'b1010;
 
-    // Dummy comparison within the reset, in tester mode only
-    localparam int PrimeAt = 2;
+    // Dummy comparison early in the reset, in tester mode only. It fires at PrimeAt + 2, three
+    // cycles before RSTX falls.
+    localparam int PrimeAt = 1;
 
     // A good part reads C_T alone below 0.95 V in range 1. This answer repeats the dummy's high
     // CQ, because every differential comparison of 0.5 V answers high; the next one answers low.
@@ -57,6 +60,7 @@ module harcap_seq (
     logic [5:0] count;
     logic [5:0] count_next;
     logic       tester;
+    logic       testing;
     logic       pass_run;
     logic       first_step_ends;
 
@@ -85,10 +89,14 @@ module harcap_seq (
 
     assign awake = en_sync[1];
 
+    // TM is taken at the edge where the count becomes 1, and the dummy comparison starts at that
+    // same edge, so the test is driven from the synchroniser there, ahead of the registered copy.
+    assign testing = !PD && count == '0 ? tm_sync[1] : tester;
+
     // stop the clock while asleep
     // The gate stays open until every register but the TM and RANGE synchronisers and BANK
     // holds its sleep value, so any state reached without RSTN returns to sleep while EN is low.
-    assign at_rest = PD && RST && RSTX && !READY && !INJ && !INJ2 && !CTRK && CSEL == 2'd0 && !CFIRE
+    assign at_rest = PD && !BOOST && RST && RSTX && !READY && !INJ && !INJ2 && !CTRK && CSEL == 2'd0 && !CFIRE
         && !DONE && !PASS && count == '0 && !tester && !pass_run;
 
     harcap_clock_gate clock_gate (
@@ -143,6 +151,7 @@ module harcap_seq (
     always_ff @(posedge gated_clk or negedge RSTN) begin
         if (!RSTN) begin
             PD       <= 1'b1;
+            BOOST    <= 1'b0;
             RST      <= 1'b1;
             RSTX     <= 1'b1;
             READY    <= 1'b0;
@@ -159,6 +168,7 @@ module harcap_seq (
             pass_run <= 1'b0;
         end else if (!awake) begin
             PD       <= 1'b1;
+            BOOST    <= 1'b0;
             RST      <= 1'b1;
             RSTX     <= 1'b1;
             READY    <= 1'b0;
@@ -174,6 +184,7 @@ module harcap_seq (
             pass_run <= 1'b0;
         end else begin
             PD     <= 1'b0;
+            BOOST  <= count_next < 6'(BoostCycles);
             RSTX   <= count_next < 6'(ResetCycles - 1);
             RST    <= count_next < 6'(ResetCycles);
             READY  <= count_next >= 6'(ResetCycles);
@@ -191,13 +202,13 @@ module harcap_seq (
                 BANK   <= range_sync[1];
             end
 
-            // Drive the test. The comparator fires once within the reset, so its latches are
+            // Drive the test. The comparator fires once early in the reset, so its latches are
             // defined before the first comparison.
-            if (tester) begin
+            if (testing) begin
                 INJ   <= count_next >= 6'(InjectAt);
                 INJ2  <= INJ2 || first_step_ends;
-                CTRK  <= tracks(count_next) || in_window(count_next, PrimeAt, PrimeAt + 1);
-                CFIRE <= fires(count_next) || count_next == 6'(PrimeAt + 3);
+                CTRK  <= tracks(count_next) || count_next == 6'(PrimeAt);
+                CFIRE <= fires(count_next) || count_next == 6'(PrimeAt + 2);
                 CSEL  <= count_next >= 6'(CompareAt) ? Order[{step(count_next), 1'b0} +: 2] : 2'd0;
             end
 

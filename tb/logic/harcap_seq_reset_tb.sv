@@ -11,7 +11,7 @@ module harcap_seq_reset_tb;
     logic       TM = 1'b0;
     logic       RANGE = 1'b0;
     logic       CQ = 1'bx;
-    logic       PD, RST, RSTX, INJ, INJ2, BANK, CTRK, CFIRE, READY, DONE, PASS;
+    logic       PD, BOOST, RST, RSTX, INJ, INJ2, BANK, CTRK, CFIRE, READY, DONE, PASS;
     logic [1:0] CSEL;
 
     harcap_seq dut (.*);
@@ -19,15 +19,15 @@ module harcap_seq_reset_tb;
     always #(Period / 2) CLK = !CLK;
 
     // every output bit, named
-    localparam int Bits = 13;
-    string names[Bits] = '{"PD", "RST", "RSTX", "READY", "BANK", "INJ", "INJ2", "CTRK", "CSEL[1]",
+    localparam int Bits = 14;
+    string names[Bits] = '{"PD", "BOOST", "RST", "RSTX", "READY", "BANK", "INJ", "INJ2", "CTRK", "CSEL[1]",
                            "CSEL[0]", "CFIRE", "DONE", "PASS"};
     logic [Bits-1:0] unknown = '0;
 
     // note each output that is x or z at this moment
     task automatic sample(input string where);
         logic [Bits-1:0] outputs;
-        outputs = {PD, RST, RSTX, READY, BANK, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS};
+        outputs = {PD, BOOST, RST, RSTX, READY, BANK, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS};
         for (int bit_index = 0; bit_index < Bits; bit_index++) begin
             if (outputs[Bits - 1 - bit_index] !== 1'b0 && outputs[Bits - 1 - bit_index] !== 1'b1) begin
                 if (!unknown[bit_index])

@@ -6,20 +6,24 @@ module harcap_seq_tb;
     localparam realtime Period = 50.0;
 
     // wake-up and tester-mode timing, in counts from the release of power-down
-    localparam int RstxFallAt = 15;
-    localparam int RstFallAt  = 16;
-    localparam int InjectAt   = 17;
+    localparam int BoostEndAt = 3;
+    localparam int PrimeFireAt = 3;
+    localparam int RstxFallAt = 6;
+    localparam int RstFallAt  = 7;
+    localparam int InjectAt   = 8;
     localparam int TrackEnd   = InjectAt + 22 - 1;
-    localparam int DoneAt     = 53;
+    localparam int CompareAt  = 28;
+    localparam int DoneAt     = 44;
 
-    // Range 1 fires once on C_T alone at count 40, then repeats the range-0 sequence from the
+    // Range 1 fires once on C_T alone at count 31, then repeats the range-0 sequence from the
     // injection, 24 counts later, with INJ2 high.
-    localparam int FirstStepFireAt = 40;
+    localparam int FirstStepFireAt = 31;
     localparam int RangeShift      = 24;
     localparam int DoneAtRange1    = DoneAt + RangeShift;
 
     // rising CLK edges from a rising EN to each event
     localparam int PdEdge    = 3;
+    localparam int BoostEdge = PdEdge + BoostEndAt;
     localparam int RstxEdge  = PdEdge + RstxFallAt;
     localparam int RstEdge   = PdEdge + RstFallAt;
     localparam int InjEdge   = PdEdge + InjectAt;
@@ -36,7 +40,7 @@ module harcap_seq_tb;
     logic       TM = 1'b0;
     logic       RANGE = 1'b0;
     logic       CQ;
-    logic       PD, RST, RSTX, INJ, INJ2, BANK, CTRK, CFIRE, READY, DONE, PASS;
+    logic       PD, BOOST, RST, RSTX, INJ, INJ2, BANK, CTRK, CFIRE, READY, DONE, PASS;
     logic [1:0] CSEL;
 
     harcap_seq dut (.*);
@@ -72,7 +76,7 @@ module harcap_seq_tb;
     // edges since the last change of EN, and the edges at which outputs moved
     int edges = 0;
     realtime en_time;
-    int pd_fall_edge, rstx_fall_edge, rst_fall_edge, ready_rise_edge, done_rise_edge;
+    int pd_fall_edge, boost_rise_edge, boost_fall_edge, rstx_fall_edge, rst_fall_edge, ready_rise_edge, done_rise_edge;
     realtime done_rise_time;
 
     always @(posedge CLK) edges++;
@@ -83,6 +87,8 @@ module harcap_seq_tb;
     end
 
     always @(negedge PD) pd_fall_edge = edges;
+    always @(posedge BOOST) boost_rise_edge = edges;
+    always @(negedge BOOST) boost_fall_edge = edges;
     always @(negedge RSTX) rstx_fall_edge = edges;
     always @(negedge RST) rst_fall_edge = edges;
     always @(posedge READY) ready_rise_edge = edges;
@@ -113,6 +119,11 @@ module harcap_seq_tb;
     always @(BANK) if (RSTN === 1'b1 && PD === 1'b0 && RST === 1'b0) bank_moves_released++;
     always @(posedge INJ2) if (BANK !== 1'b1) inj2_without_bank++;
 
+    // BOOST may be high only while PD is low and RSTX still high
+    int boost_out_of_place = 0;
+
+    always @(negedge CLK) if (RSTN === 1'b1 && BOOST !== 1'b0 && (PD !== 1'b0 || RSTX !== 1'b1)) boost_out_of_place++;
+
     // Predict every output from the wake-up and tester-mode timing, one CLK edge at a time.
     // The prediction reads CQ itself, so PASS is checked against the model's own answers.
     logic [1:0] en_seen = '0;
@@ -124,19 +135,19 @@ module harcap_seq_tb;
     logic       answers_right = 1'b0;
     logic [3:0] answers = 'x;
     logic       first_answer = 1'bx;
-    logic       expect_pd = 1'b1, expect_rst = 1'b1, expect_rstx = 1'b1, expect_ready = 1'b0;
+    logic       expect_pd = 1'b1, expect_boost = 1'b0, expect_rst = 1'b1, expect_rstx = 1'b1, expect_ready = 1'b0;
     logic       expect_inj = 1'b0, expect_inj2 = 1'b0, expect_bank = 1'b0;
     logic       expect_ctrk = 1'b0, expect_cfire = 1'b0;
     logic       expect_done = 1'b0, expect_pass = 1'b0;
     logic [1:0] expect_csel = 2'd0;
 
     function automatic logic firing(input int value);
-        return value == 5 || value == 40 || value == 44 || value == 48 || value == 52;
+        return value == PrimeFireAt || value == 31 || value == 35 || value == 39 || value == 43;
     endfunction
 
     function automatic logic tracking(input int value);
-        return (value >= 2 && value <= 3) || (value >= InjectAt && value <= TrackEnd)
-            || value == 41 || value == 42 || value == 45 || value == 46 || value == 49 || value == 50;
+        return value == 1 || (value >= InjectAt && value <= TrackEnd)
+            || value == 32 || value == 33 || value == 36 || value == 37 || value == 40 || value == 41;
     endfunction
 
     function automatic logic second_step(input int value);
@@ -152,6 +163,7 @@ module harcap_seq_tb;
         int now;
         now = phase(count);
         expect_pd    = count < 0;
+        expect_boost = count >= 0 && count < BoostEndAt;
         expect_rstx  = count < RstxFallAt;
         expect_rst   = count < RstFallAt;
         expect_ready = count >= RstFallAt;
@@ -160,7 +172,8 @@ module harcap_seq_tb;
         expect_inj2  = second_step(count);
         expect_ctrk  = tester && tracking(now);
         expect_cfire = tester && firing(now);
-        expect_csel  = !tester || now < 37 ? 2'd0 : Order[2 * ((now - 37) / 4 > 3 ? 3 : (now - 37) / 4) +: 2];
+        expect_csel  = !tester || now < CompareAt ? 2'd0
+            : Order[2 * ((now - CompareAt) / 4 > 3 ? 3 : (now - CompareAt) / 4) +: 2];
         expect_done  = tester && now == DoneAt;
         expect_pass  = expect_done && answers_right;
     endtask
@@ -212,9 +225,9 @@ module harcap_seq_tb;
             if (tester && bank && count == FirstStepFireAt) begin
                 first_answer = CQ;
                 answers_right = answers_right && CQ === 1'b1;
-            end else if (tester && phase(count) >= 40 && firing(phase(count))) begin
-                answers[(phase(count) - 40) / 4] = CQ;
-                answers_right = answers_right && CQ === GoodAnswers[(phase(count) - 40) / 4];
+            end else if (tester && phase(count) >= FirstStepFireAt && firing(phase(count))) begin
+                answers[(phase(count) - FirstStepFireAt) / 4] = CQ;
+                answers_right = answers_right && CQ === GoodAnswers[(phase(count) - FirstStepFireAt) / 4];
             end
             if (count == 0) begin
                 tester = tm_before;
@@ -234,7 +247,7 @@ module harcap_seq_tb;
 
     always @(negedge CLK) if (compare_on) begin
         logic same;
-        same = PD === expect_pd && RST === expect_rst && RSTX === expect_rstx
+        same = PD === expect_pd && BOOST === expect_boost && RST === expect_rst && RSTX === expect_rstx
             && READY === expect_ready && BANK === expect_bank && INJ === expect_inj
             && INJ2 === expect_inj2 && CTRK === expect_ctrk && CFIRE === expect_cfire
             && CSEL === expect_csel && DONE === expect_done && PASS === expect_pass;
@@ -243,9 +256,9 @@ module harcap_seq_tb;
             failures++;
             if (mismatches_shown < 10) begin
                 mismatches_shown++;
-                $display("FAIL at %0t ns: count %0d outputs %b%b%b%b%b%b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b%b%b%b%b%b",
-                    $realtime, count, PD, RST, RSTX, READY, BANK, INJ, INJ2, CTRK, CFIRE, CSEL, DONE, PASS,
-                    expect_pd, expect_rst, expect_rstx, expect_ready, expect_bank, expect_inj, expect_inj2,
+                $display("FAIL at %0t ns: count %0d outputs %b%b%b%b%b%b%b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b%b%b%b%b%b%b",
+                    $realtime, count, PD, BOOST, RST, RSTX, READY, BANK, INJ, INJ2, CTRK, CFIRE, CSEL, DONE, PASS,
+                    expect_pd, expect_boost, expect_rst, expect_rstx, expect_ready, expect_bank, expect_inj, expect_inj2,
                     expect_ctrk, expect_cfire, expect_csel, expect_done, expect_pass);
             end
         end
@@ -269,7 +282,7 @@ module harcap_seq_tb;
     endtask
 
     function automatic logic asleep_outputs();
-        return PD === 1'b1 && RST === 1'b1 && RSTX === 1'b1 && READY === 1'b0 && INJ === 1'b0
+        return PD === 1'b1 && BOOST === 1'b0 && RST === 1'b1 && RSTX === 1'b1 && READY === 1'b0 && INJ === 1'b0
             && INJ2 === 1'b0 && CTRK === 1'b0 && CSEL === 2'd0 && CFIRE === 1'b0 && DONE === 1'b0
             && PASS === 1'b0;
     endfunction
@@ -287,6 +300,14 @@ module harcap_seq_tb;
         check(gated_edges == 0, {name, ": gated clock stopped while asleep"});
     endtask
 
+    // the boost of the wake-up just run, which must end before RSTX falls
+    task automatic check_boost(input string name);
+        check(boost_rise_edge == PdEdge, $sformatf("%s: BOOST rose at edge %0d, expected %0d", name, boost_rise_edge, PdEdge));
+        check(boost_fall_edge == BoostEdge, $sformatf("%s: BOOST fell at edge %0d, expected %0d", name, boost_fall_edge, BoostEdge));
+        check(boost_fall_edge < rstx_fall_edge, $sformatf("%s: BOOST fell at edge %0d, not before RSTX at edge %0d",
+            name, boost_fall_edge, rstx_fall_edge));
+    endtask
+
     // one tester run in either range, checked for its timing, PASS and comparator firings
     task automatic run_test(input string name, input logic range_value, input logic expect_pass_bit);
         int firings_before, inj2_before, done_edge, firings_expected;
@@ -294,6 +315,8 @@ module harcap_seq_tb;
         firings_before = analog.firings;
         inj2_before = inj2_rises;
         done_rise_edge = -1;
+        boost_rise_edge = -1;
+        boost_fall_edge = -1;
         done_edge = range_value ? DoneEdgeRange1 : DoneEdge;
         done_after = (done_edge - 0.2) * Period;
         firings_expected = range_value ? 6 : 5;
@@ -303,6 +326,7 @@ module harcap_seq_tb;
         check(done_rise_time - en_time > done_after - 100.0 && done_rise_time - en_time < done_after + 100.0,
             $sformatf("%s: DONE %0.0f ns after EN, expected %0.0f ns", name, done_rise_time - en_time, done_after));
         check(DONE === 1'b1, {name, ": DONE high"});
+        check_boost(name);
         check(BANK === range_value, $sformatf("%s: BANK %b in range %b", name, BANK, range_value));
         check(inj2_rises - inj2_before == int'(range_value), $sformatf("%s: INJ2 rose %0d times", name, inj2_rises - inj2_before));
         check(PASS === expect_pass_bit, $sformatf("%s: PASS %b, expected %b", name, PASS, expect_pass_bit));
@@ -369,7 +393,7 @@ module harcap_seq_tb;
 
     // tests
     initial begin
-        logic [11:0] held;
+        logic [12:0] held;
         int start_inj_rises;
 
         $display("logic bench: reset");
@@ -427,11 +451,23 @@ module harcap_seq_tb;
         gated_edges = 0;
         wait_edges(10);
         check(gated_edges == 0, "upset of INJ2: gated clock stopped again");
+
+        // and so must BOOST
+        force dut.BOOST = 1'b1;
+        #1 release dut.BOOST;
+        wait_edges(2);
+        #1 check(asleep_outputs(), "upset of BOOST: asleep again within two edges");
+        gated_edges = 0;
+        wait_edges(10);
+        check(gated_edges == 0, "upset of BOOST: gated clock stopped again");
         compare_on = 1'b1;
         inj2_without_bank = 0;
+        boost_out_of_place = 0;
 
         $display("logic bench: wake-up");
         tester_activity = 1'b0;
+        boost_rise_edge = -1;
+        boost_fall_edge = -1;
         wake(1'b0);
         wait_edges(PdEdge - 1);
         #1 check(PD === 1'b1, "wake-up: PD still high at the second edge");
@@ -440,6 +476,7 @@ module harcap_seq_tb;
         check(rstx_fall_edge == RstxEdge, $sformatf("wake-up: RSTX fell at edge %0d, expected %0d", rstx_fall_edge, RstxEdge));
         check(rst_fall_edge == RstEdge, $sformatf("wake-up: RST fell at edge %0d, expected %0d", rst_fall_edge, RstEdge));
         check(ready_rise_edge == RstEdge, $sformatf("wake-up: READY rose at edge %0d, expected %0d", ready_rise_edge, RstEdge));
+        check_boost("wake-up");
         check(READY === 1'b1 && PD === 1'b0 && RST === 1'b0 && RSTX === 1'b0, "wake-up: READY held while EN is high");
         check(!tester_activity, "wake-up: no tester activity with TM low");
         check(analog.firings == 0, "wake-up: comparator never fired");
@@ -447,9 +484,12 @@ module harcap_seq_tb;
 
         $display("logic bench: wake-up in range 1");
         tester_activity = 1'b0;
+        boost_rise_edge = -1;
+        boost_fall_edge = -1;
         wake(1'b0, 1'b1);
         wait_edges(DoneEdgeRange1 + 10);
         check(BANK === 1'b1 && READY === 1'b1 && rst_fall_edge == RstEdge, "wake-up in range 1: bank on, READY on time");
+        check_boost("wake-up in range 1");
         check(!tester_activity, "wake-up in range 1: no tester activity with TM low");
         sleep_and_check("wake-up in range 1");
         check(BANK === 1'b1, "wake-up in range 1: BANK held asleep");
@@ -457,17 +497,43 @@ module harcap_seq_tb;
         $display("logic bench: EN dropped within the reset");
         start_inj_rises = inj_rises;
         wake(1'b1);
-        wait_edges(PdEdge + 8);
+        wait_edges(PdEdge + 4);
         check(RST === 1'b1 && PD === 1'b0 && BANK === 1'b0, "EN drop: inside the reset, bank taken off");
         sleep_and_check("EN drop");
         check(inj_rises == start_inj_rises, "EN drop: no injection");
         wait_edges(5);
         check(asleep_outputs(), "EN drop: stays asleep");
 
+        // The boost must be over a whole cycle before the front end leaves its reset
+        $display("logic bench: boost over before RSTX falls");
+        wake(1'b1);
+        wait_edges(PdEdge + RstxFallAt - 1);
+        #1 check(RSTX === 1'b1 && BOOST === 1'b0, "boost over: BOOST low in the last cycle before RSTX falls");
+        wait_edges(1);
+        #1 check(RSTX === 1'b0 && BOOST === 1'b0, "boost over: BOOST low as RSTX falls");
+        sleep_and_check("boost over");
+
+        $display("logic bench: RSTN within the boost");
+        wake(1'b1);
+        wait_edges(PdEdge + 1);
+        #10 check(BOOST === 1'b1, "RSTN in the boost: BOOST high");
+        RSTN = 1'b0;
+        #1 check(asleep_outputs() && BOOST === 1'b0, "RSTN in the boost: BOOST low at once");
+        wait_edges(3);
+        check(asleep_outputs(), "RSTN in the boost: outputs held in reset");
+        #10 RSTN = 1'b1;
+        edges = 0;
+        boost_rise_edge = -1;
+        boost_fall_edge = -1;
+        wait_edges(DoneEdge + 2);
+        check_boost("RSTN in the boost");
+        check(DONE === 1'b1 && PASS === 1'b1, "RSTN in the boost: test after release passed");
+        sleep_and_check("RSTN in the boost");
+
         $display("logic bench: tester-mode pass");
         run_test("pass", 1'b0, 1'b1);
         check(answers === GoodAnswers, $sformatf("pass: answers %b, expected %b", answers, GoodAnswers));
-        check(done_rise_time - en_time > 2700.0 && done_rise_time - en_time < 2900.0,
+        check(done_rise_time - en_time > 2240.0 && done_rise_time - en_time < 2440.0,
             $sformatf("pass: DONE %0.0f ns after EN", done_rise_time - en_time));
         wait_edges(40);
         check(DONE === 1'b1 && PASS === 1'b1 && READY === 1'b1, "pass: DONE and PASS held until EN falls");
@@ -485,7 +551,7 @@ module harcap_seq_tb;
         run_test("range 1 pass", 1'b1, 1'b1);
         check(first_answer === 1'b1 && answers === GoodAnswers,
             $sformatf("range 1 pass: first step %b, answers %b", first_answer, answers));
-        check(done_rise_time - en_time > 3900.0 && done_rise_time - en_time < 4100.0,
+        check(done_rise_time - en_time > 3440.0 && done_rise_time - en_time < 3640.0,
             $sformatf("range 1 pass: DONE %0.0f ns after EN", done_rise_time - en_time));
         wait_edges(40);
         check(DONE === 1'b1 && PASS === 1'b1 && BANK === 1'b1 && INJ2 === 1'b1, "range 1 pass: DONE, PASS, BANK and INJ2 held");
@@ -580,16 +646,16 @@ module harcap_seq_tb;
         wake(1'b1, 1'b1);
         wait_edges(PdEdge + 30);
         @(negedge CLK) clock_run = 1'b0;
-        held = {PD, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS};
+        held = {PD, BOOST, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS};
         repeat (10) begin
             #(Period * 2);
-            check({PD, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS} === held, "clock held: outputs hold");
+            check({PD, BOOST, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS} === held, "clock held: outputs hold");
         end
         check(CLK === 1'b0, "clock held: CLK low");
         clock_run = 1'b1;
         wait_edges(DoneEdgeRange1 - PdEdge - 30 + 2);
         check(done_rise_edge == DoneEdgeRange1, $sformatf("clock held: DONE at edge %0d, expected %0d", done_rise_edge, DoneEdgeRange1));
-        check(done_rise_time - en_time > 4900.0 && done_rise_time - en_time < 5100.0,
+        check(done_rise_time - en_time > 4440.0 && done_rise_time - en_time < 4640.0,
             $sformatf("clock held: DONE %0.0f ns after EN, 1 us later than usual", done_rise_time - en_time));
         check(DONE === 1'b1 && PASS === 1'b1, "clock held: test passed");
         sleep_and_check("clock held");
@@ -600,10 +666,10 @@ module harcap_seq_tb;
         wake(1'b1);
         wait_edges(PdEdge + 30);
         @(negedge CLK) clock_run = 1'b0;
-        held = {PD, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS};
+        held = {PD, BOOST, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS};
         #10 EN = 1'b0;
         #(Period * 20);
-        check({PD, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS} === held, "EN drop, clock held: outputs hold");
+        check({PD, BOOST, RST, RSTX, READY, INJ, INJ2, CTRK, CSEL, CFIRE, DONE, PASS} === held, "EN drop, clock held: outputs hold");
         clock_run = 1'b1;
         wait_edges(SleepEdge);
         #1 check(asleep_outputs(), "EN drop, clock held: asleep at the third edge once the clock runs");
@@ -626,6 +692,7 @@ module harcap_seq_tb;
         check(bank_moves_released == 0, $sformatf("BANK moved %0d times while released", bank_moves_released));
         check(analog.bank_moves_released == 0, $sformatf("the model saw BANK move %0d times while released", analog.bank_moves_released));
         check(inj2_without_bank == 0, $sformatf("INJ2 rose %0d times with BANK low", inj2_without_bank));
+        check(boost_out_of_place == 0, $sformatf("BOOST high in %0d cycles with PD high or RSTX low", boost_out_of_place));
 
         $display("logic bench: %0d checks", checks);
         $display("failures = %0d", failures);
