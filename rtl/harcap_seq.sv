@@ -23,7 +23,7 @@ module harcap_seq (
 );
 
     // Counts of cycles from the release of power-down
-    localparam int ResetCycles  = 7;
+    localparam int ResetCycles  = 8;
     localparam int BoostCycles  = 3;
     localparam int InjectAt     = ResetCycles + 1;
     localparam int SettleCycles = 20;
@@ -42,7 +42,7 @@ module harcap_seq (
     localparam logic [7:0] Order    = {2'd1, 2'd3, 2'd2, 2'd0};
     localparam logic [3:0] Expected = 4'b1010;
 
-    // Dummy comparison early in the reset, in tester mode only. It fires at PrimeAt + 2, three
+    // Dummy comparison early in the reset, in tester mode only. It fires at PrimeAt + 2, four
     // cycles before RSTX falls.
     localparam int PrimeAt = 1;
 

@@ -8,16 +8,16 @@ module harcap_seq_tb;
     // wake-up and tester-mode timing, in counts from the release of power-down
     localparam int BoostEndAt = 3;
     localparam int PrimeFireAt = 3;
-    localparam int RstxFallAt = 6;
-    localparam int RstFallAt  = 7;
-    localparam int InjectAt   = 8;
+    localparam int RstxFallAt = 7;
+    localparam int RstFallAt  = 8;
+    localparam int InjectAt   = 9;
     localparam int TrackEnd   = InjectAt + 22 - 1;
-    localparam int CompareAt  = 28;
-    localparam int DoneAt     = 44;
+    localparam int CompareAt  = 29;
+    localparam int DoneAt     = 45;
 
-    // Range 1 fires once on C_T alone at count 31, then repeats the range-0 sequence from the
+    // Range 1 fires once on C_T alone at count 32, then repeats the range-0 sequence from the
     // injection, 24 counts later, with INJ2 high.
-    localparam int FirstStepFireAt = 31;
+    localparam int FirstStepFireAt = 32;
     localparam int RangeShift      = 24;
     localparam int DoneAtRange1    = DoneAt + RangeShift;
 
@@ -142,12 +142,12 @@ module harcap_seq_tb;
     logic [1:0] expect_csel = 2'd0;
 
     function automatic logic firing(input int value);
-        return value == PrimeFireAt || value == 31 || value == 35 || value == 39 || value == 43;
+        return value == PrimeFireAt || value == 32 || value == 36 || value == 40 || value == 44;
     endfunction
 
     function automatic logic tracking(input int value);
         return value == 1 || (value >= InjectAt && value <= TrackEnd)
-            || value == 32 || value == 33 || value == 36 || value == 37 || value == 40 || value == 41;
+            || value == 33 || value == 34 || value == 37 || value == 38 || value == 41 || value == 42;
     endfunction
 
     function automatic logic second_step(input int value);
@@ -533,7 +533,7 @@ module harcap_seq_tb;
         $display("logic bench: tester-mode pass");
         run_test("pass", 1'b0, 1'b1);
         check(answers === GoodAnswers, $sformatf("pass: answers %b, expected %b", answers, GoodAnswers));
-        check(done_rise_time - en_time > 2240.0 && done_rise_time - en_time < 2440.0,
+        check(done_rise_time - en_time > 2290.0 && done_rise_time - en_time < 2490.0,
             $sformatf("pass: DONE %0.0f ns after EN", done_rise_time - en_time));
         wait_edges(40);
         check(DONE === 1'b1 && PASS === 1'b1 && READY === 1'b1, "pass: DONE and PASS held until EN falls");
@@ -551,7 +551,7 @@ module harcap_seq_tb;
         run_test("range 1 pass", 1'b1, 1'b1);
         check(first_answer === 1'b1 && answers === GoodAnswers,
             $sformatf("range 1 pass: first step %b, answers %b", first_answer, answers));
-        check(done_rise_time - en_time > 3440.0 && done_rise_time - en_time < 3640.0,
+        check(done_rise_time - en_time > 3490.0 && done_rise_time - en_time < 3690.0,
             $sformatf("range 1 pass: DONE %0.0f ns after EN", done_rise_time - en_time));
         wait_edges(40);
         check(DONE === 1'b1 && PASS === 1'b1 && BANK === 1'b1 && INJ2 === 1'b1, "range 1 pass: DONE, PASS, BANK and INJ2 held");
@@ -655,7 +655,7 @@ module harcap_seq_tb;
         clock_run = 1'b1;
         wait_edges(DoneEdgeRange1 - PdEdge - 30 + 2);
         check(done_rise_edge == DoneEdgeRange1, $sformatf("clock held: DONE at edge %0d, expected %0d", done_rise_edge, DoneEdgeRange1));
-        check(done_rise_time - en_time > 4440.0 && done_rise_time - en_time < 4640.0,
+        check(done_rise_time - en_time > 4490.0 && done_rise_time - en_time < 4690.0,
             $sformatf("clock held: DONE %0.0f ns after EN, 1 us later than usual", done_rise_time - en_time));
         check(DONE === 1'b1 && PASS === 1'b1, "clock held: test passed");
         sleep_and_check("clock held");
