@@ -16,229 +16,381 @@ proc copies {count name d g s w l} {
     return $devices
 }
 
-# The logic column is drawn this far above the cell and moved beside the channel once the
-# channel's width is known.
+# The right-hand column is drawn this far above the cell, then flipped and moved beside the
+# channel once the channel's width is known.
 set far 2000.0
 
-# draw a row of the logic column
-proc aside {kind y devices rail} {
+# draw a row of the right-hand column
+proc aside {kind y devices rail {well ""}} {
     global far
-    return [expr {[row $kind [expr {$y + $far}] $devices $rail] - $far}]
+    return [expr {[row $kind [expr {$y + $far}] $devices $rail $well] - $far}]
 }
 
-# run the tracks into spines packed in columns, place the logic column right of them and label the ports
-# A net with one track and no port is joined along that track alone. Other nets share a
-# column wherever their spans keep apart, and a net with top-plate tracks has its metal4
-# spine over its metal3 one. The logic column's tracks cross the channel on metal4, so they
-# never meet the analog column's metal2 tracks.
-proc channel {x first ports} {
+# draw a row centred on the vertical line at axis, and widen halfwidth to its half width
+proc centred {kind y devices rail axis} {
+    global tracks halfwidth
+    set lift 1000.0
+    set before [dict keys $tracks]
+    set next [row $kind [expr {$y + $lift}] $devices $rail]
+
+    # An expanded device would be selected as its paint alone, and left behind by the move.
+    box values -50um [format %.3fum [expr {$y + $lift - 10.0}]] 300um [format %.3fum $next]
+    unexpand
+    select area
+    lassign [lmap value [select bbox] {magic::i2u $value}] x1 y1 x2 y2
+    set shift [expr {$axis - ($x1 + $x2) / 2.0}]
+    move e [format %.3fum $shift]
+    move s [format %.3fum $lift]
+    select clear
+    set halfwidth [expr {max($halfwidth, ($x2 - $x1) / 2.0)}]
+
+    dict for {key xs} $tracks {
+        if {$key in $before} continue
+        dict unset tracks $key
+        lassign $key layer net height
+        dict set tracks [list $layer $net [expr {$height - $lift}]] [lmap at $xs {expr {$at + $shift}}]
+    }
+    return [expr {$next - $lift}]
+}
+
+# run the tracks into spines, place the right-hand column beside them and label the ports
+# A net with one track and no port is joined along that track alone. Within region, a local
+# net's tracks run to its own spines beside the rows, each to the spines on the sides of its
+# devices. A strap on metal4 joins a net's two sides, or a track of the net outside the region
+# ties its spines where it passes them.
+# In the channel a fixed net takes its column and the other nets share columns wherever their
+# spans keep apart. Top-plate tracks drop to metal2 before the channel. The right-hand
+# column's tracks cross the channel on metal4, so they never meet the left-hand column's
+# metal2 tracks.
+proc channel {x ports local straps region axis fixed} {
     global tracks far
+    lassign $region low high
     set lower [dict create]
     set upper [dict create]
+    set inner [dict create]
+    set count [dict create]
     dict for {key xs} $tracks {
         lassign $key layer net y
+        dict incr count $net
         if {$layer eq "metal5"} {
             dict lappend upper $net $y
+        } elseif {[dict exists $local $net] && $y > $low && $y < $high} {
+            dict lappend inner $net $y
         } else {
             dict lappend lower $net $y
         }
     }
 
-    # join the nets that stay on one track
-    set shift [dict create]
-    dict for {net ys} $lower {
-        if {[llength $ys] == 1 && ![dict exists $upper $net] && $net ni $ports} {
-            dict set shift $net 1
-        }
-    }
-
-    # take the listed nets first, then the others from the bottom up
+    # sort the nets: on one track, fixed and packed from the bottom up
+    set single {}
     set rest {}
     dict for {net ys} $lower {
-        if {$net ni $first && ![dict exists $shift $net]} {
+        if {[dict get $count $net] == 1 && $net ni $ports} {
+            lappend single $net
+        } elseif {![dict exists $fixed $net]} {
             lappend rest [list $net [tcl::mathfunc::min {*}[lmap y $ys {expr {$y > $far / 2 ? $y - $far : $y}}]]]
         }
     }
-    set nets $first
+    foreach net $single {dict unset lower $net}
+    set nets [dict keys $fixed]
     foreach item [lsort -real -index 1 $rest] {lappend nets [lindex $item 0]}
 
     # place each net in the first column free over its span
-    # A metal4 spine keeps the next column clear, and no logic track may cross it.
     set placed {}
-    set crossings {}
     set columns 0
     foreach net $nets {
-        set ys {}
-        set across {}
-        foreach y [dict get $lower $net] {
-            if {$y > $far / 2} {
-                lappend ys [expr {$y - $far}]
-                lappend across [expr {$y - $far}]
-            } else {
-                lappend ys $y
-            }
-        }
-        set high {}
-        if {[dict exists $upper $net]} {
-            set high [dict get $upper $net]
-            set join [expr {[tcl::mathfunc::min {*}$high] - 1.6}]
-            lappend ys $join
-            set lo4 [expr {$join - 0.4}]
-            set hi4 [expr {[tcl::mathfunc::max {*}$high] + 0.8}]
-        }
+        set ys [lmap y [dict get $lower $net] {expr {$y > $far / 2 ? $y - $far : $y}}]
+        if {[dict exists $upper $net]} {lappend ys {*}[dict get $upper $net]}
         set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
         set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
-        for {set column 0} {1} {incr column} {
+        set column [expr {[dict exists $fixed $net] ? [dict get $fixed $net] : 0}]
+        for {} {1} {incr column} {
             set free 1
             foreach item $placed {
-                lassign $item other layer bottom top
-                if {$layer eq "metal3" && $other == $column && $bottom < $hi + 0.6 && $top > $lo - 0.6} {set free 0}
-                if {$layer eq "metal4"} {
-                    if {$high ne "" && abs($other - $column) <= 1 && $bottom < $hi4 + 0.6 && $top > $lo4 - 0.6} {set free 0}
-                    foreach y $across {
-                        if {$column <= $other + 1 && $bottom < $y + 0.8 && $top > $y - 0.8} {set free 0}
-                    }
-                }
-            }
-            if {$high ne ""} {
-                foreach item $crossings {
-                    lassign $item other y
-                    if {$other <= $column + 1 && $lo4 < $y + 0.8 && $hi4 > $y - 0.8} {set free 0}
-                }
+                lassign $item other bottom top
+                if {$other == $column && $bottom < $hi + 0.6 && $top > $lo - 0.6} {set free 0}
             }
             if {$free} break
+            if {[dict exists $fixed $net]} {error "column [dict get $fixed $net] of $net is taken"}
         }
-        lappend placed [list $column metal3 $lo $hi]
-        if {$high ne ""} {lappend placed [list $column metal4 $lo4 $hi4]}
-        foreach y $across {lappend crossings [list $column $y]}
-        dict set spine $net [list $column $lo $hi $high]
+        lappend placed [list $column $lo $hi]
+        dict set spine $net [list [expr {$x + 0.3 + $column * 1.2}] $lo $hi]
         set columns [expr {max($columns, $column + 1)}]
     }
 
-    # move the logic column beside the channel
-    # An expanded device would be selected as its paint alone, and left behind by the move.
+    # flip the right-hand column and move it beside the channel
     set right [expr {$x + $columns * 1.2 + 3.0}]
     set jump [expr {$right - 2.5}]
-    box values -20um [format %.3fum [expr {$far - 50.0}]] 500um [format %.3fum [expr {$far + 1000.0}]]
+    box values -20um [format %.3fum [expr {$far - 50.0}]] 600um [format %.3fum [expr {$far + 1000.0}]]
     unexpand
     select area
-    move e [format %.3fum $right]
+    lassign [lmap value [select bbox] {magic::i2u $value}] x1 y1 x2 y2
+    sideways
+    move e [format %.3fum [expr {$right - $x1}]]
     move s [format %.3fum $far]
     select clear
 
     # draw the nets that stay on one track
-    dict for {net flag} $shift {
-        set y [dict get $lower $net]
-        set xs [dict get $tracks [list metal2 $net $y]]
+    foreach net $single {
+        set key [lindex [dict keys $tracks [list * $net *]] 0]
+        set y [lindex $key 2]
+        set xs [dict get $tracks $key]
         if {$y > $far / 2} {
             set y [expr {$y - $far}]
-            set xs [lmap at $xs {expr {$at + $right}}]
+            set xs [lmap at $xs {expr {$x2 + $right - $at}}]
         }
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
     }
 
     # run the tracks in and draw the spines
+    # Within the region a track reaches across the west spines as well as the east ones it
+    # passes on its way to the channel, so that both sides' spines see the same crossings.
+    set drop [expr {$x - 1.5}]
+    set outer [expr {[tcl::mathfunc::min {*}[concat {*}[dict values $local]]] - 0.6}]
+    set ends [dict create]
     dict for {net place} $spine {
-        lassign $place column lo hi high
-        set spine_x [expr {$x + 0.3 + $column * 1.2}]
+        lassign $place spine_x lo hi
         foreach y [dict get $lower $net] {
             set xs [dict get $tracks [list metal2 $net $y]]
             if {$y > $far / 2} {
                 set y [expr {$y - $far}]
-                set xs [lmap at $xs {expr {$at + $right}}]
+                set xs [lmap at $xs {expr {$x2 + $right - $at}}]
                 rect metal2 [expr {$jump - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
                 via via2 $jump $y
                 via via3 $jump $y
                 rect metal3 [expr {$jump - 0.3}] [expr {$y - 0.22}] [expr {$jump + 0.3}] [expr {$y + 0.22}]
                 rect metal4 [expr {$spine_x - 0.3}] [expr {$y - 0.22}] [expr {$jump + 0.3}] [expr {$y + 0.22}]
                 via via3 $spine_x $y
-            } else {
-                rect metal2 [expr {[tcl::mathfunc::min $spine_x {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max $spine_x {*}$xs] + 0.3}] [expr {$y + 0.2}]
+                continue
+            }
+            set west [tcl::mathfunc::min $spine_x {*}$xs]
+            if {$y > $low && $y < $high} {set west [expr {min($west, $outer)}]}
+            rect metal2 [expr {$west - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max $spine_x {*}$xs] + 0.3}] [expr {$y + 0.2}]
+            via via2 $spine_x $y
+
+            # tie the local spines that the track passes
+            if {[dict exists $local $net]} {
+                foreach at [dict get $local $net] {
+                    if {$at > $west && $at < $spine_x} {
+                        via via2 $at $y
+                        dict lappend ends $net $at $y
+                    }
+                }
+            }
+        }
+        if {[dict exists $upper $net]} {
+            foreach y [dict get $upper $net] {
+                set xs [dict get $tracks [list metal5 $net $y]]
+                rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {$y - 0.8}] [expr {$drop + 1.0}] [expr {$y + 0.8}]
+                via via4 $drop $y
+                via via3 $drop $y
+                via via2 $drop $y
+                rect metal3 [expr {$drop - 0.3}] [expr {$y - 0.22}] [expr {$drop + 0.3}] [expr {$y + 0.22}]
+                rect metal2 [expr {$drop - 0.3}] [expr {$y - 0.2}] [expr {$spine_x + 0.3}] [expr {$y + 0.2}]
                 via via2 $spine_x $y
             }
         }
         rect metal3 [expr {$spine_x - 0.3}] $lo [expr {$spine_x + 0.3}] $hi
-        if {$high ne ""} {
-            set join [expr {[tcl::mathfunc::min {*}$high] - 1.6}]
-            foreach y $high {
-                set xs [dict get $tracks [list metal5 $net $y]]
-                rect metal5 [expr {[tcl::mathfunc::min $spine_x {*}$xs] - 1.0}] [expr {$y - 0.8}] [expr {[tcl::mathfunc::max $spine_x {*}$xs] + 1.0}] [expr {$y + 0.8}]
-                via via4 $spine_x $y
-            }
-            rect metal4 [expr {$spine_x - 0.8}] [expr {$join - 0.4}] [expr {$spine_x + 0.8}] [expr {[tcl::mathfunc::max {*}$high] + 0.8}]
-            via via3 $spine_x $join
-        }
         if {$net in $ports} {
             box values [format %.3fum [expr {$spine_x - 0.3}]] [format %.3fum [expr {$hi - 0.8}]] [format %.3fum [expr {$spine_x + 0.3}]] [format %.3fum $hi]
             label $net c metal3
             port make
         }
     }
+
+    # run the local tracks to the spines on the sides of their devices
+    dict for {net ys} $inner {
+        set sides [dict get $local $net]
+        set west [lmap at $sides {expr {$at < $axis ? $at : [continue]}}]
+        set east [lmap at $sides {expr {$at > $axis ? $at : [continue]}}]
+        foreach y $ys {
+            set xs [dict get $tracks [list metal2 $net $y]]
+            set reached {}
+            if {[tcl::mathfunc::min {*}$xs] < $axis} {lappend reached {*}[expr {$west ne "" ? $west : $east}]}
+            if {[tcl::mathfunc::max {*}$xs] > $axis} {lappend reached {*}[expr {$east ne "" ? $east : $west}]}
+            set reached [lsort -unique -real $reached]
+            rect metal2 [expr {[tcl::mathfunc::min {*}$xs {*}$reached] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs {*}$reached] + 0.3}] [expr {$y + 0.2}]
+            foreach at $reached {
+                via via2 $at $y
+                dict lappend ends $net $at $y
+            }
+        }
+    }
+    # join each net's two sides on metal4
+    dict for {net y} $straps {
+        set sides [dict get $local $net]
+        set west [tcl::mathfunc::min {*}$sides]
+        set east [tcl::mathfunc::max {*}$sides]
+        rect metal4 [expr {$west - 0.3}] [expr {$y - 0.22}] [expr {$east + 0.3}] [expr {$y + 0.22}]
+        foreach at [list $west $east] {
+            via via3 $at $y
+            dict lappend ends $net $at $y
+        }
+    }
+    dict for {net spines} $ends {
+        set heights [dict create]
+        foreach {at y} $spines {dict lappend heights $at $y}
+        dict for {at ys} $heights {
+            rect metal3 [expr {$at - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {$at + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+        }
+    }
+}
+
+# draw a row in two halves, the east half the mirror image of the west one about the vertical
+# line at axis, and widen halfwidth to the wider half
+# Both halves lie at one height, so a net that both halves hold keeps one track across them.
+proc twin {kind y west east rail axis} {
+    global tracks halfwidth
+    set top $y
+    foreach devices [list $west $east] lift {1000.0 1500.0} flip {0 1} {
+        set before [dict keys $tracks]
+        set next [row $kind [expr {$y + $lift}] $devices $rail]
+
+        # An expanded device would be selected as its paint alone, and left behind by the move.
+        box values -50um [format %.3fum [expr {$y + $lift - 10.0}]] 300um [format %.3fum $next]
+        unexpand
+        select area
+        lassign [lmap value [select bbox] {magic::i2u $value}] x1 y1 x2 y2
+        if {$flip} {
+            sideways
+            set shift [expr {$axis + 0.7 - $x1}]
+        } else {
+            set shift [expr {$axis - 0.7 - $x2}]
+        }
+        move e [format %.3fum $shift]
+        move s [format %.3fum $lift]
+        select clear
+        set halfwidth [expr {max($halfwidth, $x2 - $x1 + 0.7)}]
+
+        dict for {key xs} $tracks {
+            if {$key in $before} continue
+            dict unset tracks $key
+            lassign $key layer net height
+            set height [expr {$height - $lift}]
+            foreach other [dict keys $tracks [list $layer $net *]] {
+                if {abs([lindex $other 2] - $height) < 1e-6} {set height [lindex $other 2]}
+            }
+            foreach at $xs {
+                dict lappend tracks [list $layer $net $height] [expr {$flip ? $x1 + $x2 - $at + $shift : $at + $shift}]
+            }
+        }
+        set top [expr {max($top, $next - $lift)}]
+    }
+    return $top
 }
 
 # draw harcap_comp
 proc comparator {} {
-    global out tracks serial far
+    global out tracks serial far halfwidth
     load harcap_comp
     set tracks [dict create]
     set serial [dict create]
 
-    # draw the switch network, the N side below the P side as its mirror image
+    # draw the switch network, the P side left of the channel and the N side as its mirror image
     # Each isolated well holds its switch split about the switch that ties the well to its source.
     set y 0
-    foreach {well switch gate source} {WELLCNH XSCNH ETCNH THCH WELLCNL XSCNL ETCNL THCL} {
-        lassign [copies 2 $switch PLATEN $gate $source 3 0.15] left right
-        set y [row nfet $y [list $left [list [string map {WELL XW} $well]ON $well $gate $source 0.5 0.15 1] $right] VSS $well]
-    }
-    set y [row nfet $y {{XSONN PLATEN TRKD OUTN 2 0.15 1} {XWONON WELLON TRKD OUTN 0.5 0.15 1}} VSS WELLON]
-    set y [row nfet $y {
+    set left [row pfet $y [concat \
+        [copies 4 XSOPP PLATEP EPOUTB OUTP 3 0.15] [copies 4 XSTLP PLATEP ETHDLB THDLP 3 0.15] \
+        [copies 4 XSTHP PLATEP ETHDHB THDHP 3 0.15]] VDD]
+    set right [aside pfet $y [copies 4 XSONP PLATEN TRKDB OUTN 3 0.15] VDD]
+    set y [expr {max($left, $right) + 1.0}]
+    set left [row nfet $y {
+        {XWOPOFF WELLOP EPOUTB VSS 0.5 0.15 1} {XWCPLOFF WELLCPL ETCPLB VSS 0.5 0.15 1} {XWCPHOFF WELLCPH ETCPHB VSS 0.5 0.15 1}
+    } VSS]
+    set right [aside nfet $y {
         {XSTHN PLATEN ETHDH THDHN 2 0.15 1} {XSTLN PLATEN ETHDL THDLN 2 0.15 1} {XWONOFF WELLON TRKDB VSS 0.5 0.15 1}
         {XWCNLOFF WELLCNL ETCNLB VSS 0.5 0.15 1} {XWCNHOFF WELLCNH ETCNHB VSS 0.5 0.15 1}
     } VSS]
-    set y [row pfet [expr {$y + 1.0}] [copies 4 XSONP PLATEN TRKDB OUTN 3 0.15] VDD]
-    set y [row pfet $y [concat \
-        [copies 4 XSOPP PLATEP EPOUTB OUTP 3 0.15] [copies 4 XSTLP PLATEP ETHDLB THDLP 3 0.15] \
-        [copies 4 XSTHP PLATEP ETHDHB THDHP 3 0.15]] VDD]
-    set y [row nfet [expr {$y + 1.0}] {
-        {XWOPOFF WELLOP EPOUTB VSS 0.5 0.15 1} {XWCPLOFF WELLCPL ETCPLB VSS 0.5 0.15 1} {XWCPHOFF WELLCPH ETCPHB VSS 0.5 0.15 1}
-    } VSS]
-    set y [row nfet $y {{XSOPN PLATEP EPOUT OUTP 2 0.15 1} {XWOPON WELLOP EPOUT OUTP 0.5 0.15 1}} VSS WELLOP]
-    foreach {well switch gate source} {WELLCPL XSCPL ETCPL THCL WELLCPH XSCPH ETCPH THCH} {
-        lassign [copies 2 $switch PLATEP $gate $source 3 0.15] left right
-        set y [row nfet $y [list $left [list [string map {WELL XW} $well]ON $well $gate $source 0.5 0.15 1] $right] VSS $well]
+    set y [expr {max($left, $right)}]
+    set left [row nfet $y {{XSOPN PLATEP EPOUT OUTP 2 0.15 1} {XWOPON WELLOP EPOUT OUTP 0.5 0.15 1}} VSS WELLOP]
+    set right [aside nfet $y {{XSONN PLATEN TRKD OUTN 2 0.15 1} {XWONON WELLON TRKD OUTN 0.5 0.15 1}} VSS WELLON]
+    set y [expr {max($left, $right)}]
+    foreach {side well switch gate source} {
+        P WELLCPL XSCPL ETCPL THCL N WELLCNL XSCNL ETCNL THCL
+        P WELLCPH XSCPH ETCPH THCH N WELLCNH XSCNH ETCNH THCH
+    } {
+        lassign [copies 2 $switch PLATE$side $gate $source 3 0.15] first second
+        set devices [list $first [list [string map {WELL XW} $well]ON $well $gate $source 0.5 0.15 1] $second]
+        if {$side eq "P"} {
+            set left [row nfet $y $devices VSS $well]
+        } else {
+            set y [expr {max($left, [aside nfet $y $devices VSS $well])}]
+        }
     }
+    set switches $y
 
-    # draw the input capacitors as matched units, ringed by dummies
-    set rows {DDD DND DPD DDD}
+    # draw the input capacitors as matched units in one row, ringed by dummies
+    # Each gate's top-plate track lies above both plate tracks, so that in the channel a gate's
+    # spine starts above the height where the plate spine beside it ends.
+    set rows {DDDD DPND DDDD}
     set map {P {XCP GATEP PLATEP} N {XCN GATEN PLATEN} D {XDCAP VSS VSS}}
-    set width [caps 0 [expr {$y + 1.0}] $rows $map {GATEP 0 GATEN 0} {PLATEP -2.0 PLATEN -2.0 VSS 3.75}]
+    set width [caps 0 [expr {$y + 1.0}] $rows $map {GATEP 0.5 GATEN 4.0} {PLATEP -3.0 PLATEN -4.0 VSS -5.0}]
     set y [expr {$y + 1.0 + [llength $rows] * 13.6 + 1.0}]
 
-    # draw the gate bias switches in their well, then the well's pull-down and the tail
-    # The dummies at the well's ends are 1.5 um wide, so that the n-well ring's VDD tie,
-    # which sits a pitch above the middle of the widest device, clears the first source track.
+    # draw the gate bias switches in their well
+    # The source track lies between the gate tracks and the well's track between them too, so the
+    # well's step at the end of tracking reaches both gates alike. The dummy is 1.5 um wide, so
+    # that the n-well ring's VDD tie, a pitch above the middle of the widest device, clears the
+    # first source track.
     set y [row nfet $y {
-        {XDSG1 WELLG WELLG WELLG 1.5 0.15 1} {XSGP GATEP TRK VREFCM 1 0.15 1} {XWGON WELLG TRK VREFCM 0.5 0.15 1}
-        {XSGN GATEN TRK VREFCM 1 0.15 1} {XDSG2 WELLG WELLG WELLG 1.5 0.15 1}
+        {XSGP GATEP TRK VREFCM 1 0.15 1} {XWGON WELLG TRK VREFCM 0.5 0.15 1} {XSGN GATEN TRK VREFCM 1 0.15 1}
+        {XDSG WELLG WELLG WELLG 1.5 0.15 1}
     } VSS WELLG]
-    set y [row nfet $y [list {XWGOFF WELLG TRKB VSS 0.5 0.15 1} {*}[copies 4 XTAIL TAIL FIRE VSS 2 0.15]] VSS]
 
-    # draw the StrongARM in common centroid, dummies at the row ends
-    set map {D {XDIN VSS VSS VSS 4 1 1} A {XINP DRAINP GATEP TAIL 4 1 1} B {XINN DRAINN GATEN TAIL 4 1 1}}
-    set y [row nfet $y [pattern DABBAD $map] VSS]
+    # draw the StrongARM and its buffers about one axis, the fire buffers and tail centred on it
+    # Each matched row is a P half and its N twin mirrored about the axis, and the second row of a
+    # group swaps the halves, so that each group is a common centroid. The inner nets run to
+    # spines beside the rows, the east ones in the mirror order of the west ones.
+    set axis 28.0
+    set halfwidth 0
+    set low $y
     set map {D {XDCMP VSS VSS VSS 3 1 1} A {XCMPP FIREC GATEP FIREC 3 1 1} B {XCMPN FIREC GATEN FIREC 3 1 1}}
-    set y [row nfet $y [pattern DABBAD $map] VSS]
+    set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
+    set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
+    lassign [copies 2 XBCMP1 FIREC FIREB VSS 1 0.15] west east
+    set y [centred nfet $y [list $west {XBFIRE1 FIREB CFIRE VSS 1 0.15 1} {XBFIRE3 FIRE FIREB VSS 2 0.15 1} $east] VSS $axis]
+    set drivers [copies 4 XBCMP2 FIREC FIREB VDD 2 0.25]
+    set y [centred pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] \
+        {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} [lrange $drivers 2 3]] VDD $axis]
+    set y [centred nfet [expr {$y + 1.0}] [concat [copies 2 XTAIL TAIL FIRE VSS 2 0.15] {{XWGOFF WELLG TRKB VSS 0.5 0.15 1}} \
+        [lrange [copies 4 XTAIL TAIL FIRE VSS 2 0.15] 2 3]] VSS $axis]
+    set map {D {XDIN VSS VSS VSS 4 1 1} A {XINP DRAINP GATEP TAIL 4 1 1} B {XINN DRAINN GATEN TAIL 4 1 1}}
+    set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
+    set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
+    set straps {}
+    foreach net {LATCHP DRAINP DRAINN LATCHN} index {0 1 2 3} {dict set straps $net [expr {$y + 2.0 + $index * 0.9}]}
     set map {D {XDLN VSS VSS VSS 1 0.5 1} A {XLNP LATCHP LATCHN DRAINP 1 0.5 1} B {XLNN LATCHN LATCHP DRAINN 1 0.5 1}}
-    set y [row nfet $y [pattern DABBAD $map] VSS]
+    set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
+    set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
     set map {D {XDLP VDD VDD VDD 1 0.5 1} A {XLPP LATCHP LATCHN VDD 1 0.5 1} B {XLPN LATCHN LATCHP VDD 1 0.5 1}}
-    set y [row pfet [expr {$y + 1.0}] [pattern DABBAD $map] VDD]
-    set y [row pfet $y {
-        {XPRLP LATCHP FIRE VDD 1 0.15 1} {XPRDP DRAINP FIRE VDD 1 0.15 1}
-        {XPRDN DRAINN FIRE VDD 1 0.15 1} {XPRLN LATCHN FIRE VDD 1 0.15 1}
-    } VDD]
+    set y [twin pfet [expr {$y + 1.0}] [pattern DA $map] [pattern DB $map] VDD $axis]
+    set y [twin pfet $y [pattern DB $map] [pattern DA $map] VDD $axis]
+    set y [twin pfet $y {{XPRLP LATCHP FIRE VDD 1 0.15 1} {XPRDP DRAINP FIRE VDD 1 0.15 1}} \
+        {{XPRLN LATCHN FIRE VDD 1 0.15 1} {XPRDN DRAINN FIRE VDD 1 0.15 1}} VDD $axis]
 
-    # draw the threshold enables, a three-input NAND and an inverter each, beside the switches
-    set y 0
+    # draw the latch buffers and the SR latch, the P side west
+    set y [twin nfet [expr {$y + 1.0}] {{XSBP1 SETP LATCHP VSS 0.5 0.15 1}} {{XSBN1 SETN LATCHN VSS 0.5 0.15 1}} VSS $axis]
+    set y [twin pfet [expr {$y + 1.0}] {{XSBP2 SETP LATCHP VDD 1.2 0.18 1}} {{XSBN2 SETN LATCHN VDD 1.2 0.18 1}} VDD $axis]
+    foreach net {Q QB} index {0 1} {dict set straps $net [expr {$y + 3.0 + $index * 0.9}]}
+    set y [twin nfet [expr {$y + 1.0}] {{XSRP1 QB SETP VSS 1 0.15 1} {XSRP2 QB Q VSS 0.5 0.15 1}} \
+        {{XSRN1 Q SETN VSS 1 0.15 1} {XSRN2 Q QB VSS 0.5 0.15 1} {XOUT1 CQ QB VSS 1 0.15 1}} VSS $axis]
+    set y [twin pfet [expr {$y + 1.0}] {{XSRP3 SRS1 SETP VDD 1.7 0.25 1} {XSRP4 QB Q SRS1 1.7 0.25 1}} \
+        [concat {{XSRN3 SRS2 SETN VDD 1.7 0.25 1} {XSRN4 Q QB SRS2 1.7 0.25 1}} [copies 2 XOUT2 CQ QB VDD 1.65 0.25]] VDD $axis]
+
+    # place the inner nets' spines
+    set local {}
+    foreach {side order} {
+        -1 {LATCHP LATCHN DRAINP DRAINN FIREC TAIL GATEP GATEN SETP Q QB}
+        1 {LATCHN LATCHP DRAINN DRAINP FIREC TAIL GATEN GATEP SETN QB Q}
+    } {
+        foreach net $order index {0 1 2 3 4 5 6 7 8 9 10} {
+            dict lappend local $net [expr {$axis + $side * ($halfwidth + 1.0 + $index * 1.2)}]
+        }
+    }
+    set region [list $low $y]
+    set width [expr {max($width, $axis + $halfwidth + 14.0)}]
+
+    # draw the threshold enables above the N side, a three-input NAND and an inverter each
     foreach {group first second third output stack} {
         ECNL HOLD CM SELL ETCNL ECNLS ECNH HOLD CM SELH ETCNH ECNHS
         ECPL TRKD CM SELL ETCPL ECPLS ECPH TRKD CM SELH ETCPH ECPHS
@@ -255,9 +407,10 @@ proc comparator {} {
             [list X${group}6 ${output}B $third VDD 1.7 0.25 1] \
             [list X${group}8 $output ${output}B VDD 1.7 0.25 1]]
     }
-    foreach {left right} {ECNL ECNH ECPL ECPH ETL ETH} {
-        set y [aside nfet $y [concat [dict get $pulldowns $left] [dict get $pulldowns $right]] VSS]
-        set y [aside pfet [expr {$y + 1.0}] [concat [dict get $pullups $left] [dict get $pullups $right]] VDD]
+    set y [expr {$switches + 1.0}]
+    foreach {first second} {ECNL ECNH ECPL ECPH ETL ETH} {
+        set y [aside nfet $y [concat [dict get $pulldowns $first] [dict get $pulldowns $second]] VSS]
+        set y [aside pfet [expr {$y + 1.0}] [concat [dict get $pullups $first] [dict get $pullups $second]] VDD]
         set y [expr {$y + 1.0}]
     }
 
@@ -307,32 +460,13 @@ proc comparator {} {
         {XBSEL6 SELL CSEL0 VDD 1.7 0.25 1} {XBSEL8 SELH SELL VDD 1.7 0.25 1}
     } VDD]
 
-    # draw the fire buffers
-    set y [aside nfet [expr {$y + 1.0}] {
-        {XBFIRE1 FIREB CFIRE VSS 1 0.15 1} {XBFIRE3 FIRE FIREB VSS 2 0.15 1} {XBCMP1 FIREC FIREB VSS 2 0.15 1}
-    } VSS]
-    set y [aside pfet [expr {$y + 1.0}] [concat {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} \
-        [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] [copies 4 XBCMP2 FIREC FIREB VDD 2 0.25]] VDD]
-
-    # draw the latch buffers and the SR latch
-    set y [aside nfet [expr {$y + 1.0}] {
-        {XSBP1 SETP LATCHP VSS 0.5 0.15 1} {XSBN1 SETN LATCHN VSS 0.5 0.15 1}
-        {XSRP1 QB SETP VSS 1 0.15 1} {XSRP2 QB Q VSS 0.5 0.15 1}
-        {XSRN1 Q SETN VSS 1 0.15 1} {XSRN2 Q QB VSS 0.5 0.15 1} {XOUT1 CQ QB VSS 1 0.15 1}
-    } VSS]
-    set y [aside pfet [expr {$y + 1.0}] [concat {
-        {XSBP2 SETP LATCHP VDD 1.2 0.18 1} {XSBN2 SETN LATCHN VDD 1.2 0.18 1}
-        {XSRP3 SRS1 SETP VDD 1.7 0.25 1} {XSRP4 QB Q SRS1 1.7 0.25 1}
-        {XSRN3 SRS2 SETN VDD 1.7 0.25 1} {XSRN4 Q QB SRS2 1.7 0.25 1}
-    } [copies 2 XOUT2 CQ QB VDD 1.65 0.25]] VDD]
-
-    # wire the channel, the matched nets in the nearest columns
+    # wire the channel, the gates in fixed columns with the columns beside them clear
     set edge $width
     dict for {key xs} $tracks {
         if {[lindex $key 2] < $far / 2} {set edge [tcl::mathfunc::max $edge {*}$xs]}
     }
     set ports {VDD VSS VREFCM OUTP OUTN THDLP THDLN THDHP THDHN THCL THCH CTRK CSEL0 CSEL1 CFIRE CQ}
-    channel [expr {$edge + 3.0}] {GATEP GATEN PLATEP PLATEN DRAINP DRAINN LATCHP LATCHN TAIL} $ports
+    channel [expr {$edge + 4.5}] $ports $local $straps $region $axis {VSS 0 PLATEP 1 GATEP 1 PLATEN 2 GATEN 2 VDD 3}
 
     # The MiM generator leaves a fixed bounding box on this cell, which GDS would carry as a boundary.
     property FIXED_BBOX {}
