@@ -27,7 +27,8 @@ COSIM := build/rtl/harcap_seq_cosim.vvp
 PYDEPS := build/python.stamp
 MODEL_OSDI := build/model/harcap.osdi
 LAYOUT_CORE := build/layout/harcap_amp.gds build/layout/harcap_replica.gds
-LAYOUT_GDS := $(LAYOUT_CORE)
+LEAVES := harcap_switch harcap_inject harcap_comp
+LAYOUT_GDS := $(LAYOUT_CORE) $(LEAVES:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl sim mc test pytest signoff pending layout extract selftest model thd plots clean
@@ -83,10 +84,10 @@ build/layout/%.gds: layout/%.tcl layout/harcap_draw.tcl
 
 layout:
 	$(MAGIC) layout/harcap_core.tcl
+	$(foreach leaf,$(LEAVES),$(MAGIC) layout/$(leaf).tcl &&) true
 
 extract: layout
-	$(SIGNOFF) extract signoff/harcap_amp.toml
-	$(SIGNOFF) extract signoff/harcap_replica.toml
+	$(foreach cell,harcap_amp harcap_replica $(LEAVES),$(SIGNOFF) extract signoff/$(cell).toml &&) true
 
 # run the tester-mode bench at one corner
 selftest: rtl $(LAYOUT_GDS) $(PYDEPS)

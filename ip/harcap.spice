@@ -7,11 +7,11 @@
 
 .subckt harcap VDD VSS INP INN OUTP OUTN IBIAS VREFCM VCMI VTL VTH
 + THDLP THDLN THDHP THDHN THCL THCH
-+ PD RST RSTX INJ CTRK CSEL0 CSEL1 CFIRE CQ BANK INJ2
++ PD RST RSTX INJ CTRK CSEL0 CSEL1 CFIRE CQ BANK INJ2 BOOST
 * amplifier and its bias
 XAMP VDD VSS INP INN SUMP SUMN SUMP SUMN OUTP OUTN VX VX VB VBN VBP VCP VCN
 + BANKP BANKN BOTP BOTN BOT2P BOT2N harcap_amp
-XREP VDD VSS IBIAS_REP VREFCM VBN VBP VCP VCN VB harcap_replica
+XREP VDD VSS IBIAS_REP VREFCM VBN VBP VCP VCN VB BOOST harcap_replica
 
 * reset and power-down gates
 XSW VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI

@@ -1,5 +1,5 @@
 * harcap_replica
-.subckt harcap_replica VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB
+.subckt harcap_replica VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB BOOST
 
 * bias input
 XDIODE1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=23.5 l=1 ad=6.815 as=6.815 pd=47.58 ps=47.58    $ 60 uA in the tail at its 0.2 V drain
@@ -7,6 +7,17 @@ XDIODE2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=23.5 l=1 ad=6.815 as=6.815
 * IBIAS and VBN are separate ports, so an NMOS that is always on joins them.
 * While PD holds VBN low, the bench current flows through it into the pull.
 XPASS1 VBN VDD IBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up boost
+* BOOST is high for the first three cycles after power-down. The extra current lifts VBN past its
+* final value, so every mirror slews its line several times faster, and VBN falls back to the diode
+* once BOOST is low, five cycles before the VX gate opens. VB, and VX through the closed VX gate,
+* follow VBN meanwhile, which ends 55 to 70 mV below VB at every corner, so the replica has little
+* left to move and the sinks conduct while their sources come up.
+XBSTINVN1 BOOST_INV BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBSTINVP1 BOOST_INV BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ 0.25 um against sleep leakage
+XBSTBN1 VBN BOOST_INV VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ VBN at its final value 60 ns after PD at ss_cold
+XBSTVB1 VB BOOST VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBP branch
 XBPSINK1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58    $ 70 uA in each PMOS source, 20 uA to slew VBP after power-down

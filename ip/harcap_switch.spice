@@ -50,7 +50,7 @@ XRS4N CF_GATE IN_OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XRS4P CF_GATE IN_OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XRS5N CF_OPEN CF_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRS5P CF_OPEN CF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XRS6N OUT_GATE CF_OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives both output gates
+XRS6N OUT_GATE CF_OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak, so the output gates close over 2 ns and their channel charge leaves through VREFCM
 XRS6P OUT_GATE CF_OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.96 as=0.96 pd=7.18 ps=7.18
 XRS7N OUT_OPEN OUT_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRS7P OUT_OPEN OUT_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38
@@ -72,8 +72,11 @@ XCFN SUMN CF_GATE OUTN OUT_WELL sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 
 * because a well held at VREFCM would forward-bias the drain of an output or summing node at 0.3 V.
 XOUTP OUTP OUT_GATE VREFCM OUT_WELL sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16    $ 340 Ohm at ss_cold, under 0.5 kOhm with the reference source
 XOUTN OUTN OUT_GATE VREFCM OUT_WELL sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16
+* Half-size dummies on the inverted gate line take back the charge that each output gate leaves on its output.
+XOUTDP OUTP OUT_OPEN OUTP OUT_WELL sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XOUTDN OUTN OUT_OPEN OUTN OUT_WELL sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=1.96 as=1.96 pd=14.08 ps=14.08
 XOUTT OUT_WELL OUT_GATE VREFCM OUT_WELL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOUTW OUT_WELL OUT_OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOUTW OUT_WELL OUT_OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ slow, about 50 ns, so the outputs' junctions carry the well's fall to the common-mode loop gently
 
 * range drivers
 XBK1N BANK_INV BANK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -82,25 +82,31 @@ proc replica {} {
         C {XCPSINK VCP VBN VSS 11.75 1 2} I {XDIODE IBIAS IBIAS VSS 11.75 1 2} N {XCNREFSINK CNREF VBN VSS 11.75 1 2}
     }
     set y [row nfet $y [pattern DBTCIBTNBICTBD $map] VSS]
-    set map {D {XDRIN VSS VSS VSS 12.5 0.5 2} R {XRIN RFOLD VREFCM RTAIL 12.5 0.5 2} P {XPASS VBN VDD IBIAS 4 0.15 1} K {XCNDIODE VCN VCN VSS 5 4 1}}
-    set y [row nfet $y [pattern DRRRRDPK $map] VSS]
+    set map {
+        D {XDRIN VSS VSS VSS 12.5 0.5 2} R {XRIN RFOLD VREFCM RTAIL 12.5 0.5 2} P {XPASS VBN VDD IBIAS 4 0.15 1}
+        K {XCNDIODE VCN VCN VSS 5 4 1} I {XBSTINVN BOOST_INV BOOST VSS 0.42 0.15 1} V {XBSTVB VB BOOST VBN 2 0.15 1}
+    }
+    set y [row nfet $y [pattern DRRRRDPKIV $map] VSS]
     set map {E {XDRCAS VSS VSS VSS 12.5 1 2} C {XRNCAS VB VCN RSINK 12.5 1 2} F {XDRSINK VSS VSS VSS 5 0.5 2} S {XRSINK RSINK VB VSS 5 0.5 2}}
     set y [row nfet $y [pattern ECCCEFSSSF $map] VSS]
     set map {D {XDRSRC VDD VDD VDD 12.5 1 2} R {XRSRC RFOLD VBP VDD 12.5 1 2} B {XBPSRC BPMID VBP VDD 12.5 1 2}}
     set y [row pfet [expr {$y + 1.0}] [pattern DRBRBRRRBRBRD $map] VDD]
     set map {D {XDRPCAS VDD VDD VDD 12.5 1 2} B {XBPCAS VBP VCP BPMID 12.5 1 2} R {XRPCAS VB VCP RFOLD 12.5 1 2}}
     set y [row pfet $y [pattern DBRBRBRBD $map] VDD]
-    set map {D {XDCN VDD VDD VDD 12.5 1 2} N {XCNREF CNREF CNREF VDD 12.5 1 2} S {XCNSRC VCN CNREF VDD 12.5 1 2} P {XCPDIODE VCP VCP VDD 3.5 2 2}}
-    set y [row pfet $y [pattern DNSDPP $map] VDD]
+    set map {
+        D {XDCN VDD VDD VDD 12.5 1 2} N {XCNREF CNREF CNREF VDD 12.5 1 2} S {XCNSRC VCN CNREF VDD 12.5 1 2}
+        P {XCPDIODE VCP VCP VDD 3.5 2 2} I {XBSTINVP BOOST_INV BOOST VDD 1.4 0.25 1} B {XBSTBN VBN BOOST_INV VDD 3 2 1}
+    }
+    set y [row pfet $y [pattern DNSDPPIB $map] VDD]
 
     # add the VB decoupling
     set x [caps 0 [expr {$y + 1.0}] {CC CC} {C {XCVB VB VSS}} {VB 0} {VSS 3.75}]
 
     # wire the replica spines and ports
     set order {}
-    foreach net {VSS VDD IBIAS VBN VREFCM RTAIL RFOLD BPMID CNREF RSINK VBP VCP VCN VB} {lappend order [list metal3 $net]}
+    foreach net {VSS VDD IBIAS VBN VREFCM RTAIL RFOLD BPMID CNREF RSINK VBP VCP VCN BOOST BOOST_INV VB} {lappend order [list metal3 $net]}
     lappend order {metal4 VB}
-    spines [expr {max($x, 50.0) + 2.0}] $order {VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB}
+    spines [expr {max($x, 50.0) + 2.0}] $order {VDD VSS IBIAS VREFCM VBN VBP VCP VCN VB BOOST}
 
     # The MiM generator leaves a fixed bounding box on this cell, which GDS would carry as a boundary.
     property FIXED_BBOX {}

@@ -119,7 +119,7 @@ proc switches {} {
     # draw the reset chain
     set map {
         A {XRS1N RST_INV RST VSS 0.42 0.15 1} B {XRS2N IN_GATE RST_INV VSS 0.42 0.15 1} C {XRS3N IN_OPEN IN_GATE VSS 0.42 0.15 1}
-        D {XRS4N CF_GATE IN_OPEN VSS 0.42 0.15 1} E {XRS5N CF_OPEN CF_GATE VSS 0.42 0.15 1} F {XRS6N OUT_GATE CF_OPEN VSS 1 0.15 1}
+        D {XRS4N CF_GATE IN_OPEN VSS 0.42 0.15 1} E {XRS5N CF_OPEN CF_GATE VSS 0.42 0.15 1} F {XRS6N OUT_GATE CF_OPEN VSS 0.42 1 1}
         G {XRS7N OUT_OPEN OUT_GATE VSS 0.42 0.15 1}
     }
     set y [row nfet $y [pattern ABCDEFG $map] VSS]
@@ -135,7 +135,7 @@ proc switches {} {
     set y [well_row $y [pattern PTN $map] IN_WELL]
 
     # draw the well switches between the two wells they pull
-    set map {I {XINW IN_WELL IN_OPEN VSS 0.42 0.15 1} O {XOUTW OUT_WELL OUT_OPEN VSS 0.42 0.15 1}}
+    set map {I {XINW IN_WELL IN_OPEN VSS 0.42 0.15 1} O {XOUTW OUT_WELL OUT_OPEN VSS 0.42 8 1}}
     set y [row nfet $y [pattern IO $map] VSS]
 
     # draw the output and C_F gates and their well tie
@@ -143,8 +143,9 @@ proc switches {} {
     set map {
         A {XCFP SUMP CF_GATE OUTP 1 0.15 2} P {XOUTP OUTP OUT_GATE VREFCM 13.5 0.15 2} T {XOUTT OUT_WELL OUT_GATE VREFCM 0.42 0.15 1}
         N {XOUTN OUTN OUT_GATE VREFCM 13.5 0.15 2} B {XCFN SUMN CF_GATE OUTN 1 0.15 2}
+        Q {XOUTDP OUTP OUT_OPEN OUTP 13.5 0.15 1} R {XOUTDN OUTN OUT_OPEN OUTN 13.5 0.15 1}
     }
-    set y [well_row $y [pattern APTNB $map] OUT_WELL {SUMP VREFCM SUMN OUT_WELL OUTP OUTN}]
+    set y [well_row $y [pattern AQPTNRB $map] OUT_WELL {SUMP VREFCM SUMN OUT_WELL OUTP OUTN}]
 
     # draw the bank and parking switches
     set map {K {XPKP BANKP BANK_INV VREFCM 2 0.15 1} P {XBKP SUMP BANK_BUF BANKP 2 0.15 1} N {XBKN SUMN BANK_BUF BANKN 2 0.15 1} L {XPKN BANKN BANK_INV VREFCM 2 0.15 1}}

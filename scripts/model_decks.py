@@ -126,7 +126,7 @@ SWING = """harcap amplifier output characteristic
 .include "<netlist>"
 .include "<tb>/references.inc"
 
-XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb harcap_replica
+XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb 0 harcap_replica
 XAMP vdd 0 inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn
 + bankp bankn botp botn bot2p bot2n harcap_amp
 
@@ -195,13 +195,16 @@ CIRCUIT = """<title>
 .include "<tb>/references.inc"
 .param range=<range>
 .param rdrive=1k
-* control edges as harcap_seq makes them: PD at the first clock edge, RSTX 15 cycles later, RST one cycle after
-.param tpd=25n trstx=775n trst=825n tedge=1n
+* control edges as harcap_seq makes them: PD and BOOST at the first clock edge, BOOST 3 cycles later,
+* RSTX 7 cycles after PD, RST one cycle after RSTX
+.param tpd=25n tboost=175n trstx=375n trst=425n tedge=1n
 
 <sensor>
 * control nets from logic cells
 VPD pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
 RPD pd_s pd {rdrive}
+VBOOST boost_s 0 PWL(0 0 {tpd} 0 {tpd+tedge} {vdd} {tboost} {vdd} {tboost+tedge} 0)
+RBOOST boost_s boost {rdrive}
 VRSTX rstx_s 0 PWL(0 {vdd} {trstx} {vdd} {trstx+tedge} 0)
 RRSTX rstx_s rstx {rdrive}
 VRST rst_s 0 PWL(0 {vdd} {trst} {vdd} {trst+tedge} 0)
@@ -218,7 +221,7 @@ RCFIRE low_s cfire {rdrive}
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 boost harcap
 
 .options reltol=1e-4
 .control

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "idd")
+COLUMNS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "idd", "v(en)")
 
 # Windows and bands, in seconds and volts
 STEP_AT = 2.0e-6
@@ -81,15 +81,27 @@ def last_exit(time, values, target, band, start):
     return float(t0 + (e0 - band) / (e0 - e1) * (t1 - t0))
 
 
+def first_rise(time, values):
+    """Time at which values first cross half of their final value upwards, interpolated."""
+    half = 0.5 * values[-1]
+    above = np.nonzero(values > half)[0]
+    if values[-1] <= 0 or above.size == 0 or above[0] == 0:
+        raise FigureError("EN does not rise during the run")
+    index = above[0]
+    v0, v1 = values[index - 1], values[index]
+    return float(time[index - 1] + (half - v0) / (v1 - v0) * (time[index] - time[index - 1]))
+
+
 def wake_figures(time, columns):
     outp, outn = columns["v(outp)"], columns["v(outn)"]
     common = 0.5 * (outp + outn)
     differential = outp - outn
     pins = columns["v(inp)"] - columns["v(inn)"]
 
-    # Find when the common mode settles
+    # Find when the common mode settles, counted from EN's rise
+    t_en = first_rise(time, columns["v(en)"])
     cm_final = window_mean(time, common, *CM_FINAL)
-    t_cm = last_exit(time, common, cm_final, CM_BAND, time[0])
+    t_cm = last_exit(time, common, cm_final, CM_BAND, t_en) - t_en
 
     # Find when the step settles to a fraction of its own size
     diff_final = window_mean(time, differential, *DIFF_FINAL)

@@ -3,9 +3,9 @@ output common mode after a reset, for mismatch
 
 .include references.inc
 .param rdrive=1k cload=2p
-* control edges as harcap_seq makes them with its first clock edge at 25 ns: PD at that edge,
-* RSTX 15 cycles later, RST and READY one cycle after RSTX (16 cycles after PD)
-.param tpd=25n trstx=775n trst=825n tedge=1n
+* control edges as harcap_seq makes them with its first clock edge at 25 ns: PD and BOOST at that edge,
+* BOOST 3 cycles later, RSTX 7 cycles after PD, RST and READY one cycle after RSTX (8 cycles after PD)
+.param tpd=25n tboost=175n trstx=375n trst=425n tedge=1n
 
 * sensor at rest
 CSERP 0 inp 3p
@@ -16,6 +16,8 @@ CPINN inn 0 1p
 * control nets from logic cells
 VPD pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
 RPD pd_s pd {rdrive}
+VBOOST boost_s 0 PWL(0 0 {tpd} 0 {tpd+tedge} {vdd} {tboost} {vdd} {tboost+tedge} 0)
+RBOOST boost_s boost {rdrive}
 VRSTX rstx_s 0 PWL(0 {vdd} {trstx} {vdd} {trstx+tedge} 0)
 RRSTX rstx_s rstx {rdrive}
 VRST rst_s 0 PWL(0 {vdd} {trst} {vdd} {trst+tedge} 0)
@@ -32,7 +34,7 @@ RBANK bank_s bank {rdrive}
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 boost harcap
 
 * output loads
 COUTP outp 0 {cload}

@@ -24,14 +24,14 @@ CPINN inn 0 1p
 
 * sequencer inputs: reset pulse, clock rising at 25 ns + k 50 ns
 * EN and RANGE are taken as synchronous to CLK, so their edges fall 10 ns after a falling CLK edge,
-* 15 ns clear of the next rising edge. EN rises at once, falls at 0.41 us in the middle of the
-* reset, rises at 0.61 us, sleeps from 2.51 us to 3.51 us and rises for the second window.
+* 15 ns clear of the next rising edge. EN rises at once, falls at 0.21 us in the middle of the
+* reset, rises at 0.41 us, sleeps from 2.51 us to 3.51 us and rises for the second window.
 * RANGE changes at 3.01 us, in the middle of the sleep.
 VRSTN rstn_s 0 PWL(0 {vdd} 0.5n {vdd} 1.5n 0 10n 0 11n {vdd})
 RRSTN rstn_s rstn 1k
 VCLK clk_s 0 PULSE(0 {vdd} 25n 2n 2n 23n 50n)
 RCLK clk_s clk 1k
-VEN en_s 0 PWL(0 0 5n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 2510n {vdd} 2511n 0 3510n 0 3511n {vdd})
+VEN en_s 0 PWL(0 0 5n {vdd} 210n {vdd} 211n 0 410n 0 411n {vdd} 2510n {vdd} 2511n 0 3510n 0 3511n {vdd})
 REN en_s en 1k
 VTM tm_s 0 0
 RTM tm_s tm 1k
@@ -40,7 +40,7 @@ RRANGE range_s range 1k
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 boost harcap
 
 * output loads
 COUTP outp 0 {cload}

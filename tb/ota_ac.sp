@@ -6,7 +6,7 @@ open-loop gain of the amplifier at its reset operating point
 
 XAMP vdd 0 inp inn sump sumn gp gn outp outn vx vx vb vbn vbp vcp vcn
 + bankp bankn botp botn bot2p bot2n harcap_amp
-XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb harcap_replica
+XREP vdd 0 ibias vrefcm vbn vbp vcp vcn vb 0 harcap_replica
 
 * bank parked on VREFCM in range 0 and on the summing nodes in range 1, test capacitors resting on their levels
 .param rpark={range > 0.5 ? 1e12 : 10k}

@@ -8,15 +8,15 @@ ASEQIN [EN TM RANGE RSTN CLK CQ] [SEQ_EN SEQ_TM SEQ_RANGE SEQ_RSTN SEQ_CLK SEQ_C
 
 * sequencer
 ASEQ [SEQ_EN SEQ_TM SEQ_RANGE SEQ_RSTN SEQ_CLK SEQ_CQ]
-+ [SEQ_PD SEQ_RST SEQ_RSTX SEQ_INJ SEQ_CTRK SEQ_CSEL0 SEQ_CSEL1 SEQ_CFIRE SEQ_READY SEQ_DONE SEQ_PASS SEQ_BANK SEQ_INJ2]
++ [SEQ_PD SEQ_RST SEQ_RSTX SEQ_INJ SEQ_CTRK SEQ_CSEL0 SEQ_CSEL1 SEQ_CFIRE SEQ_READY SEQ_DONE SEQ_PASS SEQ_BANK SEQ_INJ2 SEQ_BOOST]
 + seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/harcap_seq_cosim.vvp"] delay=1e-11
 
 * logic outputs
 * The initial transient solution has every output low, before d_cosim has run, so harcap
 * starts released and the RSTN pulse puts it to sleep. Benches measure after that pulse.
-ASEQOUT [SEQ_PD SEQ_RST SEQ_RSTX SEQ_INJ SEQ_CTRK SEQ_CSEL0 SEQ_CSEL1 SEQ_CFIRE SEQ_READY SEQ_DONE SEQ_PASS SEQ_BANK SEQ_INJ2]
-+ [PD_CELL RST_CELL RSTX_CELL INJ_CELL CTRK_CELL CSEL0_CELL CSEL1_CELL CFIRE_CELL READY DONE PASS BANK_CELL INJ2_CELL]
+ASEQOUT [SEQ_PD SEQ_RST SEQ_RSTX SEQ_INJ SEQ_CTRK SEQ_CSEL0 SEQ_CSEL1 SEQ_CFIRE SEQ_READY SEQ_DONE SEQ_PASS SEQ_BANK SEQ_INJ2 SEQ_BOOST]
++ [PD_CELL RST_CELL RSTX_CELL INJ_CELL CTRK_CELL CSEL0_CELL CSEL1_CELL CFIRE_CELL READY DONE PASS BANK_CELL INJ2_CELL BOOST_CELL]
 + seq_output
 .model seq_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=1n t_fall=1n
 
@@ -31,3 +31,4 @@ RSEQCSEL1 CSEL1_CELL CSEL1 1k
 RSEQCFIRE CFIRE_CELL CFIRE 1k
 RSEQBANK BANK_CELL BANK 1k
 RSEQINJ2 INJ2_CELL INJ2 1k
+RSEQBOOST BOOST_CELL BOOST 1k

@@ -27,7 +27,7 @@ RRANGE range_s range 1k
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 boost harcap
 
 * output loads
 COUTP outp 0 {cload}

@@ -15,6 +15,7 @@ VRSTX rstx vss 0
 VINJ inj vss 0
 VINJ2 inj2 vss 0
 VBANK bank vss {range*vdd}
+VBOOST boost vss 0
 VCTRK ctrk vss 0
 VCSEL0 csel0 vss 0
 VCSEL1 csel1 vss 0
@@ -23,7 +24,7 @@ VCFIRE cfire vss 0
 * harcap's blocks
 XAMP vdd vss inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn
 + bankp bankn botp botn bot2p bot2n harcap_amp
-XREP vdd vss ibias_rep vrefcm vbn vbp vcp vcn vb harcap_replica
+XREP vdd vss ibias_rep vrefcm vbn vbp vcp vcn vb boost harcap_replica
 XSW vdd vss pd rst rstx vx vb outp outn sump sumn inp inn vrefcm vcmi
 + vbn vbp vcp vcn ibias ibias_rep bank bankp bankn harcap_switch
 XINJ vdd vss vtl vth inj inj2 botp botn bot2p bot2n harcap_inject

@@ -4,6 +4,8 @@
 
 .include references.inc
 .param cload=2p vstep=0.5
+* EN's start; 24 ns puts its rise just after a clock edge, the latest phase for the wake
+.param ten=0
 * excitation step per side for vstep/5 at the pins in range 0, behind the 3 pF / 1 pF / 3 pF divider
 * Range 1 doubles it, so the output step is vstep at either gain.
 .param vexc={vstep/5*7/3/2*(1+range)}
@@ -23,7 +25,7 @@ VRSTN rstn_s 0 PWL(0 {vdd} 0.5n {vdd} 1.5n 0 10n 0 11n {vdd})
 RRSTN rstn_s rstn 1k
 VCLK clk_s 0 PULSE(0 {vdd} 25n 2n 2n 23n 50n)
 RCLK clk_s clk 1k
-VEN en_s 0 PWL(0 0 5n {vdd})
+VEN en_s 0 PWL(0 0 {ten} 0 {ten+5n} {vdd})
 REN en_s en 1k
 VTM tm_s 0 0
 RTM tm_s tm 1k
@@ -32,7 +34,7 @@ RRANGE range_s range 1k
 
 XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 + thdlp thdln thdhp thdhn thcl thch
-+ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 harcap
++ pd rst rstx inj ctrk csel0 csel1 cfire cq bank inj2 boost harcap
 
 * output loads
 COUTP outp 0 {cload}
@@ -41,18 +43,20 @@ COUTN outn 0 {cload}
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) i(VDD) v(xdut.vb) v(rstx) v(vdd) v(vrefcm)
+save v(outp) v(outn) v(inp) v(inn) i(VDD) v(xdut.vb) v(rstx) v(vdd) v(vrefcm) v(en)
 + v(xdut.bankp) v(xdut.bankn) v(xdut.sump) v(xdut.sumn)
 tran 2n 20u 0 5n
 let idd = -i(VDD)
 
-* VB drift from the opening of the VX gate (RSTX through half the supply) to the end of the window
+* VB at the opening of the VX gate (RSTX through half the supply) against the end of the window
 let half = v(vdd)[0]/2
 meas tran t_open when v(rstx)=$&half fall=1
 meas tran vb_open find v(xdut.vb) at=$&t_open
 meas tran vb_end avg v(xdut.vb) from=19u to=20u
 let vb_drift = 1000*(vb_end - vb_open)
+let vb_release = -vb_drift
 echo "vb_drift_mv = $&vb_drift"
+echo "vb_release_mv = $&vb_release"
 
 * settled output common mode against VREFCM, which an unemptied bank or VX error would move
 let cm = (v(outp) + v(outn))/2
@@ -88,5 +92,5 @@ echo "sum_kick_mv = $&sum_kick_mv"
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat v(outp) v(outn) v(inp) v(inn) idd
+wrdata wake.dat v(outp) v(outn) v(inp) v(inn) idd v(en)
 .endc

@@ -15,7 +15,10 @@ import wake_figures as wf  # noqa: E402
 SCRIPT = os.path.join(HERE, "..", "scripts", "wake_figures.py")
 
 
-def synthetic(tau=50e-9, gain=5.0, pin_step=0.1, cm_tau=0.2e-6, idd=180e-6, cm_bump=None):
+EN_HALF = 2.5e-9
+
+
+def synthetic(tau=50e-9, gain=5.0, pin_step=0.1, cm_tau=0.2e-6, idd=180e-6, cm_bump=None, en_at=0.0):
     """Waveforms of an ideal first-order wake-up and step, with known figures."""
     time = np.linspace(0, 20e-6, 40001)
     step = np.clip((time - wf.STEP_AT) / 1e-12, 0, 1)
@@ -32,6 +35,7 @@ def synthetic(tau=50e-9, gain=5.0, pin_step=0.1, cm_tau=0.2e-6, idd=180e-6, cm_b
         "v(inp)": 0.6 + pins / 2,
         "v(inn)": 0.6 - pins / 2,
         "idd": np.full_like(time, idd),
+        "v(en)": 1.8 * np.clip((time - en_at) / (2 * EN_HALF), 0, 1),
     }
     return time, columns
 
@@ -49,7 +53,28 @@ def test_known_settling_and_gain():
     assert figures["t_settle_us"] == pytest.approx(50e-9 * math.log(0.5 / 0.5e-3) * 1e6, rel=0.01)
     assert figures["gain"] == pytest.approx(5.0, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(180.0, rel=1e-6)
-    assert figures["t_cm_us"] == pytest.approx(0.2 * math.log(0.1 / 10e-3), rel=0.01)
+    assert figures["t_cm_us"] == pytest.approx(0.2 * math.log(0.1 / 10e-3) - EN_HALF * 1e6, rel=1e-3)
+
+
+def test_common_mode_counts_from_en():
+    print("checking that EN rising 0.1 us later shortens t_cm by 0.1 us")
+    early = wf.wake_figures(*synthetic())
+    late = wf.wake_figures(*synthetic(en_at=0.1e-6))
+    assert early["t_cm_us"] - late["t_cm_us"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_excursion_before_en_is_not_counted():
+    print("checking that a common-mode bump before EN rises is left out")
+    time, columns = synthetic(cm_tau=1e-12, cm_bump=[(0.3e-6, 0.05)], en_at=0.5e-6)
+    assert wf.wake_figures(time, columns)["t_cm_us"] == 0.0
+
+
+def test_en_that_never_rises_fails():
+    print("checking that a run where EN stays low gives no figures")
+    time, columns = synthetic()
+    columns["v(en)"] = np.zeros_like(time)
+    with pytest.raises(wf.FigureError):
+        wf.wake_figures(time, columns)
 
 
 def test_range_one_step_settles_to_its_own_size():
