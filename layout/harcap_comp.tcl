@@ -340,8 +340,10 @@ proc comparator {} {
     # draw the StrongARM and its buffers about one axis, the fire buffers and tail centred on it
     # Each matched row is a P half and its N twin mirrored about the axis, and the second row of a
     # group swaps the halves, so that each group is a common centroid. The inner nets run to
-    # spines beside the rows, the east ones in the mirror order of the west ones.
-    set axis 28.0
+    # spines beside the rows, the east ones in the mirror order of the west ones. The axis sits
+    # so that the east spines end inside the capacitor array's width, which keeps the tracks to
+    # the channel short.
+    set axis [expr {$width - 16.0}]
     set halfwidth 0
     set low $y
     set map {D {XDCMP VSS VSS VSS 3 1 1} A {XCMPP FIREC GATEP FIREC 3 1 1} B {XCMPN FIREC GATEN FIREC 3 1 1}}
@@ -350,8 +352,9 @@ proc comparator {} {
     lassign [copies 2 XBCMP1 FIREC FIREB VSS 1 0.15] west east
     set y [centred nfet $y [list $west {XBFIRE1 FIREB CFIRE VSS 1 0.15 1} {XBFIRE3 FIRE FIREB VSS 2 0.15 1} $east] VSS $axis]
     set drivers [copies 4 XBCMP2 FIREC FIREB VDD 2 0.25]
-    set y [centred pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] \
-        {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} [lrange $drivers 2 3]] VDD $axis]
+    set y [centred pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} \
+        [lrange $drivers 2 3]] VDD $axis]
+    set y [centred pfet $y [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] VDD $axis]
     set y [centred nfet [expr {$y + 1.0}] [concat [copies 2 XTAIL TAIL FIRE VSS 2 0.15] {{XWGOFF WELLG TRKB VSS 0.5 0.15 1}} \
         [lrange [copies 4 XTAIL TAIL FIRE VSS 2 0.15] 2 3]] VSS $axis]
     set map {D {XDIN VSS VSS VSS 4 1 1} A {XINP DRAINP GATEP TAIL 4 1 1} B {XINN DRAINN GATEN TAIL 4 1 1}}
@@ -362,33 +365,38 @@ proc comparator {} {
     set map {D {XDLN VSS VSS VSS 1 0.5 1} A {XLNP LATCHP LATCHN DRAINP 1 0.5 1} B {XLNN LATCHN LATCHP DRAINN 1 0.5 1}}
     set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
     set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
-    set map {D {XDLP VDD VDD VDD 1 0.5 1} A {XLPP LATCHP LATCHN VDD 1 0.5 1} B {XLPN LATCHN LATCHP VDD 1 0.5 1}}
-    set y [twin pfet [expr {$y + 1.0}] [pattern DA $map] [pattern DB $map] VDD $axis]
-    set y [twin pfet $y [pattern DB $map] [pattern DA $map] VDD $axis]
-    set y [twin pfet $y {{XPRLP LATCHP FIRE VDD 1 0.15 1} {XPRDP DRAINP FIRE VDD 1 0.15 1}} \
+    set y [twin pfet [expr {$y + 1.0}] {{XPRLP LATCHP FIRE VDD 1 0.15 1} {XPRDP DRAINP FIRE VDD 1 0.15 1}} \
         {{XPRLN LATCHN FIRE VDD 1 0.15 1} {XPRDN DRAINN FIRE VDD 1 0.15 1}} VDD $axis]
+    set map {D {XDLP VDD VDD VDD 1 0.5 1} A {XLPP LATCHP LATCHN VDD 1 0.5 1} B {XLPN LATCHN LATCHP VDD 1 0.5 1}}
+    set y [twin pfet $y [pattern DA $map] [pattern DB $map] VDD $axis]
+    set y [twin pfet $y [pattern DB $map] [pattern DA $map] VDD $axis]
 
-    # draw the latch buffers and the SR latch, the P side west
+    # draw the latch buffers, the P side west, and the SR latch
     set y [twin nfet [expr {$y + 1.0}] {{XSBP1 SETP LATCHP VSS 0.5 0.15 1}} {{XSBN1 SETN LATCHN VSS 0.5 0.15 1}} VSS $axis]
     set y [twin pfet [expr {$y + 1.0}] {{XSBP2 SETP LATCHP VDD 1.2 0.18 1}} {{XSBN2 SETN LATCHN VDD 1.2 0.18 1}} VDD $axis]
-    foreach net {Q QB} index {0 1} {dict set straps $net [expr {$y + 3.0 + $index * 0.9}]}
-    set y [twin nfet [expr {$y + 1.0}] {{XSRP1 QB SETP VSS 1 0.15 1} {XSRP2 QB Q VSS 0.5 0.15 1}} \
-        {{XSRN1 Q SETN VSS 1 0.15 1} {XSRN2 Q QB VSS 0.5 0.15 1} {XOUT1 CQ QB VSS 1 0.15 1}} VSS $axis]
-    set y [twin pfet [expr {$y + 1.0}] {{XSRP3 SRS1 SETP VDD 1.7 0.25 1} {XSRP4 QB Q SRS1 1.7 0.25 1}} \
-        [concat {{XSRN3 SRS2 SETN VDD 1.7 0.25 1} {XSRN4 Q QB SRS2 1.7 0.25 1}} [copies 2 XOUT2 CQ QB VDD 1.65 0.25]] VDD $axis]
+    set y [centred nfet [expr {$y + 1.0}] {
+        {XSRP1 QB SETP VSS 1 0.15 1} {XSRP2 QB Q VSS 0.5 0.15 1} {XOUT1 CQ QB VSS 1 0.15 1}
+        {XSRN2 Q QB VSS 0.5 0.15 1} {XSRN1 Q SETN VSS 1 0.15 1}
+    } VSS $axis]
+    set y [centred pfet [expr {$y + 1.0}] [concat {{XSRP3 SRS1 SETP VDD 1.7 0.25 1} {XSRP4 QB Q SRS1 1.7 0.25 1}} \
+        [copies 2 XOUT2 CQ QB VDD 1.65 0.25] {{XSRN4 Q QB SRS2 1.7 0.25 1} {XSRN3 SRS2 SETN VDD 1.7 0.25 1}}] VDD $axis]
 
     # place the inner nets' spines
+    # The SR latch's nets share the columns of the drain and tail spines, which end below them.
     set local {}
     foreach {side order} {
-        -1 {LATCHP LATCHN DRAINP DRAINN FIREC TAIL GATEP GATEN SETP Q QB}
-        1 {LATCHN LATCHP DRAINN DRAINP FIREC TAIL GATEN GATEP SETN QB Q}
+        -1 {LATCHP LATCHN DRAINP DRAINN TAIL GATEP GATEN}
+        1 {LATCHN LATCHP DRAINN DRAINP TAIL GATEN GATEP}
     } {
-        foreach net $order index {0 1 2 3 4 5 6 7 8 9 10} {
+        foreach net $order index {0 1 2 3 4 5 6} {
             dict lappend local $net [expr {$axis + $side * ($halfwidth + 1.0 + $index * 1.2)}]
         }
     }
+    foreach {net side index} {SETP -1 2 SETN 1 2 Q 1 3 QB 1 4} {
+        dict lappend local $net [expr {$axis + $side * ($halfwidth + 1.0 + $index * 1.2)}]
+    }
     set region [list $low $y]
-    set width [expr {max($width, $axis + $halfwidth + 14.0)}]
+    set width [expr {max($width, $axis + $halfwidth + 9.0)}]
 
     # draw the threshold enables above the N side, a three-input NAND and an inverter each
     foreach {group first second third output stack} {
