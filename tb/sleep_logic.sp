@@ -24,7 +24,7 @@ RRANGE range_s range 1k
 VCQ cq_s 0 0
 RCQ cq_s cq 1k
 
-XSEQ vdd 0 clk rstn en tm range cq pd rst rstx inj inj2 bank ctrk csel0 csel1 cfire ready done pass harcap_seq_cells
+XSEQ vdd 0 clk rstn en tm range cq pd rst rstx inj inj2 bank ctrk csel0 csel1 cfire ready done pass boost harcap_seq_cells
 
 * output loads, the gates' inputs and their wires
 CPD pd 0 {cload}
@@ -40,6 +40,7 @@ CCFIRE cfire 0 {cload}
 CREADY ready 0 {cload}
 CDONE done 0 {cload}
 CPASS pass 0 {cload}
+CBOOST boost 0 {cload}
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
