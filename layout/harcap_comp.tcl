@@ -26,23 +26,28 @@ proc aside {kind y devices rail {well ""}} {
     return [expr {[row $kind [expr {$y + $far}] $devices $rail $well] - $far}]
 }
 
-# draw a row centred on the vertical line at axis, and widen halfwidth to its half width
-proc centred {kind y devices rail axis} {
+# draw a row and move it so that its middle, or with align east its east edge, lies on the
+# vertical line at x; a centred row widens halfwidth to its half width
+proc placed {kind y devices rail x {align middle} {well ""}} {
     global tracks halfwidth
     set lift 1000.0
     set before [dict keys $tracks]
-    set next [row $kind [expr {$y + $lift}] $devices $rail]
+    set next [row $kind [expr {$y + $lift}] $devices $rail $well]
 
     # An expanded device would be selected as its paint alone, and left behind by the move.
     box values -50um [format %.3fum [expr {$y + $lift - 10.0}]] 300um [format %.3fum $next]
     unexpand
     select area
     lassign [lmap value [select bbox] {magic::i2u $value}] x1 y1 x2 y2
-    set shift [expr {$axis - ($x1 + $x2) / 2.0}]
+    if {$align eq "east"} {
+        set shift [expr {$x - $x2}]
+    } else {
+        set shift [expr {$x - ($x1 + $x2) / 2.0}]
+        set halfwidth [expr {max($halfwidth, ($x2 - $x1) / 2.0)}]
+    }
     move e [format %.3fum $shift]
     move s [format %.3fum $lift]
     select clear
-    set halfwidth [expr {max($halfwidth, ($x2 - $x1) / 2.0)}]
 
     dict for {key xs} $tracks {
         if {$key in $before} continue
@@ -96,7 +101,7 @@ proc channel {x ports local straps region axis fixed} {
     foreach item [lsort -real -index 1 $rest] {lappend nets [lindex $item 0]}
 
     # place each net in the first column free over its span
-    set placed {}
+    set taken {}
     set columns 0
     foreach net $nets {
         set ys [lmap y [dict get $lower $net] {expr {$y > $far / 2 ? $y - $far : $y}}]
@@ -106,14 +111,14 @@ proc channel {x ports local straps region axis fixed} {
         set column [expr {[dict exists $fixed $net] ? [dict get $fixed $net] : 0}]
         for {} {1} {incr column} {
             set free 1
-            foreach item $placed {
+            foreach item $taken {
                 lassign $item other bottom top
                 if {$other == $column && $bottom < $hi + 0.6 && $top > $lo - 0.6} {set free 0}
             }
             if {$free} break
             if {[dict exists $fixed $net]} {error "column [dict get $fixed $net] of $net is taken"}
         }
-        lappend placed [list $column $lo $hi]
+        lappend taken [list $column $lo $hi]
         dict set spine $net [list [expr {$x + 0.3 + $column * 1.2}] $lo $hi]
         set columns [expr {max($columns, $column + 1)}]
     }
@@ -286,23 +291,26 @@ proc comparator {} {
     set tracks [dict create]
     set serial [dict create]
 
-    # draw the switch network, the P side left of the channel and the N side as its mirror image
+    # draw the switch network, the P side against the channel and the N side as its mirror image
     # Each isolated well holds its switch split about the switch that ties the well to its source.
+    # The P side's rows end at the capacitor array's east edge, so their tracks stay short.
+    set rows {DDDD DPND DDDD}
+    set width [expr {[string length [lindex $rows 0]] * 15.1}]
     set y 0
-    set left [row pfet $y [concat \
+    set left [placed pfet $y [concat \
         [copies 4 XSOPP PLATEP EPOUTB OUTP 3 0.15] [copies 4 XSTLP PLATEP ETHDLB THDLP 3 0.15] \
-        [copies 4 XSTHP PLATEP ETHDHB THDHP 3 0.15]] VDD]
+        [copies 4 XSTHP PLATEP ETHDHB THDHP 3 0.15]] VDD $width east]
     set right [aside pfet $y [copies 4 XSONP PLATEN TRKDB OUTN 3 0.15] VDD]
     set y [expr {max($left, $right) + 1.0}]
-    set left [row nfet $y {
+    set left [placed nfet $y {
         {XWOPOFF WELLOP EPOUTB VSS 0.5 0.15 1} {XWCPLOFF WELLCPL ETCPLB VSS 0.5 0.15 1} {XWCPHOFF WELLCPH ETCPHB VSS 0.5 0.15 1}
-    } VSS]
+    } VSS $width east]
     set right [aside nfet $y {
         {XSTHN PLATEN ETHDH THDHN 2 0.15 1} {XSTLN PLATEN ETHDL THDLN 2 0.15 1} {XWONOFF WELLON TRKDB VSS 0.5 0.15 1}
         {XWCNLOFF WELLCNL ETCNLB VSS 0.5 0.15 1} {XWCNHOFF WELLCNH ETCNHB VSS 0.5 0.15 1}
     } VSS]
     set y [expr {max($left, $right)}]
-    set left [row nfet $y {{XSOPN PLATEP EPOUT OUTP 2 0.15 1} {XWOPON WELLOP EPOUT OUTP 0.5 0.15 1}} VSS WELLOP]
+    set left [placed nfet $y {{XSOPN PLATEP EPOUT OUTP 2 0.15 1} {XWOPON WELLOP EPOUT OUTP 0.5 0.15 1}} VSS $width east WELLOP]
     set right [aside nfet $y {{XSONN PLATEN TRKD OUTN 2 0.15 1} {XWONON WELLON TRKD OUTN 0.5 0.15 1}} VSS WELLON]
     set y [expr {max($left, $right)}]
     foreach {side well switch gate source} {
@@ -312,7 +320,7 @@ proc comparator {} {
         lassign [copies 2 $switch PLATE$side $gate $source 3 0.15] first second
         set devices [list $first [list [string map {WELL XW} $well]ON $well $gate $source 0.5 0.15 1] $second]
         if {$side eq "P"} {
-            set left [row nfet $y $devices VSS $well]
+            set left [placed nfet $y $devices VSS $width east $well]
         } else {
             set y [expr {max($left, [aside nfet $y $devices VSS $well])}]
         }
@@ -322,7 +330,6 @@ proc comparator {} {
     # draw the input capacitors as matched units in one row, ringed by dummies
     # Each gate's top-plate track lies above both plate tracks, so that in the channel a gate's
     # spine starts above the height where the plate spine beside it ends.
-    set rows {DDDD DPND DDDD}
     set map {P {XCP GATEP PLATEP} N {XCN GATEN PLATEN} D {XDCAP VSS VSS}}
     set width [caps 0 [expr {$y + 1.0}] $rows $map {GATEP 0.5 GATEN 4.0} {PLATEP -3.0 PLATEN -4.0 VSS -5.0}]
     set y [expr {$y + 1.0 + [llength $rows] * 13.6 + 1.0}]
@@ -350,12 +357,12 @@ proc comparator {} {
     set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
     set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
     lassign [copies 2 XBCMP1 FIREC FIREB VSS 1 0.15] west east
-    set y [centred nfet $y [list $west {XBFIRE1 FIREB CFIRE VSS 1 0.15 1} {XBFIRE3 FIRE FIREB VSS 2 0.15 1} $east] VSS $axis]
+    set y [placed nfet $y [list $west {XBFIRE1 FIREB CFIRE VSS 1 0.15 1} {XBFIRE3 FIRE FIREB VSS 2 0.15 1} $east] VSS $axis]
     set drivers [copies 4 XBCMP2 FIREC FIREB VDD 2 0.25]
-    set y [centred pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} \
+    set y [placed pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} \
         [lrange $drivers 2 3]] VDD $axis]
-    set y [centred pfet $y [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] VDD $axis]
-    set y [centred nfet [expr {$y + 1.0}] [concat [copies 2 XTAIL TAIL FIRE VSS 2 0.15] {{XWGOFF WELLG TRKB VSS 0.5 0.15 1}} \
+    set y [placed pfet $y [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] VDD $axis]
+    set y [placed nfet [expr {$y + 1.0}] [concat [copies 2 XTAIL TAIL FIRE VSS 2 0.15] {{XWGOFF WELLG TRKB VSS 0.5 0.15 1}} \
         [lrange [copies 4 XTAIL TAIL FIRE VSS 2 0.15] 2 3]] VSS $axis]
     set map {D {XDIN VSS VSS VSS 4 1 1} A {XINP DRAINP GATEP TAIL 4 1 1} B {XINN DRAINN GATEN TAIL 4 1 1}}
     set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
@@ -374,11 +381,11 @@ proc comparator {} {
     # draw the latch buffers, the P side west, and the SR latch
     set y [twin nfet [expr {$y + 1.0}] {{XSBP1 SETP LATCHP VSS 0.5 0.15 1}} {{XSBN1 SETN LATCHN VSS 0.5 0.15 1}} VSS $axis]
     set y [twin pfet [expr {$y + 1.0}] {{XSBP2 SETP LATCHP VDD 1.2 0.18 1}} {{XSBN2 SETN LATCHN VDD 1.2 0.18 1}} VDD $axis]
-    set y [centred nfet [expr {$y + 1.0}] {
+    set y [placed nfet [expr {$y + 1.0}] {
         {XSRP1 QB SETP VSS 1 0.15 1} {XSRP2 QB Q VSS 0.5 0.15 1} {XOUT1 CQ QB VSS 1 0.15 1}
         {XSRN2 Q QB VSS 0.5 0.15 1} {XSRN1 Q SETN VSS 1 0.15 1}
     } VSS $axis]
-    set y [centred pfet [expr {$y + 1.0}] [concat {{XSRP3 SRS1 SETP VDD 1.7 0.25 1} {XSRP4 QB Q SRS1 1.7 0.25 1}} \
+    set y [placed pfet [expr {$y + 1.0}] [concat {{XSRP3 SRS1 SETP VDD 1.7 0.25 1} {XSRP4 QB Q SRS1 1.7 0.25 1}} \
         [copies 2 XOUT2 CQ QB VDD 1.65 0.25] {{XSRN4 Q QB SRS2 1.7 0.25 1} {XSRN3 SRS2 SETN VDD 1.7 0.25 1}}] VDD $axis]
 
     # place the inner nets' spines

@@ -18,7 +18,7 @@ comparator offset against THDL
 .param tcycle=50n tedge=0.5n rlogic=1k
 .param ttrk1=5n tfire1={ttrk1+3*tcycle} tend1={tfire1+tcycle}
 .param ttrk2={tend1+10n} tfire2={ttrk2+3*tcycle} tend2={tfire2+tcycle}
-.csparam tedge={tedge} tfire2={tfire2} tend2={tend2}
+.csparam tedge={tedge} tend1={tend1} tfire2={tfire2} tend2={tend2}
 
 * supply
 VDD vdd 0 {vdd}
@@ -47,6 +47,12 @@ VON onsrc 0 PWL(0 {vcm-vdm/2} {tend1+1n} {vcm-vdm/2} {tend1+2n} {vcm-(vdm+vjump)
 RON onsrc outn 1k
 CON outn 0 2p
 
+* unloaded copies of the outputs, against which the kick is read
+ROPF opsrc outpfree 1k
+COPF outpfree 0 2p
+RONF onsrc outnfree 1k
+CONF outnfree 0 2p
+
 * control sequence, track 2 cycles, switch-over 1 cycle, fire 1 cycle
 VTRK trksrc 0 PWL(0 0 {ttrk1} 0 {ttrk1+tedge} {vdd} {ttrk1+2*tcycle} {vdd} {ttrk1+2*tcycle+tedge} 0
 + {ttrk2} 0 {ttrk2+tedge} {vdd} {ttrk2+2*tcycle} {vdd} {ttrk2+2*tcycle+tedge} 0)
@@ -65,7 +71,9 @@ CCQ cq 0 5f
 
 .control
 set num_threads=1
-save v(cq) v(vdd)
+save v(cq) v(vdd) v(outp) v(outn) v(outpfree) v(outnfree) v(vrefcm) v(thcl) v(thch)
+save v(xcmp.gatep) v(xcmp.gaten) v(xcmp.platep) v(xcmp.platen) v(xcmp.wellg) v(xcmp.wellop) v(xcmp.wellon)
+save v(xcmp.wellcpl) v(xcmp.wellcph) v(xcmp.wellcnl) v(xcmp.wellcnh)
 
 * search the trip point over +-30 mV
 let low = -30e-3
@@ -98,6 +106,29 @@ alterparam vos = $&trial
 alterparam vjump = -10e-3
 reset
 tran 10p 420n 0 0.2n
+
+* read the output kick over the second comparison
+let late = time gt tend1
+let kickp = vecmax(late*abs(v(outp) - v(outpfree)))
+let kickn = vecmax(late*abs(v(outn) - v(outnfree)))
+let kick_mv = 1e3*(kickp + kickn + abs(kickp - kickn))/2
+echo "kick_mv = $&kick_mv"
+
+* read the wells' forward bias, each well against the lowest diffusion it holds
+let lowest = (v(xcmp.gatep) + v(xcmp.gaten) - abs(v(xcmp.gatep) - v(xcmp.gaten)))/2
+let worst = v(xcmp.wellg) - (lowest + v(vrefcm) - abs(lowest - v(vrefcm)))/2
+foreach side p n
+  let lowest = (v(xcmp.plate$side) + v(out$side) - abs(v(xcmp.plate$side) - v(out$side)))/2
+  let bias = v(xcmp.wello$side) - lowest
+  let worst = (worst + bias + abs(worst - bias))/2
+  foreach level l h
+    let lowest = (v(xcmp.plate$side) + v(thc$level) - abs(v(xcmp.plate$side) - v(thc$level)))/2
+    let bias = v(xcmp.wellc$side$level) - lowest
+    let worst = (worst + bias + abs(worst - bias))/2
+  end
+end
+let well_fwd_mv = 1e3*vecmax(late*worst)
+echo "well_fwd_mv = $&well_fwd_mv"
 * Count the time CQ stays low after the CFIRE edge on a uniform grid rather
 * than with a measure, so a missing decision reads as the whole cycle.
 linearize v(cq) v(vdd)
