@@ -115,7 +115,7 @@ plots: rtl $(LAYOUT_GDS) $(PYDEPS)
 	$(PYTHON) scripts/plot_wake.py $(PLOTS_DIR)/tt/spec/wake/tt/wake.dat doc/wake_tt.png --label "wake bench, extracted core, tt"
 	$(PYTHON) scripts/plot_cm_mc.py $(PLOTS_DIR)/mc/spec/cm_mc doc/cm_mc.png
 	$(PYTHON) scripts/plot_selftest.py $(PLOTS_DIR)/tt/spec/selftest/tt/selftest.dat doc/selftest.png --label "selftest bench, tt"
-	$(PYTHON_EXE) scripts/draw_core.py
+	$(PYTHON_EXE) scripts/draw_layout.py
 
 # One transistor-level period of the 1.6 Vpp, 50 kHz sine beside the model's, outside CI
 THD_CORNERS := tt ss_hot

@@ -61,6 +61,17 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **A rest-condition slip went uncaught.** A copy of the sequencer with INJ2 left out of the clock gate's rest condition passed the logic bench, because its upset case forced INJ high with INJ2 and kept the gate open. The bench now upsets INJ2 alone.
 - **make seq-spice could not refresh a stale netlist.** It ran the flow first, and the flow bench fails while the committed transistor netlist differs from the routing. The flow script now writes that netlist into tb/ when make seq-spice asks, and compares it otherwise.
 
+## Faster wake
+
+The wake was 0.93 us after EN at ff_hot, set by the 16-cycle reset that waited for VB (0.55 us after PD at ss_cold) and by a 10 to 11 mV dip of the output common mode when the output gates opened at 1.98 V. The attempts below were run as a copy of the wake bench that also writes the bias lines, at the four corners, on the schematic in a scratch copy of the project.
+
+- **Boost switches on every bias line overshot.** NMOS pulls on VBP and VCP, PMOS pulls on VCN and VBN, all on for four cycles under a 7-cycle reset, drove VCN 825 mV and VB 243 mV past their final values at ff_hot, and VB was still 12.8 mV off when the VX gate opened at ss_cold, which left the output common mode 96.7 mV from VREFCM.
+- **A boost on VBN alone left VX behind VB.** With one PMOS (w/l = 2/2) into VBN for three cycles, every mirror slewed its line faster and VB was within 1 mV at the opening of the VX gate at every corner (-0.46 to +0.58 mV), but VB then rose 480 mV in 20 ns at ss_cold. VX followed through the 20 kOhm VX gate about 50 ns late, so the sinks lagged their sources, the outputs held by the output gates rose 278 mV, and the idle bank plate moved 102 to 160 mV from VREFCM against its 100 mV row. A VX gate two and four times as wide closed the lag but moved the settled common mode by -4.0 and -7.5 mV at ff_hot with its charge.
+- **VB tied to VBN during the boost was too close at ss_hot.** VB settles 55 to 70 mV above VBN at every corner, so an NMOS (w = 2 um) from VB to VBN while BOOST is high leaves the replica little to move, and the bank plate stayed within 21.5 mV. With a 7-cycle reset, VB was still 0.93 mV (VBN boost w/l = 3/2) to 1.07 mV (4/2) off at ss_hot when the VX gate opened, against the 1 mV row. The reset is now 8 cycles, and VB is within 0.24 mV at every corner (wake bench, every leaf extracted).
+- **Half-size dummies alone did not remove the release dip.** Dummies on OUT_OPEN beside the output gates brought the dip at ff_hot only from 11.3 to 10.0 mV, because the output well's fall from VREFCM to VSS carried the rest through the outputs' drain junctions within a nanosecond. The well now falls over about 50 ns through a w/l = 0.42/8 NMOS, and the output gates close over 2 ns from a w/l = 0.42/1 driver, so their channel charge leaves through VREFCM. The dip is 5.1 mV at ff_hot (scratch copy, schematic).
+- **The mode-change bench no longer dropped EN within the reset.** With the 8-cycle reset the RSTX edge falls 0.43 us after EN, before the sequencer sees an EN drop at 0.41 us. EN now drops at 0.21 us.
+- **d_cosim stops on a vector of the wrong width.** A wrapper with 14 output bits behind bridges for 13 ends ngspice with a fatal error, so the BOOST bridge and the wrapper's bit change together.
+
 ## Sleep current
 
 - **10 uA drawn while asleep.** In power-down the bench bias current still flowed through the replica's always-on pass device into the VBN pull, so harcap drew 10.03 uA with EN low (sleep bench at tt, old netlist). The IBIAS pin now reaches the replica's diode only through a gate in harcap_switch that opens with PD, and the benches feed IBIAS from a PMOS mirror whose output stops at its compliance. The sleep bench gives 0.027 uA at tt.
