@@ -26,8 +26,7 @@ proc aside {kind y devices rail {well ""}} {
     return [expr {[row $kind [expr {$y + $far}] $devices $rail $well] - $far}]
 }
 
-# draw a row and move it so that its middle, or with align east its east edge, lies on the
-# vertical line at x; a centred row widens halfwidth to its half width
+# draw a row with its middle, or its east edge, on the vertical line at x
 proc placed {kind y devices rail x {align middle} {well ""}} {
     global tracks halfwidth
     set lift 1000.0
@@ -58,15 +57,51 @@ proc placed {kind y devices rail x {align middle} {well ""}} {
     return [expr {$next - $lift}]
 }
 
+# draw a row as two halves mirrored about the vertical line at axis, and widen halfwidth
+# Both halves lie at one height, so a net in both keeps one track across them.
+proc twin {kind y west east rail axis} {
+    global tracks halfwidth
+    set top $y
+    foreach devices [list $west $east] lift {1000.0 1500.0} flip {0 1} {
+        set before [dict keys $tracks]
+        set next [row $kind [expr {$y + $lift}] $devices $rail]
+
+        # An expanded device would be selected as its paint alone, and left behind by the move.
+        box values -50um [format %.3fum [expr {$y + $lift - 10.0}]] 300um [format %.3fum $next]
+        unexpand
+        select area
+        lassign [lmap value [select bbox] {magic::i2u $value}] x1 y1 x2 y2
+        if {$flip} {
+            sideways
+            set shift [expr {$axis + 0.7 - $x1}]
+        } else {
+            set shift [expr {$axis - 0.7 - $x2}]
+        }
+        move e [format %.3fum $shift]
+        move s [format %.3fum $lift]
+        select clear
+        set halfwidth [expr {max($halfwidth, $x2 - $x1 + 0.7)}]
+
+        dict for {key xs} $tracks {
+            if {$key in $before} continue
+            dict unset tracks $key
+            lassign $key layer net height
+            set height [expr {$height - $lift}]
+            foreach other [dict keys $tracks [list $layer $net *]] {
+                if {abs([lindex $other 2] - $height) < 1e-6} {set height [lindex $other 2]}
+            }
+            foreach at $xs {
+                dict lappend tracks [list $layer $net $height] [expr {$flip ? $x1 + $x2 - $at + $shift : $at + $shift}]
+            }
+        }
+        set top [expr {max($top, $next - $lift)}]
+    }
+    return $top
+}
+
 # run the tracks into spines, place the right-hand column beside them and label the ports
-# A net with one track and no port is joined along that track alone. Within region, a local
-# net's tracks run to its own spines beside the rows, each to the spines on the sides of its
-# devices. A strap on metal4 joins a net's two sides, or a track of the net outside the region
-# ties its spines where it passes them.
-# In the channel a fixed net takes its column and the other nets share columns wherever their
-# spans keep apart. Top-plate tracks drop to metal2 before the channel. The right-hand
-# column's tracks cross the channel on metal4, so they never meet the left-hand column's
-# metal2 tracks.
+# Nets share channel columns wherever their spans keep apart. The right-hand column's tracks
+# cross the channel on metal4, so they never meet the left-hand column's metal2 tracks.
 proc channel {x ports local straps region axis fixed} {
     global tracks far
     lassign $region low high
@@ -86,7 +121,7 @@ proc channel {x ports local straps region axis fixed} {
         }
     }
 
-    # sort the nets: on one track, fixed and packed from the bottom up
+    # sort the nets: on one track, in fixed columns, then packed from the bottom up
     set single {}
     set rest {}
     dict for {net ys} $lower {
@@ -148,8 +183,8 @@ proc channel {x ports local straps region axis fixed} {
     }
 
     # run the tracks in and draw the spines
-    # Within the region a track reaches across the west spines as well as the east ones it
-    # passes on its way to the channel, so that both sides' spines see the same crossings.
+    # Within the local region a track also reaches across the west spines, so that the spines
+    # on both sides of the StrongARM see the same crossings.
     set drop [expr {$x - 1.5}]
     set outer [expr {[tcl::mathfunc::min {*}[concat {*}[dict values $local]]] - 0.6}]
     set ends [dict create]
@@ -221,6 +256,7 @@ proc channel {x ports local straps region axis fixed} {
             }
         }
     }
+
     # join each net's two sides on metal4
     dict for {net y} $straps {
         set sides [dict get $local $net]
@@ -239,49 +275,6 @@ proc channel {x ports local straps region axis fixed} {
             rect metal3 [expr {$at - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {$at + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
         }
     }
-}
-
-# draw a row in two halves, the east half the mirror image of the west one about the vertical
-# line at axis, and widen halfwidth to the wider half
-# Both halves lie at one height, so a net that both halves hold keeps one track across them.
-proc twin {kind y west east rail axis} {
-    global tracks halfwidth
-    set top $y
-    foreach devices [list $west $east] lift {1000.0 1500.0} flip {0 1} {
-        set before [dict keys $tracks]
-        set next [row $kind [expr {$y + $lift}] $devices $rail]
-
-        # An expanded device would be selected as its paint alone, and left behind by the move.
-        box values -50um [format %.3fum [expr {$y + $lift - 10.0}]] 300um [format %.3fum $next]
-        unexpand
-        select area
-        lassign [lmap value [select bbox] {magic::i2u $value}] x1 y1 x2 y2
-        if {$flip} {
-            sideways
-            set shift [expr {$axis + 0.7 - $x1}]
-        } else {
-            set shift [expr {$axis - 0.7 - $x2}]
-        }
-        move e [format %.3fum $shift]
-        move s [format %.3fum $lift]
-        select clear
-        set halfwidth [expr {max($halfwidth, $x2 - $x1 + 0.7)}]
-
-        dict for {key xs} $tracks {
-            if {$key in $before} continue
-            dict unset tracks $key
-            lassign $key layer net height
-            set height [expr {$height - $lift}]
-            foreach other [dict keys $tracks [list $layer $net *]] {
-                if {abs([lindex $other 2] - $height) < 1e-6} {set height [lindex $other 2]}
-            }
-            foreach at $xs {
-                dict lappend tracks [list $layer $net $height] [expr {$flip ? $x1 + $x2 - $at + $shift : $at + $shift}]
-            }
-        }
-        set top [expr {max($top, $next - $lift)}]
-    }
-    return $top
 }
 
 # draw harcap_comp
@@ -328,28 +321,26 @@ proc comparator {} {
     set switches $y
 
     # draw the input capacitors as matched units in one row, ringed by dummies
-    # Each gate's top-plate track lies above both plate tracks, so that in the channel a gate's
-    # spine starts above the height where the plate spine beside it ends.
+    # The top-plate tracks lie above the bottom-plate ones, so that each gate's spine can start
+    # in its plate's channel column above the plate spine's end.
     set map {P {XCP GATEP PLATEP} N {XCN GATEN PLATEN} D {XDCAP VSS VSS}}
     set width [caps 0 [expr {$y + 1.0}] $rows $map {GATEP 0.5 GATEN 4.0} {PLATEP -3.0 PLATEN -4.0 VSS -5.0}]
     set y [expr {$y + 1.0 + [llength $rows] * 13.6 + 1.0}]
 
     # draw the gate bias switches in their well
-    # The source track lies between the gate tracks and the well's track between them too, so the
-    # well's step at the end of tracking reaches both gates alike. The dummy is 1.5 um wide, so
-    # that the n-well ring's VDD tie, a pitch above the middle of the widest device, clears the
-    # first source track.
+    # The well's track lies between the two gate tracks, so that the well's step at the end of
+    # tracking reaches both gates alike. The dummy is 1.5 um wide so that the n-well ring's VDD
+    # tie, a pitch above the middle of the widest device, clears the first source track.
     set y [row nfet $y {
         {XSGP GATEP TRK VREFCM 1 0.15 1} {XWGON WELLG TRK VREFCM 0.5 0.15 1} {XSGN GATEN TRK VREFCM 1 0.15 1}
         {XDSG WELLG WELLG WELLG 1.5 0.15 1}
     } VSS WELLG]
 
     # draw the StrongARM and its buffers about one axis, the fire buffers and tail centred on it
-    # Each matched row is a P half and its N twin mirrored about the axis, and the second row of a
-    # group swaps the halves, so that each group is a common centroid. The inner nets run to
-    # spines beside the rows, the east ones in the mirror order of the west ones. The axis sits
-    # so that the east spines end inside the capacitor array's width, which keeps the tracks to
-    # the channel short.
+    # Each matched row is a P half and its N twin mirrored about the axis, and the second row of
+    # a group swaps the halves, which makes each group a common centroid. The inner nets run to
+    # spines either side, the east ones in the mirror order of the west ones, so every P net sees
+    # the wiring of its N twin. The axis keeps the east spines just inside the capacitor array.
     set axis [expr {$width - 16.0}]
     set halfwidth 0
     set low $y
@@ -475,7 +466,7 @@ proc comparator {} {
         {XBSEL6 SELL CSEL0 VDD 1.7 0.25 1} {XBSEL8 SELH SELL VDD 1.7 0.25 1}
     } VDD]
 
-    # wire the channel, the gates in fixed columns with the columns beside them clear
+    # wire the channel, the gates and plates in fixed columns between VSS and VDD
     set edge $width
     dict for {key xs} $tracks {
         if {[lindex $key 2] < $far / 2} {set edge [tcl::mathfunc::max $edge {*}$xs]}
