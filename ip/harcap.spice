@@ -15,7 +15,7 @@ XREP VDD VSS IBIAS_REP VREFCM VBN VBP VCP VCN VB BOOST harcap_replica
 
 * reset and power-down gates
 XSW VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI
-+ VBN VBP VCP VCN IBIAS IBIAS_REP BANK BANKP BANKN harcap_switch
++ VBN VBP VCP VCN IBIAS IBIAS_REP BANK BANKP BANKN BOOST harcap_switch
 
 * test charge and comparator
 XINJ VDD VSS VTL VTH INJ INJ2 BOTP BOTN BOT2P BOT2N harcap_inject

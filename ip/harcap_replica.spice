@@ -11,12 +11,12 @@ XPASS1 VBN VDD IBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * start-up boost
 * BOOST is high for the first three cycles after power-down. The extra current lifts VBN past its
 * final value, so every mirror slews its line several times faster, and VBN falls back to the diode
-* once BOOST is low, five cycles before the VX gate opens. VB, and VX through the closed VX gate,
-* follow VBN meanwhile, which ends 55 to 70 mV below VB at every corner, so the replica has little
-* left to move and the sinks conduct while their sources come up.
+* once BOOST is low, four cycles before the VX gate opens. VB (here) and VX (in harcap_switch) are
+* tied to VBN meanwhile. VBN ends 55 to 70 mV below VB at every corner, so the replica has little
+* left to move, and the sinks conduct while their sources come up.
 XBSTINVN1 BOOST_INV BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBSTINVP1 BOOST_INV BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ 0.25 um against sleep leakage
-XBSTBN1 VBN BOOST_INV VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ VBN at its final value 60 ns after PD at ss_cold
+XBSTBN1 VBN BOOST_INV VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sized at ss_cold, 1.62 V, for VB and VX from 0 V; 6 um is the least that works there
 XBSTVB1 VB BOOST VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBP branch

@@ -1,6 +1,6 @@
 * harcap_switch
 .subckt harcap_switch VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN
-+ IBIAS IBIAS_REP BANK BANKP BANKN
++ IBIAS IBIAS_REP BANK BANKP BANKN BOOST
 
 * power-down drivers
 * Every driver PMOS is 0.25 um long, because a 0.15 um PMOS leaks about 150 nA when off
@@ -34,6 +34,10 @@ XRX3P VX_DUMMY VX_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0
 * The dummy is driven from the main gate, so it takes its charge back from VX only after the main gate has opened.
 XVX VX VX_GATE VB VB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    $ short and narrow for little charge, 3 to 25 kOhm at ss_cold over VB 0.55 to 0.8 V
 XVXD VX VX_DUMMY VX VB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ half size, cancels channel and overlap charge
+* VX tie to VBN while BOOST is high
+* After a long sleep VX starts near 0 V, and through the VX gate alone it would lag VB by 50 ns at
+* ss_cold. Tied to VBN it rises with VB, so the VX gate only has to follow the last 60 mV.
+XVXT VX BOOST VBN VB sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset drivers
 * RST opens the gates in a chain, each stage driven from the gate line before it. The input gates open first,

@@ -95,7 +95,7 @@ proc replica {} {
     set y [row pfet $y [pattern DBRBRBRBD $map] VDD]
     set map {
         D {XDCN VDD VDD VDD 12.5 1 2} N {XCNREF CNREF CNREF VDD 12.5 1 2} S {XCNSRC VCN CNREF VDD 12.5 1 2}
-        P {XCPDIODE VCP VCP VDD 3.5 2 2} I {XBSTINVP BOOST_INV BOOST VDD 1.4 0.25 1} B {XBSTBN VBN BOOST_INV VDD 3 2 1}
+        P {XCPDIODE VCP VCP VDD 3.5 2 2} I {XBSTINVP BOOST_INV BOOST VDD 1.4 0.25 1} B {XBSTBN VBN BOOST_INV VDD 8 2 1}
     }
     set y [row pfet $y [pattern DNSDPPIB $map] VDD]
 

@@ -107,8 +107,8 @@ proc switches {} {
 
     # draw the VX gate beside its dummy, in the VB well
     set y 0
-    set map {X {XVX VX VX_GATE VB 0.84 0.15 1} H {XVXD VX VX_DUMMY VX 0.42 0.15 1}}
-    set y [well_row $y [pattern XH $map] VB]
+    set map {X {XVX VX VX_GATE VB 0.84 0.15 1} H {XVXD VX VX_DUMMY VX 0.42 0.15 1} T {XVXT VX BOOST VBN 2 0.15 1}}
+    set y [well_row $y [pattern XHT $map] VB]
 
     # draw the VX gate drivers
     set map {A {XRX1N RSTX_INV RSTX VSS 0.42 0.15 1} B {XRX2N VX_GATE RSTX_INV VSS 0.42 0.15 1} C {XRX3N VX_DUMMY VX_GATE VSS 0.42 0.15 1}}
@@ -181,11 +181,11 @@ proc switches {} {
     foreach net {
         OUT_WELL IN_WELL BANKP SUMP VREFCM SUMN BANKN OUT_GATE CF_GATE IN_GATE VX_GATE VX_DUMMY VB VX
         VCMI OUTP OUTN INP INN IBIAS IBIAS_REP PD_INV PD_BUF BANK_INV BANK_BUF
-        OUT_OPEN IN_OPEN CF_OPEN RST_INV RSTX_INV RST RSTX PD BANK VBN VCN VBP VCP VSS VDD
+        OUT_OPEN IN_OPEN CF_OPEN RST_INV RSTX_INV RST RSTX PD BANK BOOST VBN VCN VBP VCP VSS VDD
     } {
         lappend order [list metal3 $net]
     }
-    set ports {VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN IBIAS IBIAS_REP BANK BANKP BANKN}
+    set ports {VDD VSS PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN IBIAS IBIAS_REP BANK BANKP BANKN BOOST}
     spines [expr {$right + 2.0}] $order $ports
 
     gds write $out/harcap_switch.gds

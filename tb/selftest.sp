@@ -36,6 +36,9 @@ COUTP outp 0 {cload}
 COUTN outn 0 {cload}
 CCQ cq 0 5f
 
+* start as after a long sleep or at power-up, when VB and VX have leaked to VSS
+.ic v(xdut.vb)=0 v(xdut.vx)=0
+
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1

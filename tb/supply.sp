@@ -26,7 +26,7 @@ XAMP vdd vss inp inn sump sumn sump sumn outp outn vx vx vb vbn vbp vcp vcn
 + bankp bankn botp botn bot2p bot2n harcap_amp
 XREP vdd vss ibias_rep vrefcm vbn vbp vcp vcn vb boost harcap_replica
 XSW vdd vss pd rst rstx vx vb outp outn sump sumn inp inn vrefcm vcmi
-+ vbn vbp vcp vcn ibias ibias_rep bank bankp bankn harcap_switch
++ vbn vbp vcp vcn ibias ibias_rep bank bankp bankn boost harcap_switch
 XINJ vdd vss vtl vth inj inj2 botp botn bot2p bot2n harcap_inject
 XCMP vdd vss vrefcm outp outn thdlp thdln thdhp thdhn thcl thch
 + ctrk csel0 csel1 cfire cq harcap_comp

@@ -66,7 +66,8 @@ RIN INN_SRC INN 100
 
 * blocks under test
 XSW VDD 0 PD RST RSTX VX VB OUTP OUTN SUMP SUMN INP INN VREFCM VCMI VBN VBP VCP VCN
-+ IBIAS IBIAS_REP BANK BANKP BANKN harcap_switch
++ IBIAS IBIAS_REP BANK BANKP BANKN BOOST harcap_switch
+VBOOST BOOST 0 0
 XINJ VDD 0 VTL VTH INJ INJ2 BOTP BOTN BOT2P BOT2N harcap_inject
 
 * range bank of the amplifier, on the forced outputs

@@ -40,10 +40,13 @@ XDUT vdd 0 inp inn outp outn ibias vrefcm vcmi vtl vth
 COUTP outp 0 {cload}
 COUTN outn 0 {cload}
 
+* start as after a long sleep or at power-up, when VB and VX have leaked to VSS
+.ic v(xdut.vb)=0 v(xdut.vx)=0
+
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) i(VDD) v(xdut.vb) v(rstx) v(vdd) v(vrefcm) v(en)
+save v(outp) v(outn) v(inp) v(inn) i(VDD) v(xdut.vb) v(xdut.vx) v(rstx) v(vdd) v(vrefcm) v(en)
 + v(xdut.bankp) v(xdut.bankn) v(xdut.sump) v(xdut.sumn)
 tran 2n 20u 0 5n
 let idd = -i(VDD)
@@ -57,6 +60,11 @@ let vb_drift = 1000*(vb_end - vb_open)
 let vb_release = -vb_drift
 echo "vb_drift_mv = $&vb_drift"
 echo "vb_release_mv = $&vb_release"
+
+* VX as the VX gate opens, against VB at the end of the window
+meas tran vx_open find v(xdut.vx) at=$&t_open
+let vx_release = 1000*(vx_open - vb_end)
+echo "vx_release_mv = $&vx_release"
 
 * settled output common mode against VREFCM, which an unemptied bank or VX error would move
 let cm = (v(outp) + v(outn))/2
