@@ -32,12 +32,12 @@ XRX3P VX_DUMMY VX_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.41 as=0
 
 * VX gate, isolated well on VB
 * The dummy is driven from the main gate, so it takes its charge back from VX only after the main gate has opened.
-XVX VX VX_GATE VB VB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    $ short and narrow for little charge, 3 to 25 kOhm at ss_cold over VB 0.55 to 0.8 V
-XVXD VX VX_DUMMY VX VB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ half size, cancels channel and overlap charge
+XVX VX VX_GATE VB VB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1    $ short for little charge, 2 to 17 kOhm at ss_cold over VB 0.55 to 0.8 V, so VX follows VB within 35 ns
+XVXD VX VX_DUMMY VX VB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84    $ half size, cancels channel and overlap charge
 * VX tie to VBN while BOOST is high
 * After a long sleep VX starts near 0 V, and through the VX gate alone it would lag VB by 50 ns at
 * ss_cold. Tied to VBN it rises with VB, so the VX gate only has to follow the last 60 mV.
-XVXT VX BOOST VBN VB sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVXT VX BOOST VBN VB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ small, for the charge it leaves when BOOST falls
 
 * reset drivers
 * RST opens the gates in a chain, each stage driven from the gate line before it. The input gates open first,

@@ -107,7 +107,7 @@ proc switches {} {
 
     # draw the VX gate beside its dummy, in the VB well
     set y 0
-    set map {X {XVX VX VX_GATE VB 0.84 0.15 1} H {XVXD VX VX_DUMMY VX 0.42 0.15 1} T {XVXT VX BOOST VBN 2 0.15 1}}
+    set map {X {XVX VX VX_GATE VB 1.26 0.15 1} H {XVXD VX VX_DUMMY VX 0.63 0.15 1} T {XVXT VX BOOST VBN 0.5 0.15 1}}
     set y [well_row $y [pattern XHT $map] VB]
 
     # draw the VX gate drivers
