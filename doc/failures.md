@@ -37,6 +37,8 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **The bridges read high before d_cosim runs.** DONE and PASS sit at the supply at t = 0, so a check of the last sample alone would pass a sequencer that never ran. The selftest figures require DONE to have been low first.
 - **Four flip-flops on the running clock drew 3.14 uA asleep.** With EN and TM each through two flip-flops on the free-running clock, the flow's power report gave 3.14 uA at ff_100C_1v95 (0.86 uA of it leakage) and 2.08 uA at tt_025C_1v80. Only EN's first stage now runs on the free-running clock, and its output also enables the clock gate, so the second stage and TM's stages see edges only from the wake-up on. TM is read one cycle after power-down is released, when both of its stages have been clocked. The logic draws 1.64 uA at ff_100C_1v95 and 0.74 uA at tt_025C_1v80 asleep (flow bench, routed design).
 - **The cell library's SPICE reads the sleep current low.** The sequencer's routed netlist on the kit's cell SPICE gave 0.40 uA at tt and 1.47 uA at ff_hot asleep (sleep_logic bench), half the flow's Liberty figure at tt. That SPICE has no junction areas and no wiring inside the cells. The bench now simulates every logic cell from its extracted layout (capacitance only), listed by scripts/seq_spice.py, and gives 0.78 uA at tt and 1.92 uA at ff_hot. About 90% of it is the running clock inside EN's first synchroniser flip-flop and the clock gate (0.98 and 0.80 uA at ff_hot, by a supply ammeter on each cell type in a copy of the deck); with the clock stopped it is 0.18 uA.
+- **Fill and tap cells simulated from their netlist.** signoff reported sleep_logic as met on the schematic, because the cell list for extraction held only the types of 6_final.v, so the fill and tap cells of the layout came from the kit's SPICE. scripts/seq_spice.py now lists every cell type of 6_final.def.
+- **The routed netlist went stale with the reset length.** The reset was shortened twice in one day, and the committed transistor netlist of the first change no longer matched the routing of the second, so the flow bench's own comparison failed until `make seq-spice` was run again.
 - **Fill and tap cells missing from the routed Verilog.** The flow's 6_final.v leaves out the layout-only cells, so scripts/seq_spice.py takes them from 6_final.def and checks that each has no signal pin. The kit's tap and fill subcircuits are empty.
 - **Clock tree buffers on the free-running clock.** The stock tree builder put 9 buffers on CLK, 3 of them delay buffers that balanced it against the gated branch, and all of them toggled while asleep (about 16 uA at ff_100C_1v95). The tree is built behind the clock gate only, from clkbuf_2 cells with no delay buffers and no dummy load.
 - **Hold buffers from the setup uncertainty.** The 0.5 ns clock uncertainty also applied to hold, and the flow inserted 39 to 43 hold buffers. The uncertainty is for setup only, and the flow's 0.1 ns hold margin stands for it on hold.
@@ -97,6 +99,20 @@ The wake was 0.93 us after EN at ff_hot, set by the 16-cycle reset that waited f
 - **Notches in the gate straps.** The PMOS generator places its gate contacts 0.045 um lower than the NMOS one, so a strap drawn at the NMOS offset left metal1 notches (80 m1.2 errors in KLayout, 400 in Magic). The offset is set for each device type.
 - **A stale layout after a script error.** Magic exits 0 after a Tcl error and leaves the old GDS in place, so a broken script would have had an old layout judged. The script now deletes its outputs first and exits 1 on any error.
 - **Area inflated by the MIM generator.** The generator leaves a FIXED_BBOX property on the cell being edited, which Magic wrote as a 125 by 39 um boundary, so the area figure read 50,669 um2 for harcap_amp (42,174 um2 drawn). The script clears the property before writing.
+
+## Drawn leaves
+
+These were met while drawing harcap_switch, harcap_inject and harcap_comp with the procedures of layout/harcap_draw.tcl, each caught by its own configuration (`signoff run --only drc,lvs,lef`).
+
+- **A p-tap under the deep n-well became an n-tap.** Magic turns psd painted before a deep n-well into nsd, so the first isolated rows tied their wells to nothing and the devices' bodies extracted on VSS. The row procedure now paints the deep n-well and its n-well ring first and the tap ring after them.
+- **The LEF held no pins.** The labels of the spines were not ports, so the lef check found no PIN for any port. Each port label is now made a port where it is drawn.
+- **Tap rings fixed the cell's bounding box.** The kit's guard ring, like the MIM generator, leaves a FIXED_BBOX property on the cell, so the LEF of harcap_switch came out 5.46 by 13.78 um, its spines were placed over the rows, and harcap_inject's GDS carried a stray boundary beside the cell. Each script clears the property before it measures the cell and writes it.
+- **The n-well ring's tie shorted VDD to narrow rows' drains.** The shared row ties the n-well ring of an isolated row one track pitch above the middle of the devices, and in a row under 1.2 um wide that VDD track lay on the first drain track (LVS of harcap_switch: VDD shorted to VB, VCMI and IBIAS_REP). harcap_switch draws its isolated rows with a procedure of its own that ties the ring below the gate tracks.
+- **Two-finger short devices alternate their gate contacts.** Under 0.26 um the generator puts every second finger's gate contact on top, at a 0.48 um pitch, so strips drawn at l + 0.29 um landed on it and the whole output row was shorted. The switch's rows use the real pitch, join the second gate with a poly bridge and narrow their strips clear of the top contact, whose metal is enlarged to its minimum area (m1.6).
+- **A via off the 5 nm grid lost its cut.** A via1 centred 2.5 nm off the grid snapped to 0.255 um, under the via size, and one source of XOUTP was open in LVS. The strip offsets keep via centres on the grid.
+- **Devices of a mirrored row stayed behind.** After `select area` Magic selects an expanded subcell's paint rather than the instance, so the flip and move of harcap_inject's N side left its devices 1000 um away (DRC and LVS). The script unexpands before selecting.
+- **Wiring in parallel with C_F.** The first extraction of harcap_switch put 3.7 fF from SUMP to OUTP, which took the gain at tt to 4.947 against the 4.95 row. Short devices are aligned to the row's top, the summing-node tracks come first in the output row, and VREFCM runs between the SUMP and SUMN spines, which leaves 0.69 and 0.89 fF.
+- **The comparator's extracted offset.** The first drawing of harcap_comp gave a 16.6 mV offset at tt (comp_os, extracted), because its P and N halves saw unequal wiring. Each matched row is now drawn as a P half and its mirrored N twin, the two halves swapped in the second row of each group, with the spines of the east side in the mirrored order of the west, which gives 0.29 mV.
 
 ## Benches and tools
 
