@@ -12,7 +12,8 @@ harcap is a fully differential capacitive-gain front end for differential MEMS p
         +--+----------+-------------+------------------------^----------+
            | PD, RST, | INJ, INJ2   | CTRK, CSEL[1:0], CFIRE | CQ
            | RSTX,    |             |                        |
-           | BANK     |             |                        |
+           | BANK,    |             |                        |
+           | BOOST    |             |                        |
         +--v-------+  +--v-------------+            +--------+--------+
         | replica  |  | inject         |  OUTP,OUTN>| comp            |<- THDxP/N, THCx
 VREFCM->| VB, bias |  | bottom plates  |            | StrongARM, caps |
@@ -124,11 +125,21 @@ The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim sig
 
 ## Layout
 
-The drawn core is harcap_amp (177.7 by 274.9 um, 48,855 um2) and harcap_replica (72.2 by 165.6 um, 11,953 um2), both placed by one Magic script, layout/harcap_core.tcl, from the PDK's device generators. Every transistor sits in a row with its own tap ring, and its P and N halves are interdigitated with dummies at both ends. The input pair is drawn in common centroid over two rows, and the PMOS sources over two rows in mirrored order. The 42 capacitor units of the amplifier (C_I, C_F, the bank C_B, the test capacitors C_T and C_T2, the sense capacitors and 2C_CM) form one 6 by 7 array that is point-symmetric about its centre, ringed by 30 dummy units. The bank sits in the middle column, so its top-plate tracks run short and clear of the outputs' units. The summing nodes, VX and the bank plates are on the top plates and run on metal5 over every unit, and the bottom plates are wired on metal2, C_T and C_T2 like C_F. Each unit carries about 14 fF of its own wiring (build/extracted/harcap_amp.spice from `make extract`), so C_T/C_F and C_I/C_F keep their ratios on the extracted core. Each net runs from its row tracks into a vertical spine at the right of the cell, where its port is labelled.
+Every analog leaf is drawn by a short Magic script that places the PDK's device generators: layout/harcap_core.tcl draws harcap_amp and harcap_replica, and layout/harcap_switch.tcl, layout/harcap_inject.tcl and layout/harcap_comp.tcl draw the other three. The scripts share the procedures of layout/harcap_draw.tcl, which place a row of devices in its own tap ring, run each terminal up or down to a horizontal track, and join the tracks of a net in a vertical spine at the right of the cell, where its port is labelled. An NMOS row whose body is not VSS sits in an isolated p-well inside a deep n-well of its own, with its tap ring on the well's net and its n-well ring on VDD.
 
-![harcap_amp and harcap_replica as drawn](doc/harcap_core.png)
+| Leaf | Size (um) | Area (um2) | Schematic | GDS by script | Extracted netlist | LEF |
+|---|---|---|---|---|---|---|
+@@LEAVES@@
 
-The picture is drawn by scripts/draw_core.py (run with `$PYTHON_EXE`, which has the klayout module) from the GDS files that `make layout` writes.
+The GDS, the extracted netlists and the LEF abstracts are written by `make layout` and `make extract` into build/ and are not committed. Every leaf passes DRC (the PDK's KLayout deck and Magic's full rules), LVS against its schematic and the lef check of its own configuration, and every bench simulates all five extracted (capacitance only).
+
+In harcap_amp the input pair is drawn in common centroid over two rows and the PMOS sources over two rows in mirrored order, each row with dummies at both ends. The 42 capacitor units of the amplifier (C_I, C_F, the bank C_B, the test capacitors C_T and C_T2, the sense capacitors and 2C_CM) form one 6 by 7 array that is point-symmetric about its centre, ringed by 30 dummy units. The bank sits in the middle column, so its top-plate tracks run short and clear of the outputs' units. The summing nodes, VX and the bank plates are on the top plates on metal5, and the bottom plates are wired on metal2, C_T and C_T2 like C_F, so C_T/C_F and C_I/C_F keep their ratios on the extracted core.
+
+harcap_switch holds five isolated wells (the VX gate with its half-size dummy and the VX tie on VB, the input gates, the output and C_F gates with their dummies, the bank and parking switches on VREFCM, and the bias input gate on IBIAS_REP), each with its tie and well switch beside its gates, and the P and N copies of every gate mirrored about the row's middle device. The summing nodes take the tracks farthest from the outputs', which keeps their coupling to 0.7 to 0.9 fF beside C_F. harcap_inject draws its N side as the mirror image of the P side about the spines. harcap_comp draws the StrongARM input pair, the gate-charge compensation and the latch in common centroid with end dummies, each matched row as a P half beside its mirrored N twin, the input capacitors as two MIM units in a ring of dummies, and each of its seven isolated wells in its own deep n-well.
+
+![harcap_amp](doc/layout_harcap_amp.png) ![harcap_replica](doc/layout_harcap_replica.png) ![harcap_switch](doc/layout_harcap_switch.png) ![harcap_inject](doc/layout_harcap_inject.png) ![harcap_comp](doc/layout_harcap_comp.png)
+
+The pictures (harcap_amp, harcap_replica, harcap_switch, harcap_inject and harcap_comp, each at the same height) are drawn by scripts/draw_layout.py (run with `$PYTHON_EXE`, which has the klayout module) from the GDS files that `make layout` writes.
 
 ## Set-up and use
 
@@ -150,8 +161,8 @@ Both work as written in a fresh clone, from a shell with no TMPDIR. Every target
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
 | `make crossings JOBS=4` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (43 minutes with JOBS=4, beside a sign-off run) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
-| `make layout` | draws harcap_amp and harcap_replica with Magic (layout/harcap_core.tcl) into build/layout/ |
-| `make extract` | draws the core, then `signoff extract` on both analog configurations, which matches each cell against its schematic and writes build/extracted/ |
+| `make layout` | draws the five analog leaves with Magic (layout/harcap_core.tcl and one script a leaf) into build/layout/, with a LEF abstract of each |
+| `make extract` | draws every leaf, then `signoff extract` on the five analog configurations, which matches each leaf against its schematic and writes build/extracted/ |
 | `make selftest CORNER=tt` | tester mode on the whole circuit (selftest bench and its project rows) at a corner |
 | `make model CORNER=tt` | compiles the Verilog-A model with OpenVAF and runs the model bench at a corner |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus |
@@ -167,11 +178,11 @@ Each bench is a plain ngspice deck in tb/. `signoff sim signoff/harcap.toml BENC
 | ota_ac | OTA with its bias and loads, DC loop closed for bias only | a0_db |
 | dm_loop | gain-of-5 loop broken at the OTA input, 2 pF per side, C_T, the comparator and the released gates | pm_deg |
 | cm_loop | common-mode loop broken at the sink gates, same loads | pm_deg |
-| wake, wake_range1 | whole circuit with the sequencer in d_cosim, EN from sleep, a differential output step at 2 us (0.5 V, or `vstep`; the input step doubles in range 1) | t_cm_us, t_settle_us, gain, idd_ua, vb_drift_mv, cm_ref_mv, bank_plate_mv, sum_kick_mv |
+| wake, wake_range1 | whole circuit with the sequencer in d_cosim, EN from sleep with VB and VX drained to 0 V (at 0 ns, or `ten`), a differential output step at 2 us (0.5 V, or `vstep`; the input step doubles in range 1) | t_cm_us (from EN's rise), t_settle_us, gain, idd_ua, vb_drift_mv, vb_release_mv, vx_release_mv, cm_ref_mv, bank_plate_mv, sum_kick_mv |
 | cm_mc | amplifier, replica, gates and injector through a reset driven by the gates' own drivers | cm_err_mv, vx_err_mv, vx_settled_mv |
 | comp_os | comparator with its input network, binary search of the switching point | offset_mv |
 | switch_leak | reset gates, bias input gate and injector, opened at full output swing | leak_hold_na, leak_out_na, ibias_drop_mv |
-| modes | whole circuit with the sequencer in d_cosim, EN dropped at 0.41 us within the reset and raised at 0.61 us, asleep from 2.51 to 3.51 us while RANGE changes to `range`, 0.5 V differential output steps at 2 us and 5 us | t_cm_us, gain of the second window |
+| modes | whole circuit with the sequencer in d_cosim, EN dropped at 0.21 us within the reset and raised at 0.41 us, asleep from 2.51 to 3.51 us while RANGE changes to `range`, 0.5 V differential output steps at 2 us and 5 us | t_cm_us, gain of the second window |
 | sleep | whole circuit with the sequencer in d_cosim, EN held low | idd_sleep_ua |
 | selftest | whole circuit with the sequencer in d_cosim, TM high, run to DONE (two injection steps in range 1) | pass, done, vod_v, vcm_v, vod1_v and its answer in range 1, the four answers, plate errors |
 | noise | released amplifier with its loads, `.noise`, plus the reset's kT/C estimate | output density at 1 and 100 kHz, integrated noise, input-referred total |

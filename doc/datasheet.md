@@ -4,7 +4,7 @@ harcap amplifies the differential voltage of a capacitive MEMS sensor by C_I/C_F
 
 ## Operation
 
-You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 16 cycles (0.8 us at 20 MHz). The gate of the feedback node VX opens one cycle before the others. READY rises when the reset is released, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a 0.5 V step at the output settles to 0.1% within 0.41 us (0.22 us in range 1), the worst corner of the wake bench on the whole circuit.
+You start a window by raising EN. The sequencer synchronises EN to CLK, releases power-down two cycles later and holds the reset for 8 cycles (0.4 us at 20 MHz). For the first three of them BOOST is high: a PMOS in the replica drives extra current into VBN, so every bias line slews several times faster, and VB and VX are tied to VBN, which ends 55 to 70 mV below VB at every corner, so they start from near their working value even after a long sleep has drained them to VSS. The gate of the feedback node VX opens one cycle before the others, four cycles after BOOST falls. READY rises when the reset is released, 0.53 us after EN, or 0.58 us when EN rises just after a clock edge, and the outputs are valid from then on. The output common mode is within 10 mV of its final value within the first microsecond after EN, and a 0.5 V step at the output settles to 0.1% within 0.41 us (0.22 us in range 1), the worst corner of the wake bench on the whole circuit.
 
 Drop EN to end the window, and keep CLK running for three more cycles. At the third rising edge harcap returns to sleep: the bias lines are pulled to their off rails, the IBIAS input opens so the bias current stops, and the reset gates hold every floating node at its reference. The sequencer's clock is gated while it sleeps, so only the first stage of EN's synchroniser and the clock gate stay clocked. A window shorter than the reset is allowed, and the next rising EN starts a full reset again.
 
@@ -14,7 +14,7 @@ The sensor must present its signal as a differential voltage on INP and INN thro
 
 ### Tester mode
 
-Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison, so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. C_T is one 0.3 pF unit of the amplifier's common-centroid array, wired like the units of C_F, so the ratio C_T/C_F holds the wiring as well. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
+Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison (tracking in the cycle after power-down is released and firing two cycles later, four cycles before VX is released), so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. C_T is one 0.3 pF unit of the amplifier's common-centroid array, wired like the units of C_F, so the ratio C_T/C_F holds the wiring as well. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
 
 | Order | CSEL | Comparison | Comparator answer CQ of a good part |
 |---|---|---|---|
@@ -31,8 +31,8 @@ In range 1 the same injection gives only 0.5 V, and the test runs in two steps, 
 
 | Range | Injection | Comparisons | DONE after EN |
 |---|---|---|---|
-| 0 | C_T at count 17 (0.8 us after PD falls) | four | 2.78 us |
-| 1 | C_T at count 17, C_T2 at count 41 | one, then four | 3.98 us |
+| 0 | C_T at count 9 (0.45 us after PD falls) | four | 2.38 us |
+| 1 | C_T at count 9, C_T2 at count 33 | one, then four | 3.58 us |
 
 DONE rises with the last comparison, and PASS rises with it if every answer was as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
 
