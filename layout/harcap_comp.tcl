@@ -99,10 +99,25 @@ proc twin {kind y west east rail axis} {
     return $top
 }
 
+# end a port's one track at a spine of its own west of the cell, and label the port there
+proc westport {net x} {
+    global tracks
+    set key [lindex [dict keys $tracks [list metal2 $net *]] 0]
+    set y [lindex $key 2]
+    set xs [dict get $tracks $key]
+    dict unset tracks $key
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.8}] [expr {$x + 0.3}] [expr {$y + 1.6}]
+    box values [format %.3fum [expr {$x - 0.3}]] [format %.3fum [expr {$y + 0.8}]] [format %.3fum [expr {$x + 0.3}]] [format %.3fum [expr {$y + 1.6}]]
+    label $net c metal3
+    port make
+}
+
 # run the tracks into spines, place the right-hand column beside them and label the ports
 # Nets share channel columns wherever their spans keep apart. The right-hand column's tracks
 # cross the channel on metal4, so they never meet the left-hand column's metal2 tracks.
-proc channel {x ports local straps region axis fixed} {
+proc channel {x ports local straps region mirrored axis fixed clear east} {
     global tracks far
     lassign $region low high
     set lower [dict create]
@@ -133,7 +148,9 @@ proc channel {x ports local straps region axis fixed} {
     }
     foreach net $single {dict unset lower $net}
     set nets [dict keys $fixed]
-    foreach item [lsort -real -index 1 $rest] {lappend nets [lindex $item 0]}
+    foreach item [lsort -real -index 1 $rest] {
+        if {[lindex $item 0] ni $east} {lappend nets [lindex $item 0]}
+    }
 
     # place each net in the first column free over its span
     set taken {}
@@ -154,8 +171,17 @@ proc channel {x ports local straps region axis fixed} {
             if {[dict exists $fixed $net]} {error "column [dict get $fixed $net] of $net is taken"}
         }
         lappend taken [list $column $lo $hi]
+        if {$net in $clear} {lappend taken [list [expr {$column + 1}] $lo $hi]}
         dict set spine $net [list [expr {$x + 0.3 + $column * 1.2}] $lo $hi]
         set columns [expr {max($columns, $column + 1)}]
+    }
+
+    # give the east nets the last columns, each behind a clear one
+    foreach net $east {
+        set ys [lmap y [dict get $lower $net] {expr {$y > $far / 2 ? $y - $far : $y}}]
+        incr columns
+        dict set spine $net [list [expr {$x + 0.3 + $columns * 1.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]]
+        incr columns
     }
 
     # flip the right-hand column and move it beside the channel
@@ -183,8 +209,9 @@ proc channel {x ports local straps region axis fixed} {
     }
 
     # run the tracks in and draw the spines
-    # Within the local region a track also reaches across the west spines, so that the spines
-    # on both sides of the StrongARM see the same crossings.
+    # From the height mirrored up within the local region a track also reaches across the west
+    # spines, so that the spines on both sides of the StrongARM see the same crossings. Below it
+    # both gates' east spines are present, so a track there stays short.
     set drop [expr {$x - 1.5}]
     set outer [expr {[tcl::mathfunc::min {*}[concat {*}[dict values $local]]] - 0.6}]
     set ends [dict create]
@@ -204,7 +231,7 @@ proc channel {x ports local straps region axis fixed} {
                 continue
             }
             set west [tcl::mathfunc::min $spine_x {*}$xs]
-            if {$y > $low && $y < $high} {set west [expr {min($west, $outer)}]}
+            if {$y > $mirrored && $y < $high} {set west [expr {min($west, $outer)}]}
             rect metal2 [expr {$west - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max $spine_x {*}$xs] + 0.3}] [expr {$y + 0.2}]
             via via2 $spine_x $y
 
@@ -287,7 +314,7 @@ proc comparator {} {
     # draw the switch network, the P side against the channel and the N side as its mirror image
     # Each isolated well holds its switch split about the switch that ties the well to its source.
     # The P side's rows end at the capacitor array's east edge, so their tracks stay short.
-    set rows {DDDD DPND DDDD}
+    set rows {DDDD DNPD DDDD}
     set width [expr {[string length [lindex $rows 0]] * 15.1}]
     set y 0
     set left [placed pfet $y [concat \
@@ -336,6 +363,9 @@ proc comparator {} {
         {XDSG WELLG WELLG WELLG 1.5 0.15 1}
     } VSS WELLG]
 
+    # Run VREFCM west to its port, since on its way east its track would lie beside GATEP's alone.
+    westport VREFCM -5.0
+
     # draw the StrongARM and its buffers about one axis, the fire buffers and tail centred on it
     # Each matched row is a P half and its N twin mirrored about the axis, and the second row of
     # a group swaps the halves, which makes each group a common centroid. The inner nets run to
@@ -355,6 +385,7 @@ proc comparator {} {
     set y [placed pfet $y [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] VDD $axis]
     set y [placed nfet [expr {$y + 1.0}] [concat [copies 2 XTAIL TAIL FIRE VSS 2 0.15] {{XWGOFF WELLG TRKB VSS 0.5 0.15 1}} \
         [lrange [copies 4 XTAIL TAIL FIRE VSS 2 0.15] 2 3]] VSS $axis]
+    set mirrored $y
     set map {D {XDIN VSS VSS VSS 4 1 1} A {XINP DRAINP GATEP TAIL 4 1 1} B {XINN DRAINN GATEN TAIL 4 1 1}}
     set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
     set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
@@ -414,7 +445,31 @@ proc comparator {} {
             [list X${group}8 $output ${output}B VDD 1.7 0.25 1]]
     }
     set y [expr {$switches + 1.0}]
-    foreach {first second} {ECNL ECNH ECPL ECPH ETL ETH} {
+    foreach {first second} {ECNL ECNH ECPL ECPH} {
+        set y [aside nfet $y [concat [dict get $pulldowns $first] [dict get $pulldowns $second]] VSS]
+        set y [aside pfet [expr {$y + 1.0}] [concat [dict get $pullups $first] [dict get $pullups $second]] VDD]
+        set y [expr {$y + 1.0}]
+    }
+
+    # draw the arm latch level with the fire drivers, FIRE's gate track lowest, then the delay
+    set y [aside nfet [expr {$y + 1.0}] {
+        {XARM1 ARM FIRE VSS 0.5 0.15 1} {XARM2 ARM ARMB VSS 0.5 0.15 1}
+        {XARM5 ARMB TRK VSS 0.5 0.15 1} {XARM6 ARMB ARM VSS 0.5 0.15 1}
+    } VSS]
+    set y [aside pfet [expr {$y + 1.0}] [concat \
+        [copies 2 XARM3 ARMS1 FIRE VDD 1.65 0.25] [copies 2 XARM4 ARM ARMB ARMS1 1.65 0.25] \
+        [copies 2 XARM7 ARMS2 TRK VDD 1.65 0.25] [copies 2 XARM8 ARMB ARM ARMS2 1.65 0.25]] VDD]
+    set y [aside nfet [expr {$y + 1.0}] {
+        {XDLY1 DLY1 TRK VSS 0.5 1 1} {XDLY3 DLY2 DLY1 VSS 0.5 1 1}
+        {XDLY5 TRKDB DLY2 VSS 0.5 0.15 1} {XDLY7 TRKD TRKDB VSS 0.5 0.15 1}
+    } VSS]
+    set y [aside pfet [expr {$y + 1.0}] {
+        {XDLY2 DLY1 TRK VDD 1 1 1} {XDLY4 DLY2 DLY1 VDD 1 1 1}
+        {XDLY6 TRKDB DLY2 VDD 1.7 0.25 1} {XDLY8 TRKD TRKDB VDD 1.7 0.25 1}
+    } VDD]
+
+    set y [expr {$y + 1.0}]
+    foreach {first second} {ETL ETH} {
         set y [aside nfet $y [concat [dict get $pulldowns $first] [dict get $pulldowns $second]] VSS]
         set y [aside pfet [expr {$y + 1.0}] [concat [dict get $pullups $first] [dict get $pullups $second]] VDD]
         set y [expr {$y + 1.0}]
@@ -440,20 +495,6 @@ proc comparator {} {
         {XEPO14 EPOUTB EPOUT VDD 1.7 0.25 1}
     } VDD]
 
-    # draw the delay and the arm latch
-    set y [aside nfet [expr {$y + 1.0}] {
-        {XDLY1 DLY1 TRK VSS 0.5 1 1} {XDLY3 DLY2 DLY1 VSS 0.5 1 1}
-        {XDLY5 TRKDB DLY2 VSS 0.5 0.15 1} {XDLY7 TRKD TRKDB VSS 0.5 0.15 1}
-        {XARM1 ARM FIRE VSS 0.5 0.15 1} {XARM2 ARM ARMB VSS 0.5 0.15 1}
-        {XARM5 ARMB TRK VSS 0.5 0.15 1} {XARM6 ARMB ARM VSS 0.5 0.15 1}
-    } VSS]
-    set y [aside pfet [expr {$y + 1.0}] [list \
-        {XDLY2 DLY1 TRK VDD 1 1 1} {XDLY4 DLY2 DLY1 VDD 1 1 1} \
-        {XDLY6 TRKDB DLY2 VDD 1.7 0.25 1} {XDLY8 TRKD TRKDB VDD 1.7 0.25 1} \
-        {*}[copies 2 XARM3 ARMS1 FIRE VDD 1.65 0.25] {*}[copies 2 XARM4 ARM ARMB ARMS1 1.65 0.25] \
-        {*}[copies 2 XARM7 ARMS2 TRK VDD 1.65 0.25] {*}[copies 2 XARM8 ARMB ARM ARMS2 1.65 0.25] \
-    ] VDD]
-
     # draw the input buffers
     set y [aside nfet [expr {$y + 1.0}] {
         {XBTRK1 TRKB CTRK VSS 0.5 0.15 1} {XBTRK3 TRK TRKB VSS 0.5 0.15 1}
@@ -466,13 +507,15 @@ proc comparator {} {
         {XBSEL6 SELL CSEL0 VDD 1.7 0.25 1} {XBSEL8 SELH SELL VDD 1.7 0.25 1}
     } VDD]
 
-    # wire the channel, the gates and plates in fixed columns between VSS and VDD
+    # wire the channel, the gates and PLATEP in fixed columns between VSS and VDD, and PLATEN at
+    # the east end beside the N side, so that neither plate's tracks cross the channel
+    # FIRE runs beside VDD with the next column clear, because its edge must keep pace with FIREC's.
     set edge $width
     dict for {key xs} $tracks {
         if {[lindex $key 2] < $far / 2} {set edge [tcl::mathfunc::max $edge {*}$xs]}
     }
     set ports {VDD VSS VREFCM OUTP OUTN THDLP THDLN THDHP THDHN THCL THCH CTRK CSEL0 CSEL1 CFIRE CQ}
-    channel [expr {$edge + 4.5}] $ports $local $straps $region $axis {VSS 0 PLATEP 1 GATEP 1 PLATEN 2 GATEN 2 VDD 3}
+    channel [expr {$edge + 4.5}] $ports $local $straps $region $mirrored $axis {VSS 0 PLATEP 1 GATEP 1 GATEN 2 VDD 3 FIRE 4} FIRE PLATEN
 
     # The MiM generator leaves a fixed bounding box on this cell, which GDS would carry as a boundary.
     property FIXED_BBOX {}
