@@ -498,3 +498,66 @@ extracted array's ratios, the forward bias of the VREFCM well (0.30 V at most, f
 resistances, the range-1 phase margins or the analog sleep current with BANK high. It did
 not check the extracted switch block, OpenROAD timing, the model rows, the common-mode
 error over mismatch in range 1, or the noise, supply rejection and distortion in range 1.
+
+Review of the drawn leaves and the faster wake
+----------------------------------------------
+
+The three leaves drawn last (harcap_switch, harcap_inject and harcap_comp) and the faster
+wake (BOOST, the VB tie to VBN, the 8-cycle reset, the dummy comparison at counts 1 to 3,
+the output gates' dummies, slow driver and slow well pull) were reviewed with the
+specification, the plan and the built design as the only input. The review read the
+netlists, drawing scripts and benches, calculated by hand, and ran the wake and selftest
+benches from a copy of the project, at the sign-off corners and at crossings at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - After a long sleep, or at power-up, VB and VX have leaked to VSS, while the wake bench
+       woke after 116 ns of sleep with VB near its working value. From VB = 0 V at ss_cold
+       the boost PMOS (3/2 um) has about 1 V across it and charges VB and VX through VBN in
+       150 ns instead of 60 ns, so VB is 98.8 mV short when RSTX falls, the output common
+       mode settles 128 mV above VREFCM, t_cm is 0.56 us, and tester mode clears PASS.
+     - serious
+     - The wake, selftest and modes benches start with VB and VX at 0 V (.ic). The VBN boost
+       is 8/2 um, the least that works at ss_cold from that start is 6/2 um, and VX is tied
+       to VBN beside VB while BOOST is high (harcap_switch, w = 0.5 um), so it does not wait
+       for the VX gate. VB is then within 0.17 mV and VX within 0.29 mV of VB's final value
+       when RSTX falls, at every corner.
+     - vb_at_release, vx_at_release, cm_against_vrefcm, wake_500ns, wake_500ns_late_en,
+       selftest (every corner, from VB = 0)
+   * - 35
+     - The row on VB at the opening of the VX gate cannot see VX, which is what the gate
+       holds. At fs, 1.62 V, -40 C from VB = 0 VB is within 0.15 mV, but VX lags 5.85 mV
+       behind it through the 25 kOhm VX gate, and the output common mode ends 14.2 mV from
+       VREFCM.
+     - moderate
+     - A row holds VX at the opening against VB's final value (3 mV, the budget of the VX
+       reset error over mismatch). The VX gate is 1.26 um with a 0.63 um dummy, so VX follows
+       the last move of VB within about 35 ns at ss_cold.
+     - vx_at_release, cm_against_vrefcm (every corner)
+   * - 36
+     - With the faster wake the idle bank plate moves 1.5 to 2.5 mV at ff_hot, and signoff
+       takes a figure that small against a 100 mV row as printed without its unit's prefix,
+       so the row is not measured there and the run fails.
+     - moderate
+     - The wake benches name bank_plate_mv as printed as it stands.
+     - bank_plate (every corner)
+
+The review found no fault in the sequencer's timing (BOOST over counts 0 to 2, RSTX at
+count 7 and RST at count 8, TM and RANGE taken from synchroniser stages clocked since the
+wake-up, EN falling or RSTN asserted during BOOST), in EN rising 24 ns into the run as the
+latest phase (it crosses half the supply 0.5 ns after the clock), in the symmetry of the
+switch and injector drawings (SUMP to OUTP 0.84 fF and SUMN to OUTN 0.89 fF, under 0.1% of
+C_F), the output well's forward bias and its 13 ns fall at ss_cold, the sleep current of
+the new devices (29 nA at ff_hot), the charge that the VB tie leaves when BOOST falls
+(0.7 mV on VB, settled long before RSTX) or the comparator's gate parasitics (3.4 fF
+apart out of 470 fF). It did not check range 1 from VB = 0, how long VB takes to drain
+asleep at each temperature, the mode-change bench, mismatch of the new wake, or the
+model bench's CPU time.
