@@ -112,7 +112,7 @@ plots: rtl $(LAYOUT_GDS) $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) dm_loop cm_loop wake selftest --corner tt --samples 0 -j $(JOBS) --out $(PLOTS_DIR)/tt
 	$(SIGNOFF) sim $(CONFIG) cm_mc --corner tt --samples 30 -j $(JOBS) --out $(PLOTS_DIR)/mc
 	$(PYTHON) scripts/plot_loops.py $(PLOTS_DIR)/tt/spec/dm_loop/tt/loop.dat $(PLOTS_DIR)/tt/spec/cm_loop/tt/loop.dat doc/loop_gain.png
-	$(PYTHON) scripts/plot_wake.py $(PLOTS_DIR)/tt/spec/wake/tt/wake.dat doc/wake_tt.png --label "wake bench, extracted core, tt"
+	$(PYTHON) scripts/plot_wake.py $(PLOTS_DIR)/tt/spec/wake/tt/wake.dat doc/wake_tt.png --label "wake bench, extracted, tt"
 	$(PYTHON) scripts/plot_cm_mc.py $(PLOTS_DIR)/mc/spec/cm_mc doc/cm_mc.png
 	$(PYTHON) scripts/plot_selftest.py $(PLOTS_DIR)/tt/spec/selftest/tt/selftest.dat doc/selftest.png --label "selftest bench, tt"
 	$(PYTHON_EXE) scripts/draw_layout.py

@@ -48,7 +48,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the cm_mc bench's output common-mode error over mismatch.")
     parser.add_argument("folder", help="the cm_mc folder of a signoff sim run with samples")
     parser.add_argument("output", help="PNG file to write")
-    parser.add_argument("--label", default="tt, extracted core", help="run named in the title")
+    parser.add_argument("--label", default="tt, extracted", help="run named in the title")
     args = parser.parse_args()
 
     # Read every sample

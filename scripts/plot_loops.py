@@ -20,7 +20,7 @@ def main():
     parser.add_argument("dm", help="loop.dat of a dm_loop run")
     parser.add_argument("cm", help="loop.dat of a cm_loop run")
     parser.add_argument("output", help="PNG file to write")
-    parser.add_argument("--label", default="tt, extracted core", help="run named in the title")
+    parser.add_argument("--label", default="tt, extracted", help="run named in the title")
     args = parser.parse_args()
 
     # Read both loops

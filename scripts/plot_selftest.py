@@ -41,7 +41,7 @@ def main():
     upper.plot(micro, columns["v(outn)"], color="tab:blue", label="OUTN")
     upper.set_ylabel("output (V)")
     upper.legend(loc="center left", fontsize=8)
-    upper.set_title(f"{args.label}\nextracted core, schematic gates, injector and comparator", fontsize=10)
+    upper.set_title(f"{args.label}\nevery analog leaf extracted", fontsize=10)
     for index, name in enumerate(LOGIC):
         offset = 1.5 * (len(LOGIC) - 1 - index)
         lower.plot(micro, offset + columns[name] / supply, color="black", linewidth=0.9)
