@@ -134,6 +134,12 @@ proc row {kind y devices rail {well ""}} {
     } else {
         set next [expr {$ytop + 1.5}]
     }
+    ring $kind $y $ytop $right $middle $rail
+    return $next
+}
+
+# ring a row from y to ytop and x = 0 to right with taps, tied to rail at height middle
+proc ring {kind y ytop right middle rail} {
     set params [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
     if {$kind eq "nfet"} {
         dict set params plus_diff_type psd
@@ -153,7 +159,6 @@ proc row {kind y devices rail {well ""}} {
     via mcon $right $middle
     via via1 $right $middle
     reach metal2 $rail $middle $right
-    return $next
 }
 
 # put the tap ring's outer box x1 y1 x2 y2 in a deep n-well, tie its n-well ring to VDD at height tie,

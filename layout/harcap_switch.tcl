@@ -83,18 +83,7 @@ proc well_row {y devices well {lead {}}} {
     set right [expr {$x - $gap + 1.0}]
     set middle [expr {$base + $height / 2.0}]
     set next [isolate -1.265 [expr {$y - 0.265}] [expr {$right + 0.265}] [expr {$ytop + 0.265}] [expr {$y + 0.3}]]
-    set params [dict merge $sky130::ruleset {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100}]
-    dict set params plus_diff_type psd
-    dict set params plus_contact_type psc
-    dict set params sub_type psub
-    box values [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]] \
-        [format %.3fum [expr {($right - 1.0) / 2.0}]] [format %.3fum [expr {($y + $ytop) / 2.0}]]
-    sky130::guard_ring [expr {$right + 1.0}] [expr {$ytop - $y}] $params
-
-    # tie the ring to the well net beside the devices
-    via mcon $right $middle
-    via via1 $right $middle
-    reach metal2 $well $middle $right
+    ring nfet $y $ytop $right $middle $well
     return $next
 }
 
