@@ -13,10 +13,10 @@ XBTRK1 TRKB CTRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XBTRK2 TRKB CTRK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XBTRK3 TRK TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBTRK4 TRK TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
-XBFIRE1 FIREB CFIRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives the 8 um FIRE and FIREC PMOS
-XBFIRE2 FIREB CFIRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
-XBFIRE3 FIRE FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives the tail and four precharge gates
-XBFIRE4 FIRE FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 0.25 um against sleep leakage, wide to keep the FIRE edge
+XBFIRE1 FIREB CFIRE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ drives the 32 um FIRE and 8 um FIREC PMOS
+XBFIRE2 FIREB CFIRE VDD VDD sky130_fd_pr__pfet_01v8 w=5.1 l=0.25 ad=1.48 as=1.48 pd=10.78 ps=10.78    $ 0.25 um against sleep leakage
+XBFIRE3 FIRE FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ drives the tail and four precharge gates
+XBFIRE4 FIRE FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58    $ 0.25 um against sleep leakage, four times FIREC's driver
 XBSEL1 DIFF CSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBSEL2 DIFF CSEL1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XBSEL3 CM DIFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -37,6 +37,16 @@ XDLY5 TRKDB DLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XDLY6 TRKDB DLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XDLY7 TRKD TRKDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDLY8 TRKD TRKDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+
+* delayed hold, which orders the P plate's precharge and its switch to OUTP
+XHDLY1 HDLY1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHDLY2 HDLY1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XHDLY3 HDLY2 HDLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHDLY4 HDLY2 HDLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XHDLY5 HDLY3 HDLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHDLY6 HDLY3 HDLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XHDLY7 HDLY4 HDLY3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHDLY8 HDLY4 HDLY3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 
 * arm latch, set by CTRK and cleared by CFIRE
 * CTRK and CFIRE are both low in the switch-over cycle as well as when idle,
@@ -65,14 +75,14 @@ XHLD10 HOLDB ARMFIRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.4
 XHLD11 HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHLD12 HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 
-* enable of the OUTP switch, delayed track when differential, hold when common mode
+* enable of the OUTP switch, delayed track when differential, delayed hold when common mode
 XEPO1 PTRACKB TRKD EPOS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEPO2 EPOS1 DIFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEPO3 PTRACKB TRKD VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XEPO4 PTRACKB DIFF VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
-XEPO5 PHOLDB HOLD EPOS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEPO5 PHOLDB HDLY4 EPOS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEPO6 EPOS2 CM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEPO7 PHOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XEPO7 PHOLDB HDLY4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XEPO8 PHOLDB CM VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XEPO9 EPOUT PTRACKB EPOS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEPO10 EPOS3 PHOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,6 +108,21 @@ XETH5 ETHDHB DIFF VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 p
 XETH6 ETHDHB SELH VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
 XETH7 ETHDH ETHDHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XETH8 ETHDH ETHDHB VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+
+* enable of the THDLP switch, in differential hold, and in common-mode hold until HDLY3 falls
+* In a common-mode comparison the P plate is precharged from THDLP, near OUTP after the test
+* injection, because its full step from THCx drew about 100 fC from OUTP alone. The amplifier's
+* slow differential recovery then held OUTN 5 mV above the level that the N plate had sampled.
+XEPL1 ETPLB HOLD EPLS1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEPL2 EPLS1 DIFF EPLS2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEPL3 EPLS2 SELL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEPL4 EPLS1 CM EPLS3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEPL5 EPLS3 HDLY3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEPL6 ETPLB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98    $ 0.25 um against sleep leakage
+XEPL7 ETPLB DIFF EPLS4 VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.96 as=0.96 pd=7.18 ps=7.18    $ wide in series, to end the precharge quickly
+XEPL8 ETPLB SELL EPLS4 VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XEPL9 EPLS4 CM VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XEPL10 EPLS4 HDLY3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.25 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 * enables of the common-mode thresholds, P plate in track and N plate in hold
 XECPL1 ETCPLB TRKD ECPLS1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -158,8 +183,8 @@ XSONP PLATEN TRKDB OUTN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 
 XWONON WELLON TRKD OUTN WELLON sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XWONOFF WELLON TRKDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* differential thresholds, PMOS above 1.2 V and NMOS below 0.4 V
-XSTLP PLATEP ETHDLB THDLP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* differential thresholds, PMOS above 1.2 V and NMOS below 0.4 V, THDLP also as the precharge
+XSTLP PLATEP ETPLB THDLP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSTHP PLATEP ETHDHB THDHP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSTLN PLATEN ETHDL THDLN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTHN PLATEN ETHDH THDHN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -188,9 +213,12 @@ XTAIL TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * gate charge compensation
 * These channels vanish as CFIRE rises while the input pair forms its own, so
 * the gate common mode hardly moves and the unequal plate impedances (PMOS on
-* the P plate, NMOS on the N plate) cause no offset.
+* the P plate, NMOS on the N plate) cause no offset. FIRE's driver is four times FIREC's,
+* because the pair's channels form only once the tail has pulled TAIL down. With equal drivers
+* the compensation released its charge first, and the common-mode trip point moved by 4 mV at
+* ss_cold and -2 mV at tt.
 XBCMP1 FIREC FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBCMP2 FIREC FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ same as the FIRE driver, so the compensation keeps pace
+XBCMP2 FIREC FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ a quarter of the FIRE driver
 XCMPP1 FIREC GATEP FIREC VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 6 um2 a side against 8 um2 of input pair
 XCMPP2 FIREC GATEP FIREC VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCMPN1 FIREC GATEN FIREC VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -318,7 +318,7 @@ proc comparator {} {
     set width [expr {[string length [lindex $rows 0]] * 15.1}]
     set y 0
     set left [placed pfet $y [concat \
-        [copies 4 XSOPP PLATEP EPOUTB OUTP 3 0.15] [copies 4 XSTLP PLATEP ETHDLB THDLP 3 0.15] \
+        [copies 4 XSOPP PLATEP EPOUTB OUTP 3 0.15] [copies 4 XSTLP PLATEP ETPLB THDLP 3 0.15] \
         [copies 4 XSTHP PLATEP ETHDHB THDHP 3 0.15]] VDD $width east]
     set right [aside pfet $y [copies 4 XSONP PLATEN TRKDB OUTN 3 0.15] VDD]
     set y [expr {max($left, $right) + 1.0}]
@@ -378,11 +378,12 @@ proc comparator {} {
     set y [twin nfet $y [pattern DA $map] [pattern DB $map] VSS $axis]
     set y [twin nfet $y [pattern DB $map] [pattern DA $map] VSS $axis]
     lassign [copies 2 XBCMP1 FIREC FIREB VSS 1 0.15] west east
-    set y [placed nfet $y [list $west {XBFIRE1 FIREB CFIRE VSS 1 0.15 1} {XBFIRE3 FIRE FIREB VSS 2 0.15 1} $east] VSS $axis]
+    set y [placed nfet $y [concat [list $west {XBFIRE1 FIREB CFIRE VSS 3 0.15 1}] [copies 2 XBFIRE3 FIRE FIREB VSS 4 0.15] \
+        [list $east]] VSS $axis]
     set drivers [copies 4 XBCMP2 FIREC FIREB VDD 2 0.25]
-    set y [placed pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] {{XBFIRE2 FIREB CFIRE VDD 1.7 0.25 1}} \
+    set y [placed pfet [expr {$y + 1.0}] [concat [lrange $drivers 0 1] [copies 2 XBFIRE2 FIREB CFIRE VDD 2.55 0.25] \
         [lrange $drivers 2 3]] VDD $axis]
-    set y [placed pfet $y [copies 4 XBFIRE4 FIRE FIREB VDD 2 0.25] VDD $axis]
+    set y [placed pfet $y [copies 8 XBFIRE4 FIRE FIREB VDD 4 0.25] VDD $axis]
     set y [placed nfet [expr {$y + 1.0}] [concat [copies 2 XTAIL TAIL FIRE VSS 2 0.15] {{XWGOFF WELLG TRKB VSS 0.5 0.15 1}} \
         [lrange [copies 4 XTAIL TAIL FIRE VSS 2 0.15] 2 3]] VSS $axis]
     set mirrored $y
@@ -462,10 +463,14 @@ proc comparator {} {
     set y [aside nfet [expr {$y + 1.0}] {
         {XDLY1 DLY1 TRK VSS 0.5 1 1} {XDLY3 DLY2 DLY1 VSS 0.5 1 1}
         {XDLY5 TRKDB DLY2 VSS 0.5 0.15 1} {XDLY7 TRKD TRKDB VSS 0.5 0.15 1}
+        {XHDLY1 HDLY1 HOLD VSS 0.5 0.15 1} {XHDLY3 HDLY2 HDLY1 VSS 0.5 0.15 1}
+        {XHDLY5 HDLY3 HDLY2 VSS 0.5 0.15 1} {XHDLY7 HDLY4 HDLY3 VSS 0.5 0.15 1}
     } VSS]
     set y [aside pfet [expr {$y + 1.0}] {
         {XDLY2 DLY1 TRK VDD 1 1 1} {XDLY4 DLY2 DLY1 VDD 1 1 1}
         {XDLY6 TRKDB DLY2 VDD 1.7 0.25 1} {XDLY8 TRKD TRKDB VDD 1.7 0.25 1}
+        {XHDLY2 HDLY1 HOLD VDD 1.7 0.25 1} {XHDLY4 HDLY2 HDLY1 VDD 1.7 0.25 1}
+        {XHDLY6 HDLY3 HDLY2 VDD 1.7 0.25 1} {XHDLY8 HDLY4 HDLY3 VDD 1.7 0.25 1}
     } VDD]
 
     set y [expr {$y + 1.0}]
@@ -475,13 +480,23 @@ proc comparator {} {
         set y [expr {$y + 1.0}]
     }
 
+    # draw the THDLP switch enable
+    set y [aside nfet $y {
+        {XEPL1 ETPLB HOLD EPLS1 1.5 0.15 1} {XEPL2 EPLS1 DIFF EPLS2 1.5 0.15 1} {XEPL3 EPLS2 SELL VSS 1.5 0.15 1}
+        {XEPL4 EPLS1 CM EPLS3 1.5 0.15 1} {XEPL5 EPLS3 HDLY3 VSS 1.5 0.15 1}
+    } VSS]
+    set y [aside pfet [expr {$y + 1.0}] [concat {{XEPL6 ETPLB HOLD VDD 1.7 0.25 1}} \
+        [copies 2 XEPL7 ETPLB DIFF EPLS4 1.65 0.25] [copies 2 XEPL8 ETPLB SELL EPLS4 1.65 0.25] \
+        [copies 2 XEPL9 EPLS4 CM VDD 1.65 0.25] [copies 2 XEPL10 EPLS4 HDLY3 VDD 1.65 0.25]] VDD]
+    set y [expr {$y + 1.0}]
+
     # draw the hold phase and the OUTP switch enable
     set y [aside nfet $y {
         {XHLD1 ARMFIRE ARMB ARMS3 1 0.15 1} {XHLD2 ARMS3 FIREB VSS 1 0.15 1}
         {XHLD5 HOLDB TRKB HLDS1 1.5 0.15 1} {XHLD6 HLDS1 TRKDB HLDS2 1.5 0.15 1}
         {XHLD7 HLDS2 ARMFIRE VSS 1.5 0.15 1} {XHLD11 HOLD HOLDB VSS 0.5 0.15 1}
         {XEPO1 PTRACKB TRKD EPOS1 1 0.15 1} {XEPO2 EPOS1 DIFF VSS 1 0.15 1}
-        {XEPO5 PHOLDB HOLD EPOS2 1 0.15 1} {XEPO6 EPOS2 CM VSS 1 0.15 1}
+        {XEPO5 PHOLDB HDLY4 EPOS2 1 0.15 1} {XEPO6 EPOS2 CM VSS 1 0.15 1}
         {XEPO9 EPOUT PTRACKB EPOS3 1 0.15 1} {XEPO10 EPOS3 PHOLDB VSS 1 0.15 1}
         {XEPO13 EPOUTB EPOUT VSS 0.5 0.15 1}
     } VSS]
@@ -490,7 +505,7 @@ proc comparator {} {
         {XHLD8 HOLDB TRKB VDD 1.7 0.25 1} {XHLD9 HOLDB TRKDB VDD 1.7 0.25 1}
         {XHLD10 HOLDB ARMFIRE VDD 1.7 0.25 1} {XHLD12 HOLD HOLDB VDD 1.7 0.25 1}
         {XEPO3 PTRACKB TRKD VDD 1.7 0.25 1} {XEPO4 PTRACKB DIFF VDD 1.7 0.25 1}
-        {XEPO7 PHOLDB HOLD VDD 1.7 0.25 1} {XEPO8 PHOLDB CM VDD 1.7 0.25 1}
+        {XEPO7 PHOLDB HDLY4 VDD 1.7 0.25 1} {XEPO8 PHOLDB CM VDD 1.7 0.25 1}
         {XEPO11 EPOUT PTRACKB VDD 1.7 0.25 1} {XEPO12 EPOUT PHOLDB VDD 1.7 0.25 1}
         {XEPO14 EPOUTB EPOUT VDD 1.7 0.25 1}
     } VDD]

@@ -25,10 +25,14 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 
 - **Kickback through unequal plate impedances.** When CFIRE rises, the input pair's channels pull the gates down by about 90 mV. The positive plate, behind a w = 4 um PMOS, recovered more slowly than the negative one, which gave a mean offset of -16 mV and a sigma of 3.8 mV (comp_os, tt). Compensation devices now return that charge as CFIRE rises, and the PMOS plate switches are w = 12 um.
 - **SR latch loading the StrongARM.** A NAND SR latch on the StrongARM outputs added about 3 mV of offset that depended on its own state. Buffer inverters in front of a NOR latch removed it.
-- **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at tt, ss_hot and ff_hot. At ss_cold the THCL and THCH comparisons still sit 5.1 and 6.2 mV off (copies of the comp_os deck with CSEL set for those modes, schematic). The cause has not been traced. In the whole circuit at ss_cold (selftest bench with THCL and THCH swept by hand, extracted core) the THCL comparison trips with the output common mode 2.2 to 4.7 mV above THCL, and with VREFCM moved 35 mV the right answer holds with at least 3 mV to spare (2 to 3 mV at ss_hot). The tester-mode rows are met at every corner, but these margins are smaller than the comparator's mismatch, so they bound the tester's common-mode accuracy.
+- **Common-mode comparisons off by 4 to 11 mV.** In a common-mode comparison the gates sit near 1.2 V, and the compensation ran ahead of the pair's turn-on. A wider tail (w = 8 um) and THCx switches of w = 6 um bring every mode within 2 mV of its nominal trip point at tt, ss_hot and ff_hot. At ss_cold the THCL and THCH comparisons still sit 5.1 and 6.2 mV off (copies of the comp_os deck with CSEL set for those modes, schematic). The cause has not been traced. In the whole circuit at ss_cold (selftest bench with THCL and THCH swept by hand, extracted core) the THCL comparison trips with the output common mode 2.2 to 4.7 mV above THCL, and with VREFCM moved 35 mV the right answer holds with at least 3 mV to spare (2 to 3 mV at ss_hot). The tester-mode rows are met at every corner, but these margins are smaller than the comparator's mismatch, so they bound the tester's common-mode accuracy. (These figures are of the schematic comparator; the extracted one follows below.)
 - **A `>` in a control-block `let` is read as a redirection.** The bench uses `gt`.
 - **6.0 uA asleep at ff_hot from the comparator's logic.** At ff, 1.98 V and 125 C an off PMOS leaks 220 nA per um of width at l = 0.15 um, 8.2 nA at 0.18 um, 1.15 nA at 0.20 um and 0.029 nA at 0.25 um, while an off NMOS of 0.15 um leaks 0.2 nA per um (single-device decks). Per-device currents of the sleep bench at ff_hot put 6.14 uA on the comparator's PMOS and 0.146 uA on the injector's, where the bench read 6.01 uA in all. Every logic PMOS of the comparator and the injector's driver PMOS are now 0.25 um long, and the sleep bench gives 0.065 uA at ff_hot. The precharge PMOS stay at 0.15 um, because they conduct while CFIRE is low, and the plate-switch PMOS leak towards the references, not VDD.
-- **Longer PMOS slowed the decision.** With every logic PMOS at 0.25 um and the same W/L, the decision time (comp_os.tcmp_ns) grew from 1.34 to 1.79 ns at tt and from 1.62 to 2.25 ns at ss_hot. The FIRE edge came 0.12 ns later behind 2.8 times the gate area, and the latch buffers turned on 0.2 to 0.3 ns later. The FIRE and FIREC drivers are now 8/0.25 um PMOS with a 1 um input NMOS, the latch buffers 1.2/0.18 um, the SR latch PMOS 1.7/0.25 um with 1 um set NMOS, which gives 1.28 ns at tt and 1.66 ns at ss_hot for 0.065 uA asleep at ff_hot instead of 0.042 uA.
+- **Longer PMOS slowed the decision.** With every logic PMOS at 0.25 um and the same W/L, the decision time (comp_os.tcmp_ns) grew from 1.34 to 1.79 ns at tt and from 1.62 to 2.25 ns at ss_hot. The FIRE edge came 0.12 ns later behind 2.8 times the gate area, and the latch buffers turned on 0.2 to 0.3 ns later. The FIRE and FIREC drivers are now 8/0.25 um PMOS with a 1 um input NMOS, the latch buffers 1.2/0.18 um, the SR latch PMOS 1.7/0.25 um with 1 um set NMOS, which gives 1.28 ns at tt and 1.66 ns at ss_hot for 0.065 uA asleep at ff_hot instead of 0.042 uA. FIRE's driver has since grown (next item).
+- **The tester's common-mode answer wrong at the slow corners, extracted.** With every leaf extracted, selftest_vrefcm_margin failed at ss_cold and ss_hot with VREFCM at 0.765 V: the THCL comparison answered that the output common mode sat below THCL, which it did not, because the common mode at the firing was only 1.6 to 3.1 mV above THCL (selftest bench in the last whole run of the models configuration before this change). Two causes added up. The extracted FIRE net carries more wiring than the schematic's, so the compensation channels gave back their charge before the input pair had formed its own, and the trip point moved. And in a common-mode hold the P plate stepped from THCx to OUTP, drawing about 100 fC from OUTP alone, while the N plate had sampled OUTN before; the amplifier's slow differential recovery left OUTN about 5 mV above that sample. The attempts, each judged by the same row's selftest runs on the extracted leaves and by copies of the comp_os deck set for the THCL comparison (extracted comparator, no mismatch):
+  1. The layout balanced again (the input units in the order N then P, VREFCM ending west of the gate switches, PLATEN's tracks clear of the channel): the THCL trip error at ss_cold fell from 7.0 to 2.9 mV, and the row still failed at both slow corners.
+  2. FIRE's driver four times FIREC's (PMOS 32 um, NMOS 8 um, with a 3 um and 5.1 um first stage), so the pair's channels form before the compensation lets go: trip errors -2.3 to +4.2 mV over the four corners, and the row met at ss_hot but still failed at ss_cold.
+  3. In a common-mode hold the P plate is first precharged from THDLP, near OUTP after the test injection, and is switched to OUTP only after a four-inverter delay of HOLD (HDLY4): trip errors -0.52 to +0.31 mV, and selftest_vrefcm_margin, selftest and the range-1 and test-output rows are met at ss_cold and ss_hot with VREFCM at 0.765 and 0.835 V, and at tt and ff_hot. comp_offset stays 3.10 mV sigma (30 samples, tt, extracted), and harcap_comp grew from 49,215 to 57,161 um2.
 
 ## Tester mode and sequencer
 
