@@ -359,7 +359,11 @@ worked the analog cases from the plan's figures.
      - No change. The rows with VREFCM moved 35 mV are met at the nominal offset, parts
        within the specification's 20 mV common-mode limit pass with at least 6 sigma, and
        the datasheet gives the effective window. A two-cycle switch-over for the
-       common-mode comparisons was not built.
+       common-mode comparisons was not built. Once every leaf was extracted, the kickback
+       case returned: selftest_vrefcm_margin failed at ss_cold and ss_hot with VREFCM at
+       0.765 V. In a common-mode hold the P plate is now precharged from THDLP and
+       switched to OUTP after a delay of HOLD, and FIRE's driver is four times FIREC's,
+       which leaves trip errors of -0.52 to +0.31 mV (doc/failures.md, Comparator).
      - selftest_vrefcm_margin, selftest_cm_window
    * - 25
      - CompareCycles looks adjustable, but the phase decode reads the count's two low bits,

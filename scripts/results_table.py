@@ -109,7 +109,7 @@ def table(rows, values):
         cells = [value_text(values.get((row["name"], corner), [])) for corner in CORNERS]
         if not any(cells):
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
-        about = re.sub(r"\s*\((transistors|schematic|model|Icarus)[^)]*\)\s*$", "", row.get("about", row["name"]))
+        about = re.sub(r"\s*\((transistors|schematic|extracted|model|Icarus)[^)]*\)\s*$", "", row.get("about", row["name"]))
         lines.append(
             f"| {about}{statistic_text(row)} | {limit_text(row)} | {row.get('unit', '')} | "
             + " | ".join(cells)

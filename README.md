@@ -45,83 +45,94 @@ Every netlist is written by hand, one device a line, with the reason for a size 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in SIGNOFF PASS with nothing in `signoff/pending`. Mismatch rows use 30 fixed-seed samples at tt. In these benches harcap_amp and harcap_replica are the netlists extracted from their layout (capacitance only), and the reset gates, the injector and the comparator are their schematics with junction areas and estimated wire loads. "Extracted core" in the tables means that mix, "whole circuit" means it joined to the sequencer's RTL through d_cosim, and "schematic" means a bench with no drawn block in it. doc/datasheet.md gives every row at every corner.
+Every figure below comes from `signoff run signoff/harcap.toml` in `make test`, as `.ci/run` ran it on a clean clone, over the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in SIGNOFF PASS with nothing in `signoff/pending`. Mismatch rows use 30 fixed-seed samples at tt. In these benches every analog leaf (harcap_amp, harcap_replica, harcap_switch, harcap_inject and harcap_comp) is the netlist extracted from its layout (capacitance only), and the sequencer's routed cells in sleep_logic are extracted from the cell library's layouts. "Extracted" in the tables means a bench of the analog leaves alone, and "whole circuit" means the extracted leaves joined to the sequencer's RTL through d_cosim. doc/datasheet.md gives every row at every corner.
 
 | Row | Range | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|---|
-| Open-loop DC gain | | at least 60 dB | 63.4 dB | ss_hot | ota_ac, extracted core |
-| Differential loop phase margin | 0 | at least 60 deg | 88.0 deg | tt | dm_loop, extracted core |
-| | 1 | at least 60 deg | 82.5 deg | ss_cold | dm_loop, extracted core |
-| Common-mode loop phase margin | 0 | at least 45 deg | 88.2 deg | ff_hot | cm_loop, extracted core |
-| | 1 | at least 45 deg | 88.1 deg | ff_hot | cm_loop, extracted core |
+| Open-loop DC gain | | at least 60 dB | 63.4 dB | ss_hot | ota_ac, extracted |
+| Differential loop phase margin | 0 | at least 60 deg | 88.0 deg | tt | dm_loop, extracted |
+| | 1 | at least 60 deg | 82.6 deg | ss_cold | dm_loop, extracted |
+| Common-mode loop phase margin | 0 | at least 45 deg | 88.3 deg | ff_hot | cm_loop, extracted |
+| | 1 | at least 45 deg | 88.2 deg | ff_hot | cm_loop, extracted |
 | 0.5 V step settles to 0.1% | 0 | at most 1 us | 0.41 us | ss_hot | wake, whole circuit |
-| | 1 | at most 1 us | 0.22 us | ss_hot | wake, whole circuit |
-| Output common mode settled after wake-up | 0 | at most 2 us (1 us stretch) | 0.93 us | ff_hot | wake, whole circuit |
-| | 1 | at most 2 us | 0.93 us | ff_hot | wake, whole circuit |
-| Output common-mode error over mismatch, 3 sigma | 0 | at most 20 mV | 11.1 mV | tt | cm_mc, extracted core |
+| | 1 | at most 1 us | 0.23 us | ff_hot | wake, whole circuit |
+| Output common mode settled after wake-up, from EN's rise | 0 | at most 2 us (1 us stretch) | 0.34 us | ss_hot | wake, whole circuit |
+| | 1 | at most 2 us | 0.33 us | ss_hot | wake, whole circuit |
+| Output common-mode error over mismatch, 3 sigma | 0 | at most 20 mV | 10.1 mV | tt | cm_mc, extracted |
 | Active supply current | 0 | at most 400 uA | 223 uA | tt | wake, whole circuit |
-| Closed-loop gain at typical | 0 | 4.95 to 5.02 | 4.969 | tt | wake, whole circuit |
-| | 1 | 2.475 to 2.51 | 2.490 | tt | wake, whole circuit |
-| Closed-loop gain | 0 | 4.90 to 5.05 | 4.967 | ff_hot | wake, whole circuit |
-| | 1 | 2.45 to 2.525 | 2.490 | ss_cold | wake, whole circuit |
+| Closed-loop gain at typical | 0 | 4.95 to 5.02 | 4.965 | tt | wake, whole circuit |
+| | 1 | 2.475 to 2.51 | 2.489 | tt | wake, whole circuit |
+| Closed-loop gain | 0 | 4.90 to 5.05 | 4.962 | ff_hot | wake, whole circuit |
+| | 1 | 2.45 to 2.525 | 2.489 | ss_cold | wake, whole circuit |
 | Tester mode raises PASS | 0 | PASS = 1 | 1 | all | selftest, whole circuit |
 | | 1 | PASS = 1 | 1 | all | selftest, whole circuit |
-| Comparator offset sigma | | at most 5 mV | 2.24 mV | tt | comp_os, schematic |
-| Model settling against transistors | 0 | within 15% | 1.3% | ss_cold | model, model against extracted core |
-| | 1 | within 15% | 0.47% | ss_cold | model, model against extracted core |
+| Comparator offset sigma | | at most 5 mV | 3.10 mV | tt | comp_os, extracted |
+| Model settling against transistors | 0 | within 15% | 1.2% | ss_cold | model, model against extracted |
+| | 1 | within 15% | 0.35% | ss_hot | model, model against extracted |
 | THD, 1.6 Vpp at 50 kHz (stretch) | 0 | at most -60 dBc | -78.7 dBc | ss_hot | model, model |
 | Sequencer bench failures | | 0 | 0 | | logic, RTL in Icarus |
 | Sequencer outputs unknown after reset | | 0 | 0 | | logic, RTL in Icarus |
 | Sequencer routed, violations | | 0 | 0 | | flow, routed sequencer |
-| Worst setup and hold slack, slow and fast, 5% derate | | 0 ns or more | 35.6 ns, 0.24 ns | | flow, routed sequencer |
+| Worst setup and hold slack, slow and fast, 5% derate | | 0 ns or more | 35.6 ns, 0.22 ns | | flow, routed sequencer |
 
 The specification's rows are those of range 0, and every range-1 row is the project's, with the specification's limit or its gain window scaled to 2.5. A blank range means that the range does not bear on the row.
 
-The drawn blocks are signed off on their own in configurations of kind analog, which simulate the one block extracted and everything else from its schematic. Both end in SIGNOFF PASS.
+Each drawn leaf is also signed off on its own in a configuration of kind analog, which simulates that leaf extracted and everything else from its schematic. All five end in SIGNOFF PASS, each with its LEF abstract through the lef check.
 
 | Configuration | Checks | Row | Worst | Where |
 |---|---|---|---|---|
-| signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 88.0 deg | tt |
-| signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction | output common mode settled after wake-up, at most 2 us | 0.93 us | ss_cold |
+| signoff/harcap_amp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, lef check, planted layout fault caught by LVS | differential loop phase margin, at least 60 deg | 88.0 deg | tt |
+| signoff/harcap_replica.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, lef check | output common mode settled after wake-up, at most 2 us | 0.53 us | ss_cold |
+| signoff/harcap_switch.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, lef check, planted layout fault caught by LVS | output common mode settled after wake-up, at most 2 us | 0.33 us | ss_hot |
+| signoff/harcap_inject.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, lef check, planted layout fault caught by LVS | tester mode raises PASS | 1 | all |
+| signoff/harcap_comp.toml | zero DRC errors (KLayout deck and Magic), LVS match, extraction, lef check, planted layout fault caught by LVS | comparator offset sigma over 30 samples, at most 5 mV | 3.10 mV | tt |
 
-Five planted faults check that the sign-off catches a designer's slip. tests/faults/cf_gate_on_vdd.patch ties the gate of one C_F reset gate to VDD, and the open_gate_leakage row fails at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.79 at every corner. tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources on SINKP in the layout script, and LVS fails. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails. tests/faults/bank_gate_parked.patch puts the gates of both bank switches on VSS, their range-0 level, so range 1 keeps the gain of 5, and the range-1 tester mode (row selftest_range1) clears PASS at every corner.
+Eight planted faults check that the sign-off catches a designer's slip. In the models configuration: tests/faults/cf_gate_on_vdd.patch straps the gate of the P-side C_F reset gate to VDD, alike in the switch's schematic and its drawing script so that LVS still matches, and the open_gate_leakage row fails at every corner. tests/faults/bank_gate_parked.patch puts the gates of both bank switches on VSS, their range-0 level, alike in schematic and drawing, so range 1 keeps the gain of 5, and the range-1 tester mode (row selftest_range1) clears PASS at every corner. tests/faults/cf_unit_for_ci.patch types one letter of the capacitor map in the layout script wrong, so one C_I unit of the drawn amplifier becomes a third C_F unit, and the model's fitted C_I/C_F (row model_cap_gain) falls to 3.79 at every corner. tests/faults/expected_answer_inverted.patch inverts the sequencer's expected answer of one tester-mode comparison, and the logic bench fails. In the leaves' own configurations, each a slip in a copy of a drawing script that LVS catches: tests/faults/cascode_sink_swap.patch puts the N-side NMOS cascodes' sources of harcap_amp on SINKP, tests/faults/cf_gate_source_swap.patch puts the source of harcap_switch's N-side C_F gate on OUTP, tests/faults/inject_gate_on_vth.patch puts the source of harcap_inject's N-side C_T2 NMOS gate on VTH, and tests/faults/comp_latch_nets_swapped.patch draws the N half of harcap_comp's latch with the P half's nets.
 
 The project's own rows are judged in the same run as the specification's.
 
 | Row | Range | Limit | Worst | Where | Run and view |
 |---|---|---|---|---|---|
-| VX - VB at the fall of RST, 3 sigma | 0 | within 3 mV | 0.018 mV | tt | cm_mc, extracted core |
-| Settled VX - VB after release, 3 sigma | 0 | within 6 mV | 5.10 mV | tt | cm_mc, extracted core |
-| VB drift from the opening of the VX gate to 20 us | 0 | within 3 mV | 0.0098 mV | ss_cold | wake, whole circuit |
-| Output common mode settled after wake-up, 1.0 V step at 2 us | 0 | at most 2 us | 0.93 us | ff_hot | wake, whole circuit |
-| | 1 | at most 2 us | 0.93 us | ff_hot | wake, whole circuit |
-| Open-gate current into a summing node or VX | 0 | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
-| | 1 | at most 0.05 nA | 0.0095 nA | ff_hot | switch_leak, schematic |
-| Open-gate current into an output | | at most 1 nA | 0.113 nA | ss_hot | switch_leak, schematic |
-| Closed parking switch | | at most 20 kOhm | 6.44 kOhm | ss_cold | switch_leak, schematic |
-| Idle bank plate from VREFCM through the wake and the step | 0 | at most 100 mV | 17.4 mV | ss_cold | wake, whole circuit |
-| Supply current asleep, analog blocks and the bias source's output branch | | at most 0.25 uA | 0.064 uA | ff_hot | sleep, whole circuit |
-| Sequencer's supply current asleep, flow's power report | | at most 2.0 uA | 1.79 uA | ff_100C_1v95 | flow, routed sequencer |
-| Sequencer's supply current asleep, routed netlist on extracted cells | | at most 2.0 uA | 1.98 uA | ff_hot | sleep_logic, routed sequencer |
-| Output common mode settled after the mode changes, from the last rising EN | 1 to 0 | at most 2 us | 0.92 us | ff_hot | modes, whole circuit |
-| | 0 to 1 | at most 2 us | 0.92 us | ff_hot | modes, whole circuit |
-| Gain of a step after the second wake-up | 1 to 0 | 4.90 to 5.05 | 4.967 | ff_hot | modes, whole circuit |
-| | 0 to 1 | 2.45 to 2.525 | 2.490 | tt | modes, whole circuit |
+| VX - VB at the fall of RST, 3 sigma | 0 | within 3 mV | 0.054 mV | tt | cm_mc, extracted |
+| Settled VX - VB after release, 3 sigma | 0 | within 6 mV | 4.64 mV | tt | cm_mc, extracted |
+| VB drift from the opening of the VX gate to 20 us | 0 | within 3 mV | 0.17 mV | ss_hot | wake, whole circuit |
+| VB as the VX gate opens, against its final value | 0 | within 1 mV | 0.17 mV | ss_hot | wake, whole circuit |
+| VX as the VX gate opens, against the final VB | 0 | within 3 mV | 0.29 mV | ss_hot | wake, whole circuit |
+| Output common mode against VREFCM at the end of the window | 0 | within 10 mV | -0.88 mV | ss_hot | wake, whole circuit |
+| Output common mode settled by 0.5 us after EN's rise | 0 | at most 0.5 us | 0.34 us | ss_hot | wake, whole circuit |
+| | 1 | at most 0.5 us | 0.33 us | ss_hot | wake, whole circuit |
+| The same with EN rising just after a clock edge | 0 | at most 0.5 us | 0.36 us | ss_hot | wake, whole circuit |
+| Output common mode settled after wake-up, 1.0 V step at 2 us | 0 | at most 2 us | 0.33 us | ss_hot | wake, whole circuit |
+| | 1 | at most 2 us | 0.33 us | ss_hot | wake, whole circuit |
+| Open-gate current into a summing node or VX | 0 | at most 0.05 nA | 0.0115 nA | ff_hot | switch_leak, extracted |
+| | 1 | at most 0.05 nA | 0.0115 nA | ff_hot | switch_leak, extracted |
+| Open-gate current into an output | | at most 1 nA | 0.88 nA | ff_hot | switch_leak, extracted |
+| Closed parking switch | | at most 20 kOhm | 6.44 kOhm | ss_cold | switch_leak, extracted |
+| Idle bank plate from VREFCM through the wake and the step | 0 | at most 100 mV | 78.7 mV | ss_cold | wake, whole circuit |
+| Supply current asleep, analog blocks and the bias source's output branch | | at most 0.25 uA | 0.066 uA | ff_hot | sleep, whole circuit |
+| Sequencer's supply current asleep, flow's power report | | at most 2.0 uA | 1.83 uA | ff_100C_1v95 | flow, routed sequencer |
+| Sequencer's supply current asleep, routed netlist on extracted cells | | at most 2.0 uA | 1.95 uA | ff_hot | sleep_logic, routed sequencer |
+| Output common mode settled after the mode changes, from the last rising EN | 1 to 0 | at most 2 us | 0.35 us | ss_cold | modes, whole circuit |
+| | 0 to 1 | at most 2 us | 0.35 us | ss_cold | modes, whole circuit |
+| Gain of a step after the second wake-up | 1 to 0 | 4.90 to 5.05 | 4.962 | ff_hot | modes, whole circuit |
+| | 0 to 1 | 2.45 to 2.525 | 2.489 | ss_cold | modes, whole circuit |
 | Tester mode with THCL and THCH 60 mV up clears PASS | 0 | PASS = 0 | 0 | all | selftest, whole circuit |
 | Tester mode with VREFCM 35 mV down and up keeps PASS | 0 | PASS = 1 | 1 | ss_cold, ss_hot | selftest, whole circuit |
 | Test output after the injection | 0 | 0.98 to 1.02 V | 0.990 V | ss_hot | selftest, whole circuit |
-| | 1 | 0.98 to 1.02 V | 0.994 V | ff_hot | selftest, whole circuit |
-| Test output after the first step, C_T alone | 1 | 0.49 to 0.51 V | 0.497 V | ff_hot | selftest, whole circuit |
-| C_I/C_F of the fitted model | 0 | 4.90 to 5.05 | 4.996 | ss_cold | model, model against extracted core |
-| C_I/(C_F + C_B) of the fitted model | 1 | 2.45 to 2.525 | 2.498 | ss_cold | model, model against extracted core |
+| | 1 | 0.98 to 1.02 V | 0.994 V | ss_hot | selftest, whole circuit |
+| Test output after the first step, C_T alone | 1 | 0.49 to 0.51 V | 0.503 V | ss_hot | selftest, whole circuit |
+| C_I/C_F of the fitted model | 0 | 4.90 to 5.05 | 4.993 | ss_cold | model, model against extracted |
+| C_I/(C_F + C_B) of the fitted model | 1 | 2.45 to 2.525 | 2.497 | ss_cold | model, model against extracted |
+
+The idle bank plate and the open-gate current into an output have the least margin of the project's rows. At ss_cold, as BOOST falls inside the reset, VB, which sat at its final value until then, jumps about 155 mV and decays over about 100 ns, and the outputs, which the reset gates hold only weakly at 1.62 V and -40 C, rise about 140 mV with it. The parked bank plates follow the outputs through their 6.4 kOhm switches (a copy of the wake deck at ss_cold that saves the plates). The kick comes with the edge that turns the boost PMOS off and opens the VB-VBN tie; which of the two carries it was not traced. It has settled four cycles later, when the VX gate opens (VB within 0.04 mV of its final value there). The output leakage at 125 C rose from 0.113 nA with the schematic gates to 0.88 nA with the extracted ones, which also carry the output gates' half-size dummies of the faster wake; the split between the two causes was not measured.
 
 The sleep budget of 2.25 uA is split between the analog blocks with the bench's bias source (sleep bench, at most 0.25 uA) and the sequencer (at most 2.0 uA). The sequencer's clock is gated while it sleeps, and only EN's first synchroniser stage and the clock gate see the running clock. Its share is taken twice: from the flow's power report at the cell library's fast hot and typical Liberty, and from the routed netlist simulated on the cell library's extracted layouts at every corner (sleep_logic bench), which reaches 125 C.
 
-The benches were also run at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, the passives against the transistors, and the skewed processes), and cm_mc and comp_os over mismatch at ss_cold and ff_hot, with the range-1 rows and the 1.0 V step among them. Every row is met there, and doc/corners.md gives the figures.
+The benches were also run at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, the passives against the transistors, and the skewed processes), and cm_mc and comp_os over mismatch at ss_cold and ff_hot, with the range-1 rows, the 1.0 V step and the late EN among them, every analog leaf extracted (`make crossings`, outside CI). Every row is met there but one: VX - VB at the end of the reset spans -0.57 to 3.07 mV over mismatch at ss_cold against 3 mV, a row that the sign-off judges at tt (0.054 mV). At ss_cold, from a start with VB partly charged, the boost lifts VBN far above its final value, and VB is still 3 mV high when the VX gate opens. doc/corners.md gives the figures and the analysis.
 
 ![Output common mode and differential output of the wake bench at tt](doc/wake_tt.png)
 
-The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim signoff/harcap.toml wake --corner tt` (extracted core).
+The plot is drawn by scripts/plot_wake.py from the waveforms of `signoff sim signoff/harcap.toml wake --corner tt` (extracted leaves).
 
 ## Layout
 
@@ -129,7 +140,11 @@ Every analog leaf is drawn by a short Magic script that places the PDK's device 
 
 | Leaf | Size (um) | Area (um2) | Schematic | GDS by script | Extracted netlist | LEF |
 |---|---|---|---|---|---|---|
-@@LEAVES@@
+| harcap_amp | 177.7 x 274.9 | 48,855 | ip/harcap_amp.spice | build/layout/harcap_amp.gds, from layout/harcap_core.tcl | build/extracted/harcap_amp.spice | build/layout/harcap_amp.lef |
+| harcap_replica | 74.6 x 171.9 | 12,820 | ip/harcap_replica.spice | build/layout/harcap_replica.gds, from layout/harcap_core.tcl | build/extracted/harcap_replica.spice | build/layout/harcap_replica.lef |
+| harcap_switch | 68.9 x 247.3 | 17,043 | ip/harcap_switch.spice | build/layout/harcap_switch.gds, from layout/harcap_switch.tcl | build/extracted/harcap_switch.spice | build/layout/harcap_switch.lef |
+| harcap_inject | 39.7 x 51.7 | 2,054 | ip/harcap_inject.spice | build/layout/harcap_inject.gds, from layout/harcap_inject.tcl | build/extracted/harcap_inject.spice | build/layout/harcap_inject.lef |
+| harcap_comp | 137.5 x 415.7 | 57,161 | ip/harcap_comp.spice | build/layout/harcap_comp.gds, from layout/harcap_comp.tcl | build/extracted/harcap_comp.spice | build/layout/harcap_comp.lef |
 
 The GDS, the extracted netlists and the LEF abstracts are written by `make layout` and `make extract` into build/ and are not committed. Every leaf passes DRC (the PDK's KLayout deck and Magic's full rules), LVS against its schematic and the lef check of its own configuration, and every bench simulates all five extracted (capacitance only).
 
@@ -148,18 +163,18 @@ harcap needs ngspice 45 with XSPICE and its Icarus Verilog co-simulation, Icarus
 The two commands that do all the set-up are:
 
 ```
-make sim CORNER=tt      # builds the sequencer, draws the core and runs the gain-of-5 wake bench at typical
+make sim CORNER=tt      # builds the sequencer, draws the analog leaves and runs the gain-of-5 wake bench at typical
 make test               # the project's own tests, then signoff run on every configuration
 ```
 
-Both work as written in a fresh clone, from a shell with no TMPDIR. Every target builds what it reads (the sequencer for d_cosim, the drawn core, the compiled model, the Python packages), and the Makefile keeps CORNER, TEMP and RANGE out of the tools' environment, because iverilog would take TEMP as its temporary folder. `.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, then runs `make sim CORNER=tt`, `make sim CORNER=ss TEMP=-40` and `make test`, all in an environment with no TMPDIR.
+Both work as written in a fresh clone, from a shell with no TMPDIR. Every target builds what it reads (the sequencer for d_cosim, the drawn leaves, the compiled model, the Python packages), and the Makefile keeps CORNER, TEMP and RANGE out of the tools' environment, because iverilog would take TEMP as its temporary folder. `.ci/run` installs the system packages it uses (make, patch), checks that the PDK and the tools are there, then runs `make sim CORNER=tt`, `make sim CORNER=ss TEMP=-40` and `make test`, all in an environment with no TMPDIR.
 
 | Target | What it does |
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | wake bench on transistors at a corner (tt; ss with TEMP -40 or 125; ff) |
 | `make sim RANGE=1` | the range-1 wake bench (wake_range1), gain 2.5, with its rows; RANGE=1 also works with `mc`, `selftest` and `model` (which runs model_range1) |
 | `make mc` | common-mode error over 30 mismatch samples (cm_mc bench) |
-| `make crossings JOBS=4` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (43 minutes with JOBS=4, beside a sign-off run) |
+| `make crossings JOBS=4` | shortest benches at the corner crossings and the mismatch rows at ss_cold and ff_hot, outside CI; writes doc/corners.md (42 minutes with JOBS=4, beside a sign-off run) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws the five analog leaves with Magic (layout/harcap_core.tcl and one script a leaf) into build/layout/, with a LEF abstract of each |
 | `make extract` | draws every leaf, then `signoff extract` on the five analog configurations, which matches each leaf against its schematic and writes build/extracted/ |

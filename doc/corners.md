@@ -19,156 +19,168 @@ The rows of the specification are signed off at tt, ss_cold, ss_hot and ff_hot. 
 
 ## Headline
 
-Every binding row is met at every crossing and over mismatch at ss_cold and ff_hot.
+These binding rows are missed:
+
+- vx_reset_error over mismatch at ss_cold: -0.5704 to 3.0675 mV (at least -3, at most 3)
 
 ### Analysis
 
 The analysis is written by hand from the figures on this page, so a rerun that moves them needs it revised.
 
-The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with harcap_amp and harcap_replica extracted from their layout and the other blocks simulated from their schematics. Rows with range = 1 ran the same benches in the second range, and rows with vstep = 1.0 ran the wake bench with a 1.0 V output step.
+The cases below are those with the least margin, or where a crossing shows something that the four sign-off corners do not. All figures come from the runs on this page, with every analog leaf (harcap_amp, harcap_replica, harcap_switch, harcap_inject and harcap_comp) extracted from its layout, capacitance only. Rows with range = 1 ran the same benches in the second range, rows with vstep = 1.0 ran the wake bench with a 1.0 V output step, and rows with ten = 24n with EN rising just after a clock edge.
 
-**Open-loop gain.** a0_db is 63.1 dB at ff_1v62_hot and 63.6 to 64.0 dB at the other crossings, against 60 dB. The tail was reduced from 80 to 60 uA so that a fully switched input pair cannot starve a folded branch, which lowered the gain by about 6 dB against the first design. The closed-loop gain stays between 4.965 and 4.969 in range 0 and between 2.488 and 2.490 in range 1.
+**VX error at the end of the reset, ss_cold over mismatch (missed).** vx_reset_error spans -0.57 to 3.07 mV (mean and 3 sigma of 30 samples) at ss_cold against 3 mV, and 0.03 to 0.08 mV at ff_hot. The sign-off judges this row at tt only, where it spans 0.014 to 0.054 mV, and every crossing gives under 0.1 mV on the nominal circuit, so the miss belongs to the slow, cold, low-supply corner with mismatch. The mean at ss_cold is 1.25 mV (sigma 0.61 mV), against 0.019 mV in the run before the faster wake. A copy of the cm_mc deck at ss_cold without mismatch gives 1.19 mV, and its waveforms show the cause: from cm_mc's start, with VB at 0.49 V under power-down, the boost lifts VBN to 1.05 V, about 0.41 V above its final value, and VB, tied to it, to 0.87 V. When BOOST falls, VB comes back through the replica, and at ss_cold it is still 3 mV above its final value when the VX gate opens 200 ns later. VB goes on falling after VX is let go, so VX is left above VB. The wake bench does not show it as clearly, because it starts from VB and VX drained to 0 V, where the boost current goes into charging them (vb_at_release 0.035 mV at ss_cold); from VB and VX at their final level, a copy of the wake deck at ss_cold gives 0.31 mV for VB and 1.04 mV for VX at the release. A boost that cannot lift VBN far above its final value, whatever the state it starts from, is the repair; the bias start is being reworked for the longer amplifier devices, and this case goes with it. Until then the 3 mV row is met at tt and at every crossing without mismatch, and missed by 0.07 mV at ss_cold over mismatch.
 
-**Common-mode wake-up at 1.98 V.** t_cm_us is 0.93 us at ss_1v98_cold in range 0, against 0.52 us at the other cold crossings and 0.02 to 0.03 us at the hot ones, where the output common mode never leaves its 10 mV band after the first few nanoseconds of the wake. At 1.98 V the charge that the reset gates inject as their gate drive falls from VDD dips the output common mode by about 10 mV at the release (measured in an earlier run), so t_cm_us moves from the end of the bias settling to the release itself at 0.925 us. In range 1 at the same crossing the figure is 0.53 us, so with C_B in the feedback the dip stays inside the band. The dip itself was not measured in this run. The sign-off corner ff_hot, also at 1.98 V, behaves the same way. Both wake_cm (2 us) and the 1 us stretch row are met, and so are the rows with a 1.0 V output step in both ranges.
+**Idle bank plate at ss_cold.** The sign-off run gives 78.7 mV at ss_cold against 100 mV, while every crossing here stays at or below 7.2 mV. At 1.62 V and -40 C the fall of BOOST kicks VB up by about 155 mV inside the reset, the weakly held outputs follow by about 140 mV, and the parked plates follow the outputs. At 1.98 V (ss_1v98_cold) the reset gates hold the outputs, and the plates move 2.1 mV.
 
-**Settled VX error over mismatch.** vx_settled_error has the least margin on this page: mean minus and plus 3 sigma span -5.14 to 4.98 mV at ss_cold and -5.14 to 4.85 mV at ff_hot, against 6 mV. Sigma is 1.69 and 1.66 mV, and the means (-0.08 and -0.15 mV) are within their own sampling error of zero (sigma over the square root of 30, about 0.3 mV). With 30 samples, sigma is itself known only to about 13%, so you should expect a few tenths of a millivolt between draws. The smaller tail raised sigma from about 1.4 mV in the run before.
+**Open-loop gain.** a0_db is 63.1 dB at ff_1v62_hot and 63.6 to 64.0 dB at the other crossings, against 60 dB. The closed-loop gain stays between 4.960 and 4.964 in range 0. The tail was reduced from 80 to 60 uA so that a fully switched input pair cannot starve a folded branch, which lowered the gain by about 6 dB against the first design.
 
-**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.44 mV at sf_cold, against 0.18 to 1.47 mV at the other cold crossings and at most 1.40 mV in magnitude at the hot ones. The comp_offset row judges only the sigma over mismatch (2.10 mV at ss_cold, 2.42 mV at ff_hot), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels. The offset follows the skew between the two device types (0.18 mV at fs_cold, 3.44 mV at sf_cold). The most likely cause is an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, whose two sides switch near 1.3 V and near 0.3 V respectively. This has not been verified further.
+**Wake-up.** t_cm_us is 0.31 to 0.32 us at every crossing, and 0.33 to 0.35 us with EN rising just after a clock edge, against the 0.5 us of wake_500ns. The VX gate opens 0.477 us after EN, so the output common mode enters its 10 mV band inside the reset, once the kick of BOOST's fall has decayed, and stays there through the release. VB is within 0.06 mV of its final value as the VX gate opens, and VX within 0.08 mV, in the wake bench's drained start. The 0.1% settling is 0.30 to 0.41 us, the hot crossings the slowest.
 
-**Leakage.** leak_out_na is 0.113 nA at every 125 C crossing and 0.0026 nA at every -40 C crossing, whatever the process and supply, which points to the junction leakage of the open gates. The summing-node figure leak_hold_na is at most 0.0095 nA in both ranges, against 0.05 nA. The supply current asleep stays at or below 0.052 uA at every crossing (ff_1v62_hot), against the analog blocks' 0.25 uA share.
+**Open-gate current into an output.** leak_out_na is 0.882 nA at every 125 C crossing, whatever the process and supply, and 0.0078 nA at every -40 C crossing, which points to junction leakage. It was 0.113 nA with the schematic gates and their estimated wells; the extracted harcap_switch carries the isolated wells' real junctions and the output gates' half-size dummies of the faster wake. The row's 1 nA leaves 12% at 125 C. The summing-node figure leak_hold_na is at most 0.0115 nA in both ranges, against 0.05 nA.
 
-**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gains. The absolute value moves vod_step_v (0.446 V with cap high, 0.494 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
+**Settled VX error over mismatch.** vx_settled_error spans -4.70 to 4.40 mV at ss_cold and -4.69 to 4.28 mV at ff_hot, against 6 mV, with means of -0.15 and -0.21 mV, within their own sampling error of zero (sigma over the square root of 30, about 0.3 mV). With 30 samples, sigma is itself known only to about 13%.
+
+**Common-mode error over mismatch at ss_cold.** cm_error spans -14.4 to 8.3 mV at ss_cold, with a mean of -3.0 mV, against 20 mV, and -10.2 to 9.4 mV at ff_hot. The nominal cm_mc at ss_cold gives -2.6 mV, so most of the mean offset is probably the same late settling of VB as the VX error above, carried to the outputs through the sense capacitors; that link was not simulated apart.
+
+**Comparator offset at sf_cold.** The nominal offset of comp_os is 3.63 mV at sf_cold and 2.45 mV at ss_1v98_cold, against -0.36 to 1.65 mV at the other crossings. The comp_offset row judges only the sigma over mismatch (2.79 mV at ss_cold, 3.40 mV at ff_hot, 3.10 mV at tt), so this systematic part is not limited. It is small beside the tester-mode thresholds, which lie 50 mV (differential) and 40 mV (common mode) from the expected levels, and the tester rows are met at every crossing. The offset follows the skew between the two device types (1.30 mV at fs_cold, 3.63 mV at sf_cold); the most likely cause is an imbalance between the charge injected by the NMOS and PMOS halves of the input switches, which has not been verified further. The decision takes 2.7 to 4.3 ns.
+
+**Leakage and sleep.** The supply current asleep stays at or below 0.056 uA at every crossing (ff_1v62_hot), against the analog blocks' 0.25 uA share.
+
+**Passives.** The design uses no resistor of the kit, so the res and cap crossings move only the MIM capacitors. Their ratios hold the gains. The absolute value moves vod_step_v (0.445 V with cap high, 0.493 V with cap low) because the sensor model's fixed 3 pF divides against C_I.
 
 **Skewed processes.** In the kit's continuous models, sf lowers the nfet_01v8 threshold by 27 mV and raises its mobility by 5%, and raises the pfet_01v8 threshold magnitude by 37 mV and lowers its mobility by 10%. sf is therefore fast NMOS with slow PMOS, and fs the reverse. VB agrees: 0.543 V at sf_hot and 0.606 V at fs_hot.
 
-**Tester mode.** PASS is set at every crossing in both ranges, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.989 and 0.991 V in range 0 and between 0.993 and 0.994 V in range 1, and the first step of range 1 between 0.4969 and 0.4972 V. C_T and C_T2 are units of the extracted array with the plate tracks of C_F, so their ratio to C_F follows the passives' corner and the spread is 2 mV. The plates are within 0.012 mV of the outputs at the end of the tracking, and the comparator's latches are set by the dummy comparison at every crossing.
+**Tester mode.** PASS is set at every crossing in both ranges, and it clears at every one with THCL and THCH moved up 60 mV. With VREFCM moved 35 mV each way, which the row judges at ss_cold and ss_hot only, PASS stays set at every crossing too. The test output lies between 0.990 and 0.993 V in range 0 and between 0.994 and 0.996 V in range 1, and the first step of range 1 between 0.498 and 0.503 V. The plates are within 0.016 mV of the outputs at the end of the tracking (track_err), and hold_err is at most 0.52 mV.
 
 ## Figures at the crossings
 
-Each bench ran once at each crossing, without mismatch. View: schematic, with the extracted layout of harcap_amp, harcap_replica. A bold figure misses its binding row. A figure marked outside is past a limit that does not bind at that crossing. The figures of cm_mc and comp_os are nominal, and their rows are judged over mismatch below.
+Each bench ran once at each crossing, without mismatch. View: extracted layout. A bold figure misses its binding row. A figure marked outside is past a limit that does not bind at that crossing. The figures of cm_mc and comp_os are nominal, and their rows are judged over mismatch below.
 
 ### ota_ac
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_dc_mv |  |  | -0.27661 | -0.097951 | -0.14664 | -0.20846 | -0.15968 | -0.26697 | -0.090125 | -0.19766 |
-| idd_ua |  |  | 224.91 | 222.94 | 219.12 | 227.46 | 217.51 | 228.18 | 218.43 | 228.6 |
+| cm_dc_mv |  |  | -0.27645 | -0.097947 | -0.14664 | -0.2083 | -0.15967 | -0.26681 | -0.090122 | -0.1975 |
+| idd_ua |  |  | 224.91 | 222.94 | 219.12 | 227.47 | 217.51 | 228.18 | 218.43 | 228.6 |
 | a0_db | dc_gain | at least 60 | 63.074 | 64.006 | 63.598 | 64.003 | 63.856 | 63.87 | 63.677 | 63.761 |
 
 ### dm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_diff | at least 60 | 88.235 | 87.977 | 87.966 | 88.126 | 87.9 | 88.094 | 88.031 | 88.208 |
-| pm_deg | pm_diff_range1 | at least 60 | 85.296 | 85.598 | 85.404 | 85.641 | 85.341 | 85.705 | 85.255 | 85.703 |
-| ugf_mhz |  |  | 2.7562 | 3.7444 | 3.7936 | 2.7294 | 3.7963 | 2.7704 | 3.7305 | 2.7257 |
+| pm_deg | pm_diff | at least 60 | 88.276 | 88.026 | 88.01 | 88.176 | 87.947 | 88.137 | 88.08 | 88.254 |
+| pm_deg | pm_diff_range1 | at least 60 | 85.394 | 85.695 | 85.496 | 85.746 | 85.437 | 85.793 | 85.363 | 85.804 |
+| ugf_mhz |  |  | 2.7005 | 3.6618 | 3.7198 | 2.666 | 3.7198 | 2.7143 | 3.6477 | 2.6646 |
 
 ### cm_loop
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | pm_cm | at least 45 | 89.527 | 88.208 | 89.077 | 88.236 | 88.579 | 89.051 | 88.499 | 88.812 |
-| pm_deg | pm_cm_range1 | at least 45 | 88.968 | 88.059 | 88.773 | 87.956 | 88.349 | 88.77 | 88.176 | 88.454 |
-| ugf_mhz |  |  | 12.249 | 17.125 | 16.447 | 12.652 | 16.493 | 12.541 | 16.672 | 12.564 |
+| pm_deg | pm_cm | at least 45 | 89.566 | 88.322 | 89.126 | 88.336 | 88.633 | 89.099 | 88.6 | 88.904 |
+| pm_deg | pm_cm_range1 | at least 45 | 89.02 | 88.175 | 88.838 | 88.068 | 88.414 | 88.83 | 88.296 | 88.564 |
+| ugf_mhz |  |  | 12.013 | 16.77 | 16.13 | 12.389 | 16.168 | 12.298 | 16.327 | 12.309 |
 
 ### cm_mc
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cm_late |  |  | 0.79975 | 0.79998 | 0.7999 | 0.79987 | 0.79988 | 0.79977 | 0.79998 | 0.79987 |
+| cm_late |  |  | 0.79963 | 0.79995 | 0.79989 | 0.79976 | 0.79987 | 0.79971 | 0.79996 | 0.79973 |
 | ref_late |  |  | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
-| t_rst |  |  | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 | 8.255e-07 |
-| vx_at_rst |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64952 | 0.54337 | 0.71312 | 0.60626 |
-| vb_at_rst |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64951 | 0.54337 | 0.71312 | 0.60626 |
-| vx_late |  |  | 0.55473 | 0.70064 | 0.66389 | 0.59246 | 0.64944 | 0.54324 | 0.71308 | 0.60617 |
+| t_rst |  |  | 4.2552e-07 | 4.2552e-07 | 4.2552e-07 | 4.2552e-07 | 4.2552e-07 | 4.2552e-07 | 4.2552e-07 | 4.2552e-07 |
+| vx_at_rst |  |  | 0.55493 | 0.7007 | 0.66396 | 0.59261 | 0.64953 | 0.5434 | 0.71313 | 0.60632 |
+| vb_at_rst |  |  | 0.55484 | 0.70066 | 0.66393 | 0.59253 | 0.64949 | 0.54333 | 0.7131 | 0.60623 |
+| vx_late |  |  | 0.55473 | 0.70064 | 0.66389 | 0.59247 | 0.64944 | 0.54324 | 0.71309 | 0.60617 |
 | vb_late |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64951 | 0.54337 | 0.71312 | 0.60626 |
-| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.2478 | -0.0195 | -0.1045 | -0.1316 | -0.1201 | -0.2284 | -0.0158 | -0.1296 |
-| vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0015 | -0.0043 | 0.0001 | -0.0054 | 0.0029 | 0.0036 | -0.0054 | -0.0048 |
-| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.136 | -0.0425 | -0.0693 | -0.0999 | -0.0759 | -0.1306 | -0.0383 | -0.0947 |
+| cm_err_mv | cm_error | at least -20, at most 20, judged on the 3 sigma about the mean over mismatch | -0.3702 | -0.0468 | -0.1148 | -0.2404 | -0.1343 | -0.2894 | -0.0369 | -0.2664 |
+| vx_err_mv | vx_reset_error | at least -3, at most 3, judged on the 3 sigma about the mean over mismatch | 0.0886 | 0.0361 | 0.0296 | 0.0801 | 0.0361 | 0.0662 | 0.0324 | 0.0925 |
+| vx_settled_mv | vx_settled_error | at least -6, at most 6, judged on the 3 sigma about the mean over mismatch | -0.1339 | -0.0385 | -0.0661 | -0.0977 | -0.0729 | -0.1289 | -0.0336 | -0.0922 |
 
 ### switch_leak
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| closed_out_v |  |  | 0.0062319 | 0.0034384 | 0.0033484 | 0.0050887 | 0.0038139 | 0.0045121 | 0.0044691 | 0.0050151 |
-| closed_out_i |  |  | -3.8228e-05 | -6.579e-05 | -6.6773e-05 | -4.9377e-05 | -6.2132e-05 | -5.5084e-05 | -5.5714e-05 | -5.0124e-05 |
-| closed_vx_v |  |  | 0.009252 | 0.0086382 | 0.0085416 | 0.0092683 | 0.0085977 | 0.0090432 | 0.0089124 | 0.0092419 |
-| closed_vx_i |  |  | -3.7398e-06 | -6.8088e-06 | -7.2921e-06 | -3.6586e-06 | -7.0114e-06 | -4.7839e-06 | -5.4381e-06 | -3.7905e-06 |
+| closed_out_v |  |  | 0.0062298 | 0.0034365 | 0.0033509 | 0.005089 | 0.0038176 | 0.0045129 | 0.0044671 | 0.0050152 |
+| closed_out_i |  |  | -3.8249e-05 | -6.581e-05 | -6.6747e-05 | -4.9374e-05 | -6.2092e-05 | -5.5076e-05 | -5.5735e-05 | -5.0123e-05 |
+| closed_vx_v |  |  | 0.008921 | 0.0079556 | 0.0078887 | 0.0089003 | 0.0079688 | 0.0086325 | 0.0083191 | 0.0088579 |
+| closed_vx_i |  |  | -5.6522e-06 | -1.0222e-05 | -1.0557e-05 | -5.7016e-06 | -1.0156e-05 | -7.1039e-06 | -8.4045e-06 | -5.9365e-06 |
 | park_p_hi |  |  | 0.0011874 | 0.00034674 | 0.00041585 | 0.00076969 | 0.00041875 | 0.0005665 | 0.00065841 | 0.00077691 |
 | park_p_lo |  |  | -0.0011768 | -0.00034634 | -0.00041495 | -0.00076723 | -0.00041791 | -0.00056543 | -0.00065516 | -0.00077411 |
 | park_n_hi |  |  | 0.0011874 | 0.00034674 | 0.00041585 | 0.00076969 | 0.00041875 | 0.0005665 | 0.00065841 | 0.00077691 |
 | park_n_lo |  |  | -0.0011768 | -0.00034634 | -0.00041495 | -0.00076723 | -0.00041791 | -0.00056543 | -0.00065516 | -0.00077411 |
-| bank_p_hi |  |  | 0.0012762 | 0.00035609 | 0.00043416 | 0.00079933 | 0.00043583 | 0.00058306 | 0.0007049 | 0.00081048 |
-| bank_p_lo |  |  | -0.0012634 | -0.00035563 | -0.00043309 | -0.00079656 | -0.00043484 | -0.00058188 | -0.00070086 | -0.00080728 |
-| bank_n_hi |  |  | 0.0011098 | 0.00033803 | 0.00039934 | 0.00074256 | 0.00040326 | 0.0005511 | 0.00061817 | 0.00074642 |
-| bank_n_lo |  |  | -0.0011009 | -0.00033764 | -0.00039851 | -0.00074029 | -0.00040248 | -0.00055007 | -0.0006154 | -0.00074387 |
+| bank_p_hi |  |  | 0.0012761 | 0.0003561 | 0.00043412 | 0.00079935 | 0.00043577 | 0.00058303 | 0.00070506 | 0.00081053 |
+| bank_p_lo |  |  | -0.0012633 | -0.00035564 | -0.00043305 | -0.00079658 | -0.00043478 | -0.00058185 | -0.00070101 | -0.00080733 |
+| bank_n_hi |  |  | 0.0011099 | 0.00033801 | 0.00039937 | 0.00074254 | 0.00040331 | 0.00055112 | 0.00061806 | 0.00074638 |
+| bank_n_lo |  |  | -0.001101 | -0.00033762 | -0.00039855 | -0.00074027 | -0.00040253 | -0.00055009 | -0.00061528 | -0.00074382 |
 | closed_ibias_v |  |  | 0.018356 | 0.0115 | 0.010605 | 0.020117 | 0.010819 | 0.014507 | 0.017362 | 0.01957 |
-| op_a |  |  | -1.1299e-10 | -2.6005e-12 | -2.6005e-12 | -1.1299e-10 | -2.6004e-12 | -1.1299e-10 | -2.6001e-12 | -1.1299e-10 |
-| on_a |  |  | -1.1079e-10 | -5.9983e-13 | -5.9988e-13 | -1.1082e-10 | -5.9983e-13 | -1.1077e-10 | -5.9949e-13 | -1.1085e-10 |
-| sp_a |  |  | -9.4502e-12 | -7.9998e-13 | -7.9997e-13 | -9.4502e-12 | -7.9998e-13 | -9.4502e-12 | -8.0003e-13 | -9.4502e-12 |
-| sn_a |  |  | -9.5159e-12 | -7.9997e-13 | -7.9997e-13 | -9.4515e-12 | -7.9998e-13 | -9.4772e-12 | -8.0003e-13 | -9.4537e-12 |
-| vx_a |  |  | -1.133e-19 | -1.8537e-19 | -2.3355e-19 | -3.8723e-19 | -1.7495e-19 | -9.8544e-20 | -1.0297e-18 | -6.9372e-19 |
-| op_b |  |  | -1.1079e-10 | -5.9921e-13 | -5.9934e-13 | -1.1082e-10 | -5.9934e-13 | -1.1077e-10 | -6.0129e-13 | -1.1085e-10 |
-| on_b |  |  | -1.13e-10 | -2.6007e-12 | -2.6006e-12 | -1.13e-10 | -2.6006e-12 | -1.13e-10 | -2.5987e-12 | -1.13e-10 |
-| sp_b |  |  | -9.516e-12 | -8e-13 | -8e-13 | -9.4515e-12 | -8e-13 | -9.4772e-12 | -7.9999e-13 | -9.4537e-12 |
-| sn_b |  |  | -9.4502e-12 | -8e-13 | -8e-13 | -9.4502e-12 | -8e-13 | -9.4502e-12 | -7.9999e-13 | -9.4502e-12 |
-| vx_b |  |  | -1.166e-18 | 9.5937e-20 | -9.3942e-19 | -9.5766e-19 | -7.7707e-20 | -5.8953e-19 | -5.0342e-19 | -1.0206e-18 |
-| leak_hold_na | open_gate_leakage | at most 0.05 | 0.009516 | 0.0008 | 0.0008 | 0.0094515 | 0.0008 | 0.0094772 | 0.00080003 | 0.0094537 |
-| leak_hold_na | open_gate_leakage_range1 | at most 0.05 | 0.0095118 | 0.00079623 | 0.00079502 | 0.00945 | 0.00079857 | 0.0094628 | 0.00079574 | 0.0094486 |
-| leak_out_na | open_output_leakage | at most 1 | 0.11299 | 0.0026007 | 0.0026006 | 0.11299 | 0.0026006 | 0.11299 | 0.0026001 | 0.11299 |
-| leak_sum_na |  |  | 0.009516 | 0.0008 | 0.0008 | 0.0094515 | 0.0008 | 0.0094772 | 0.00080003 | 0.0094537 |
-| leak_vx_na |  |  | 1.166e-09 | 1.8537e-10 | 9.3942e-10 | 9.5766e-10 | 1.7495e-10 | 5.8953e-10 | 1.0297e-09 | 1.0206e-09 |
-| ron_out_ohm |  |  | 163.02 | 52.263 | 50.147 | 103.06 | 61.383 | 81.912 | 80.215 | 100.05 |
-| ron_vx_kohm |  |  | 2.4739 | 1.2687 | 1.1714 | 2.5333 | 1.2263 | 1.8904 | 1.6389 | 2.4382 |
+| op_a |  |  | -8.8176e-10 | -7.7998e-12 | -7.7999e-12 | -8.8176e-10 | -7.8e-12 | -8.8176e-10 | -7.7999e-12 | -8.8176e-10 |
+| on_a |  |  | -8.7466e-10 | -1.7998e-12 | -1.7997e-12 | -8.747e-10 | -1.7999e-12 | -8.7464e-10 | -1.7998e-12 | -8.7474e-10 |
+| sp_a |  |  | -1.1443e-11 | -1.6e-12 | -1.6e-12 | -1.1443e-11 | -1.6e-12 | -1.1443e-11 | -1.6e-12 | -1.1443e-11 |
+| sn_a |  |  | -1.1519e-11 | -1.6e-12 | -1.6e-12 | -1.1444e-11 | -1.6e-12 | -1.1479e-11 | -1.6e-12 | -1.1445e-11 |
+| vx_a |  |  | 4.2334e-17 | -2.0525e-18 | 1.2472e-18 | 9.7936e-18 | 2.0286e-18 | 1.2761e-16 | 8.2912e-18 | 6.533e-18 |
+| op_b |  |  | -8.7466e-10 | -1.7991e-12 | -1.7993e-12 | -8.747e-10 | -1.7993e-12 | -8.7464e-10 | -1.7964e-12 | -8.7474e-10 |
+| on_b |  |  | -8.8177e-10 | -7.8001e-12 | -7.8005e-12 | -8.8177e-10 | -7.8005e-12 | -8.8177e-10 | -7.8004e-12 | -8.8177e-10 |
+| sp_b |  |  | -1.1519e-11 | -1.6e-12 | -1.6e-12 | -1.1444e-11 | -1.6e-12 | -1.1479e-11 | -1.5999e-12 | -1.1445e-11 |
+| sn_b |  |  | -1.1443e-11 | -1.6e-12 | -1.6e-12 | -1.1443e-11 | -1.6e-12 | -1.1443e-11 | -1.6e-12 | -1.1443e-11 |
+| vx_b |  |  | 2.9275e-17 | -2.0664e-18 | -4.1289e-18 | -4.2074e-18 | -2.0204e-18 | 1.247e-16 | -1.1017e-18 | -3.1369e-18 |
+| leak_hold_na | open_gate_leakage | at most 0.05 | 0.011519 | 0.0016 | 0.0016 | 0.011444 | 0.0016 | 0.011479 | 0.0016 | 0.011445 |
+| leak_hold_na | open_gate_leakage_range1 | at most 0.05 | 0.011518 | 0.0015996 | 0.0015996 | 0.011443 | 0.0015995 | 0.011478 | 0.0015996 | 0.011445 |
+| leak_out_na | open_output_leakage | at most 1 | 0.88177 | 0.0078001 | 0.0078005 | 0.88177 | 0.0078005 | 0.88177 | 0.0078004 | 0.88177 |
+| leak_sum_na |  |  | 0.011519 | 0.0016 | 0.0016 | 0.011444 | 0.0016 | 0.011479 | 0.0016 | 0.011445 |
+| leak_vx_na |  |  | 4.2334e-08 | 2.0664e-09 | 4.1289e-09 | 9.7936e-09 | 2.0286e-09 | 1.2761e-07 | 8.2912e-09 | 6.533e-09 |
+| ron_out_ohm |  |  | 162.88 | 52.219 | 50.203 | 103.07 | 61.483 | 81.94 | 80.149 | 100.06 |
+| ron_vx_kohm |  |  | 1.5783 | 0.77827 | 0.74726 | 1.561 | 0.78465 | 1.2152 | 0.98985 | 1.4921 |
 | ron_park_kohm | park_switch_ron | at most 20 | 2.3641 | 0.69308 | 0.8308 | 1.5369 | 0.83666 | 1.1319 | 1.3136 | 1.551 |
 
 ### comp_os
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset_mv | comp_offset | at most 5, judged on the sigma over mismatch | -1.3989 | 1.4722 | 1.2085 | -0.65185 | 3.4351 | 0.065918 | 0.1831 | -0.87158 |
-| tcmp_ns |  |  | 1.25 | 1.69 | 1.24 | 1.49 | 1.33 | 1.19 | 1.79 | 1.46 |
+| offset_mv | comp_offset | at most 5, judged on the sigma over mismatch | -0.35889 | 2.4536 | 1.648 | 0.56397 | 3.6255 | 0.59326 | 1.2964 | 0.30029 |
+| kick_mv |  |  | 18.66 | 24.573 | 22.696 | 19.963 | 24.384 | 23.888 | 19.094 | 19.066 |
+| well_fwd_mv |  |  | 23.543 | 14.752 | 18.384 | 20.474 | 14.588 | 21.812 | 18.734 | 22.413 |
+| tcmp_ns |  |  | 2.69 | 3.98 | 2.91 | 3.28 | 3.27 | 2.69 | 4.29 | 3.02 |
 
 ### sleep
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| idd_sleep |  |  | 5.1985e-08 | 1.7546e-08 | 1.6067e-08 | 3.5992e-08 | 1.5989e-08 | 4.1272e-08 | 1.7516e-08 | 4.8805e-08 |
+| idd_sleep |  |  | 5.5921e-08 | 1.7717e-08 | 1.6192e-08 | 3.8558e-08 | 1.6078e-08 | 4.6076e-08 | 1.8048e-08 | 5.1827e-08 |
 | pin_sleep |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
-| idd_sleep_ua | idd_sleep | at most 0.25 | 0.051985 | 0.017546 | 0.016067 | 0.035992 | 0.015989 | 0.041272 | 0.017516 | 0.048805 |
+| idd_sleep_ua | idd_sleep | at most 0.25 | 0.055921 | 0.017717 | 0.016192 | 0.038558 | 0.016078 | 0.046076 | 0.018048 | 0.051827 |
 | ibias_pin_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
 
 ### wake
 
 | Figure | Row | Limit | ff_1v62_hot | ss_1v98_cold | ff_cold_rc_high | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t_open |  |  | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 | 8.7691e-07 |
-| vb_open |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59257 | 0.64951 | 0.54337 | 0.71312 | 0.60627 |
+| t_open |  |  | 4.7693e-07 | 4.7693e-07 | 4.7693e-07 | 4.7693e-07 | 4.7693e-07 | 4.7693e-07 | 4.7693e-07 | 4.7693e-07 |
+| vb_open |  |  | 0.55492 | 0.70067 | 0.66395 | 0.5926 | 0.64951 | 0.54339 | 0.71311 | 0.60632 |
 | vb_end |  |  | 0.55487 | 0.70068 | 0.66395 | 0.59256 | 0.64951 | 0.54337 | 0.71312 | 0.60626 |
-| vb_drift_mv | vb_drift | at least -3, at most 3 | -0.001 | 0 | -0.0002 | -0.0012 | -0.0001 | -0.0006 | 0 | -0.0027 |
-| cm_end |  |  | 0.79956 | 0.79979 | 0.79973 | 0.79965 | 0.79969 | 0.79958 | 0.79979 | 0.79968 |
+| vb_drift_mv | vb_drift | at least -3, at most 3 | -0.0508 | 0.0089 | 0.0071 | -0.0363 | 0.0081 | -0.0228 | 0.007 | -0.0573 |
+| vb_release_mv | vb_at_release | at least -1, at most 1 | 0.0508 | -0.0089 | -0.0071 | 0.0363 | -0.0081 | 0.0228 | -0.007 | 0.0573 |
+| vx_open |  |  | 0.55494 | 0.70067 | 0.66395 | 0.59262 | 0.64951 | 0.5434 | 0.71312 | 0.60634 |
+| vx_release_mv | vx_at_release | at least -3, at most 3 | 0.0712 | -0.0079 | -0.0066 | 0.0523 | -0.0076 | 0.0315 | -0.0048 | 0.079 |
+| cm_end |  |  | 0.79944 | 0.79976 | 0.79972 | 0.79953 | 0.79967 | 0.79952 | 0.79977 | 0.79954 |
 | ref_end |  |  | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
-| cm_ref_mv |  |  | -0.4425 | -0.2103 | -0.2669 | -0.3534 | -0.3128 | -0.4158 | -0.2082 | -0.3159 |
-| dev_bankp_max |  |  | 0.0089562 | 0.0098094 | 0.011677 | 0.007005 | 0.010655 | 0.0083798 | 0.010574 | 0.0078169 |
-| dev_bankn_max |  |  | 0.0089404 | 0.0097884 | 0.011663 | 0.0069834 | 0.010638 | 0.008359 | 0.010557 | 0.0077968 |
-| dev_sump_max |  |  | 0.034812 | 0.033805 | 0.033533 | 0.034889 | 0.033632 | 0.03495 | 0.033618 | 0.03499 |
-| dev_sumn_max |  |  | 0.034558 | 0.033829 | 0.033882 | 0.034418 | 0.033961 | 0.034584 | 0.033861 | 0.03448 |
-| bank_plate_mv | bank_plate | at most 100 | 8.9562 | 9.8094 | 11.677 | 7.005 | 10.655 | 8.3798 | 10.574 | 7.8169 |
-| sum_kick_mv |  |  | 34.812 | 33.829 | 33.882 | 34.889 | 33.961 | 34.95 | 33.861 | 34.99 |
-| t_cm_us | wake_cm | at most 2 | 0.021674 | 0.92828 | 0.51797 | 0.02597 | 0.51981 | 0.024239 | 0.51668 | 0.028638 |
-| t_cm_us | wake_1us | at most 1, stretch | 0.021674 | 0.92828 | 0.51797 | 0.02597 | 0.51981 | 0.024239 | 0.51668 | 0.028638 |
-| t_cm_us | wake_cm_range1 | at most 2 | 0.021616 | 0.52831 | 0.51797 | 0.025958 | 0.51981 | 0.024228 | 0.51669 | 0.028629 |
-| t_cm_us | wake_cm_full_step | at most 2 | 0.023815 | 0.52872 | 0.51847 | 0.026446 | 0.52026 | 0.024569 | 0.51711 | 0.029095 |
-| t_cm_us | wake_cm_full_step_range1 | at most 2 | 0.023663 | 0.5287 | 0.51844 | 0.026403 | 0.52024 | 0.024539 | 0.51709 | 0.029059 |
-| t_settle_us | settle | at most 1 | 0.39677 | 0.29596 | 0.29249 | 0.39964 | 0.29158 | 0.39416 | 0.29715 | 0.40116 |
-| t_settle_us | settle_range1 | at most 1 | 0.22067 | 0.1706 | 0.16823 | 0.22401 | 0.16756 | 0.2215 | 0.17012 | 0.2249 |
-| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9646 | 4.9687 | 4.9683 | 4.9669 | 4.9681 | 4.9677 | 4.9675 | 4.9674 |
-| gain | gain | at least 4.9, at most 5.05 | 4.9646 | 4.9687 | 4.9683 | 4.9669 | 4.9681 | 4.9677 | 4.9675 | 4.9674 |
-| gain | gain_range1_tt | at least 2.475, at most 2.51, at tt only | 2.4884 | 2.4896 | 2.4897 | 2.4889 | 2.4894 | 2.4893 | 2.4893 | 2.4892 |
-| gain | gain_range1 | at least 2.45, at most 2.525 | 2.4884 | 2.4896 | 2.4897 | 2.4889 | 2.4894 | 2.4893 | 2.4893 | 2.4892 |
-| idd_ua | idd | at most 400, at tt only | 224.47 | 222.91 | 219.09 | 227.39 | 217.48 | 228.12 | 218.38 | 228.29 |
-| vod_step_v |  |  | 0.4693 | 0.4696 | 0.44611 | 0.49374 | 0.46957 | 0.46953 | 0.46951 | 0.46949 |
-| vod_rest_mv |  |  | 0.022394 | 0.01952 | 0.015567 | 0.027817 | 0.017797 | 0.023252 | 0.018918 | 0.023946 |
+| cm_ref_mv | cm_against_vrefcm | at least -10, at most 10 | -0.5631 | -0.2386 | -0.2772 | -0.4681 | -0.3272 | -0.4792 | -0.2279 | -0.4557 |
+| dev_bankp_max |  |  | 0.005344 | 0.0021309 | 0.0023547 | 0.0029727 | 0.0025204 | 0.0023356 | 0.0072058 | 0.0040039 |
+| dev_bankn_max |  |  | 0.0052652 | 0.0017616 | 0.0022723 | 0.0029122 | 0.0021425 | 0.0023588 | 0.0069698 | 0.0039162 |
+| dev_sump_max |  |  | 0.037797 | 0.034645 | 0.033796 | 0.037892 | 0.033875 | 0.035223 | 0.055371 | 0.045354 |
+| dev_sumn_max |  |  | 0.037573 | 0.035133 | 0.033413 | 0.037902 | 0.033475 | 0.034045 | 0.05548 | 0.045301 |
+| bank_plate_mv | bank_plate | at most 100 | 5.344 | 2.1309 | 2.3547 | 2.9727 | 2.5204 | 2.3588 | 7.2058 | 4.0039 |
+| sum_kick_mv |  |  | 37.797 | 35.133 | 33.796 | 37.902 | 33.875 | 35.223 | 55.48 | 45.354 |
+| t_cm_us | wake_cm | at most 2 | 0.32231 | 0.30937 | 0.30681 | 0.32202 | 0.3059 | 0.31573 | 0.3197 | 0.32473 |
+| t_cm_us | wake_1us | at most 1, stretch | 0.32231 | 0.30937 | 0.30681 | 0.32202 | 0.3059 | 0.31573 | 0.3197 | 0.32473 |
+| t_cm_us | wake_cm_full_step | at most 2 | 0.32181 | 0.30911 | 0.30658 | 0.32166 | 0.30562 | 0.31541 | 0.31937 | 0.3244 |
+| t_cm_us | wake_500ns | at most 0.5 | 0.32231 | 0.30937 | 0.30681 | 0.32202 | 0.3059 | 0.31573 | 0.3197 | 0.32473 |
+| t_cm_us | wake_500ns_late_en | at most 0.5 | 0.34792 | 0.33526 | 0.33273 | 0.34792 | 0.33181 | 0.3417 | 0.3456 | 0.35064 |
+| t_settle_us | settle | at most 1 | 0.40755 | 0.30261 | 0.29823 | 0.40926 | 0.29751 | 0.40309 | 0.3038 | 0.41046 |
+| gain | gain_tt | at least 4.95, at most 5.02, at tt only | 4.9602 | 4.9643 | 4.9644 | 4.9619 | 4.9637 | 4.9634 | 4.9631 | 4.963 |
+| gain | gain | at least 4.9, at most 5.05 | 4.9602 | 4.9643 | 4.9644 | 4.9619 | 4.9637 | 4.9634 | 4.9631 | 4.963 |
+| idd_ua | idd | at most 400, at tt only | 224.47 | 222.9 | 219.09 | 227.39 | 217.48 | 228.12 | 218.38 | 228.3 |
+| vod_step_v |  |  | 0.4685 | 0.4688 | 0.44542 | 0.49282 | 0.46877 | 0.46874 | 0.46871 | 0.4687 |
+| vod_rest_mv |  |  | 0.24825 | 0.29095 | 0.24178 | 0.32595 | 0.26633 | 0.2711 | 0.27893 | 0.28759 |
 
 ### selftest
 
@@ -179,20 +191,20 @@ Each bench ran once at each crossing, without mismatch. View: schematic, with th
 | pass | selftest_cm_window | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | pass | selftest_vrefcm_margin | at least 1, at ss_cold, ss_hot only | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | pass | selftest_range1 | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| t_done_us |  |  | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 | 2.7769 |
-| vod_v | test_output | at least 0.98, at most 1.02 | 0.98896 | 0.9903 | 0.99058 | 0.98944 | 0.99023 | 0.9902 | 0.98999 | 0.98989 |
-| vod_v | test_output_range1 | at least 0.98, at most 1.02 | 0.99328 | 0.99405 | 0.99426 | 0.99352 | 0.994 | 0.994 | 0.99389 | 0.99384 |
-| vcm_v |  |  | 0.79886 | 0.79952 | 0.79944 | 0.7991 | 0.79938 | 0.79903 | 0.7995 | 0.79914 |
+| t_done_us |  |  | 2.3769 | 2.3769 | 2.3769 | 2.3769 | 2.3769 | 2.3769 | 2.3769 | 2.3769 |
+| vod_v | test_output | at least 0.98, at most 1.02 | 0.98986 | 0.99199 | 0.99175 | 0.99101 | 0.99225 | 0.99259 | 0.99082 | 0.99085 |
+| vod_v | test_output_range1 | at least 0.98, at most 1.02 | 0.99389 | 0.99485 | 0.9948 | 0.99458 | 0.99499 | 0.99556 | 0.99427 | 0.99447 |
+| vcm_v |  |  | 0.79823 | 0.79924 | 0.79924 | 0.79836 | 0.79898 | 0.79837 | 0.79931 | 0.79856 |
 | cq_thdl |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | cq_thcl |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | cq_thch |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | cq_thdh |  |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| track_err_p_mv |  |  | 0.0027879 | -0.00015969 | 5.0857e-05 | 0.0040926 | -0.00029083 | 0.0025535 | 1.2802e-05 | 0.0083147 |
-| track_err_n_mv |  |  | 0.0040836 | -6.5512e-06 | 0.00011526 | 0.0050514 | -0.00017147 | 0.0029146 | 0.00010784 | 0.011646 |
-| hold_err_mv |  |  | 0.097041 | 0.16219 | 0.16814 | 0.11732 | 0.21752 | 0.24033 | 0.048282 | 0.087056 |
+| track_err_p_mv |  |  | -0.00025476 | -0.011535 | -0.0049248 | -0.0027614 | -0.0097211 | -0.00034619 | -0.007609 | 0.0073728 |
+| track_err_n_mv |  |  | 0.0041483 | -0.0016416 | -0.0016798 | 0.0063068 | -0.001344 | 0.0055633 | -0.0028115 | 0.015589 |
+| hold_err_mv |  |  | 0.22235 | 0.33379 | 0.37144 | 0.2595 | 0.35094 | 0.52214 | 0.069436 | 0.22682 |
 | latch_split_v |  |  | 1.62 | 1.98 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
-| arm_split_v |  |  | 1.62 | 1.98 | 1.7999 | 1.8 | 1.7999 | 1.7999 | 1.8 | 1.8 |
-| vod1_v | test_first_step_range1 | at least 0.49, at most 0.51 | 0.49696 | 0.49706 | 0.49716 | 0.49693 | 0.49704 | 0.49721 | 0.49695 | 0.49708 |
+| arm_split_v |  |  | 1.6204 | 1.9804 | 1.8003 | 1.8005 | 1.8004 | 1.8003 | 1.8004 | 1.8004 |
+| vod1_v | test_first_step_range1 | at least 0.49, at most 0.51 | 0.50153 | 0.49848 | 0.49814 | 0.50132 | 0.49859 | 0.50031 | 0.49809 | 0.50242 |
 
 ## Mismatch away from typical
 
@@ -200,14 +212,14 @@ cm_mc and comp_os ran 30 fixed-seed mismatch samples at each corner. Value is th
 
 | Row | Figure | Corner | Samples | Mean | Statistic | Value | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -0.20684 | 3 sigma about the mean | -12.147 to 11.733 | at least -20, at most 20 mV | met |
-| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.24311 | 3 sigma about the mean | -11.091 to 10.605 | at least -20, at most 20 mV | met |
-| comp_offset | comp_os.offset_mv | ss_cold | 30 | 0.20801 | sigma | 2.0994 | at most 5 mV | met |
-| comp_offset | comp_os.offset_mv | ff_hot | 30 | -0.68164 | sigma | 2.4195 | at most 5 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 0.018893 | 3 sigma about the mean | -0.09652 to 0.13431 | at least -3, at most 3 mV | met |
-| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.0017867 | 3 sigma about the mean | -0.017225 to 0.020798 | at least -3, at most 3 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.078913 | 3 sigma about the mean | -5.138 to 4.9801 | at least -6, at most 6 mV | met |
-| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.14557 | 3 sigma about the mean | -5.1402 to 4.849 | at least -6, at most 6 mV | met |
+| cm_error | cm_mc.cm_err_mv | ss_cold | 30 | -3.0296 | 3 sigma about the mean | -14.384 to 8.3244 | at least -20, at most 20 mV | met |
+| cm_error | cm_mc.cm_err_mv | ff_hot | 30 | -0.40528 | 3 sigma about the mean | -10.175 to 9.3649 | at least -20, at most 20 mV | met |
+| comp_offset | comp_os.offset_mv | ss_cold | 30 | 2.064 | sigma | 2.789 | at most 5 mV | met |
+| comp_offset | comp_os.offset_mv | ff_hot | 30 | 1.3911 | sigma | 3.4047 | at most 5 mV | met |
+| vx_reset_error | cm_mc.vx_err_mv | ss_cold | 30 | 1.2486 | 3 sigma about the mean | **-0.5704 to 3.0675** | at least -3, at most 3 mV | missed |
+| vx_reset_error | cm_mc.vx_err_mv | ff_hot | 30 | 0.053323 | 3 sigma about the mean | 0.029928 to 0.076719 | at least -3, at most 3 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ss_cold | 30 | -0.14798 | 3 sigma about the mean | -4.6984 to 4.4024 | at least -6, at most 6 mV | met |
+| vx_settled_error | cm_mc.vx_settled_mv | ff_hot | 30 | -0.20627 | 3 sigma about the mean | -4.6914 to 4.2789 | at least -6, at most 6 mV | met |
 
 ## Commands
 

@@ -75,6 +75,7 @@ The wake was 0.93 us after EN at ff_hot, set by the 16-cycle reset that waited f
 - **A boost on VBN alone left VX behind VB.** With one PMOS (w/l = 2/2) into VBN for three cycles, every mirror slewed its line faster and VB was within 1 mV at the opening of the VX gate at every corner (-0.46 to +0.58 mV), but VB then rose 480 mV in 20 ns at ss_cold. VX followed through the 20 kOhm VX gate about 50 ns late, so the sinks lagged their sources, the outputs held by the output gates rose 278 mV, and the idle bank plate moved 102 to 160 mV from VREFCM against its 100 mV row. A VX gate two and four times as wide closed the lag but moved the settled common mode by -4.0 and -7.5 mV at ff_hot with its charge.
 - **VB tied to VBN during the boost was too close at ss_hot.** VB settles 55 to 70 mV above VBN at every corner, so an NMOS (w = 2 um) from VB to VBN while BOOST is high leaves the replica little to move, and the bank plate stayed within 21.5 mV. With a 7-cycle reset, VB was still 0.93 mV (VBN boost w/l = 3/2) to 1.07 mV (4/2) off at ss_hot when the VX gate opened, against the 1 mV row. The reset is now 8 cycles, and VB is within 0.24 mV at every corner (wake bench, every leaf extracted).
 - **Half-size dummies alone did not remove the release dip.** Dummies on OUT_OPEN beside the output gates brought the dip at ff_hot only from 11.3 to 10.0 mV, because the output well's fall from VREFCM to VSS carried the rest through the outputs' drain junctions within a nanosecond. The well now falls over about 50 ns through a w/l = 0.42/8 NMOS, and the output gates close over 2 ns from a w/l = 0.42/1 driver, so their channel charge leaves through VREFCM. The dip is 5.1 mV at ff_hot (scratch copy, schematic).
+- **The boost overshoots from a charged start (open).** The boost was sized for VB and VX drained to 0 V, the wake bench's start. From a start with VB partly charged (cm_mc begins at 0.49 V under power-down), the boost lifts VBN to 1.05 V at ss_cold, about 0.41 V above its final value, VB follows it to 0.87 V through the tie, and VB is still 3 mV high when the VX gate opens 200 ns after BOOST falls (a copy of the cm_mc deck at ss_cold that saves the bias lines). VB then goes on falling with VX let go, so VX - VB at the end of the reset is 1.19 mV nominal at ss_cold and spans -0.57 to 3.07 mV over 30 mismatch samples, against the 3 mV that the row holds at tt (`make crossings`, extracted leaves). In the wake bench at ss_cold, BOOST's fall kicks VB about 155 mV up from its final value and the outputs about 140 mV, which moves the parked bank plates 78.7 mV against the 100 mV of the bank_plate row (sign-off run); all of it has settled when the VX gate opens. The repair is a boost that cannot lift VBN far above its final value, such as a second diode switched in with the boost current; it is left to the rework of the bias start for the longer amplifier devices, and the crossing's miss is recorded in doc/corners.md.
 - **The mode-change bench no longer dropped EN within the reset.** With the 8-cycle reset the RSTX edge falls 0.43 us after EN, before the sequencer sees an EN drop at 0.41 us. EN now drops at 0.21 us.
 - **d_cosim stops on a vector of the wrong width.** A wrapper with 14 output bits behind bridges for 13 ends ngspice with a fatal error, so the BOOST bridge and the wrapper's bit change together.
 
