@@ -28,7 +28,9 @@ module harcap_seq (
     localparam int InjectAt     = ResetCycles + 1;
     localparam int SettleCycles = 20;
     localparam int CompareAt    = InjectAt + SettleCycles;
-    localparam int CompareCycles = 4;    // the phase decode below reads count[1:0]
+    localparam int CompareCycles = 8;    // a power of two, so the slot decode below wraps
+    localparam int TrackCycles  = 6;
+    localparam int CmTrackCycles = 4;
     localparam int DoneAt       = CompareAt + 4 * CompareCycles;
 
     // Range 1 compares the output of C_T alone in the window of the first comparison, then
@@ -135,16 +137,22 @@ module harcap_seq (
             return 2'd3;
     endfunction
 
-    // Each comparison tracks for two cycles, switches over for one and fires for one.
+    function automatic logic [2:0] slot(input logic [5:0] value);
+        return 3'(value - 6'(CompareAt));
+    endfunction
+
+    // A differential comparison tracks for six cycles, switches over for one and fires for one.
+    // A common-mode comparison (CSEL[1] high) tracks for four and holds for three, as its P plate
+    // joins OUTP only in the hold. The plates disturb the output by up to 50 mV as they join it,
+    // and a two-cycle track left the differential output 10 to 15 mV short of its settled value.
     // CQ is read at the edge that ends the firing cycle.
     function automatic logic fires(input logic [5:0] value);
-        return value >= 6'(CompareAt) && value < 6'(DoneAt)
-            && value[1:0] == 2'(CompareAt + CompareCycles - 1);
+        return value >= 6'(CompareAt) && value < 6'(DoneAt) && slot(value) == 3'(CompareCycles - 1);
     endfunction
 
     function automatic logic tracks(input logic [5:0] value);
         return in_window(value, InjectAt, DoneAt - 1)
-            && (value < 6'(CompareAt) || value[1:0] == 2'(CompareAt) || value[1:0] == 2'(CompareAt + 1));
+            && (value < 6'(CompareAt) || slot(value) < 3'(Order[2 * step(value) + 1] ? CmTrackCycles : TrackCycles));
     endfunction
 
     // wake sequence and tester mode

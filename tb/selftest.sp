@@ -4,6 +4,7 @@ tester mode from sleep, four comparisons and PASS, in either range
 
 .include references.inc
 .param cload=2p
+.csparam tstop={3.4u + 1.4u*range}
 
 * sensor at rest: excitation held at 0, 3 pF in series, 1 pF to VSS per side
 VEXP exp_s 0 0
@@ -46,8 +47,8 @@ save v(outp) v(outn) v(ctrk) v(cfire) v(cq) v(done) v(pass) v(inj) v(inj2) v(ran
 + v(xdut.xcmp.platep) v(xdut.xcmp.platen) v(xdut.xcmp.q) v(xdut.xcmp.qb)
 + v(xdut.xcmp.arm) v(xdut.xcmp.armb)
 
-* run past DONE of range 1, which ends 1.2 us after that of range 0
-tran 1n 4.1u 0 2n
+* run past DONE, which rises 3.18 us after EN in range 0 and 1.4 us later in range 1
+tran 1n $&tstop 0 2n
 
 * read DONE and PASS at the end of the run
 * Both hold once the test is done. DONE must also have been low, because the bridges drive

@@ -11,14 +11,14 @@ module harcap_seq_tb;
     localparam int RstxFallAt = 7;
     localparam int RstFallAt  = 8;
     localparam int InjectAt   = 9;
-    localparam int TrackEnd   = InjectAt + 22 - 1;
+    localparam int TrackEnd   = InjectAt + 26 - 1;
     localparam int CompareAt  = 29;
-    localparam int DoneAt     = 45;
+    localparam int DoneAt     = 61;
 
-    // Range 1 fires once on C_T alone at count 32, then repeats the range-0 sequence from the
-    // injection, 24 counts later, with INJ2 high.
-    localparam int FirstStepFireAt = 32;
-    localparam int RangeShift      = 24;
+    // Range 1 fires once on C_T alone at count 36, then repeats the range-0 sequence from the
+    // injection, 28 counts later, with INJ2 high.
+    localparam int FirstStepFireAt = 36;
+    localparam int RangeShift      = 28;
     localparam int DoneAtRange1    = DoneAt + RangeShift;
 
     // rising CLK edges from a rising EN to each event
@@ -142,12 +142,12 @@ module harcap_seq_tb;
     logic [1:0] expect_csel = 2'd0;
 
     function automatic logic firing(input int value);
-        return value == PrimeFireAt || value == 32 || value == 36 || value == 40 || value == 44;
+        return value == PrimeFireAt || value == 36 || value == 44 || value == 52 || value == 60;
     endfunction
 
     function automatic logic tracking(input int value);
         return value == 1 || (value >= InjectAt && value <= TrackEnd)
-            || value == 33 || value == 34 || value == 37 || value == 38 || value == 41 || value == 42;
+            || (value >= 37 && value <= 40) || (value >= 45 && value <= 48) || (value >= 53 && value <= 58);
     endfunction
 
     function automatic logic second_step(input int value);
@@ -173,7 +173,7 @@ module harcap_seq_tb;
         expect_ctrk  = tester && tracking(now);
         expect_cfire = tester && firing(now);
         expect_csel  = !tester || now < CompareAt ? 2'd0
-            : Order[2 * ((now - CompareAt) / 4 > 3 ? 3 : (now - CompareAt) / 4) +: 2];
+            : Order[2 * ((now - CompareAt) / 8 > 3 ? 3 : (now - CompareAt) / 8) +: 2];
         expect_done  = tester && now == DoneAt;
         expect_pass  = expect_done && answers_right;
     endtask
@@ -226,8 +226,8 @@ module harcap_seq_tb;
                 first_answer = CQ;
                 answers_right = answers_right && CQ === 1'b1;
             end else if (tester && phase(count) >= FirstStepFireAt && firing(phase(count))) begin
-                answers[(phase(count) - FirstStepFireAt) / 4] = CQ;
-                answers_right = answers_right && CQ === GoodAnswers[(phase(count) - FirstStepFireAt) / 4];
+                answers[(phase(count) - FirstStepFireAt) / 8] = CQ;
+                answers_right = answers_right && CQ === GoodAnswers[(phase(count) - FirstStepFireAt) / 8];
             end
             if (count == 0) begin
                 tester = tm_before;
@@ -533,7 +533,7 @@ module harcap_seq_tb;
         $display("logic bench: tester-mode pass");
         run_test("pass", 1'b0, 1'b1);
         check(answers === GoodAnswers, $sformatf("pass: answers %b, expected %b", answers, GoodAnswers));
-        check(done_rise_time - en_time > 2290.0 && done_rise_time - en_time < 2490.0,
+        check(done_rise_time - en_time > 3090.0 && done_rise_time - en_time < 3290.0,
             $sformatf("pass: DONE %0.0f ns after EN", done_rise_time - en_time));
         wait_edges(40);
         check(DONE === 1'b1 && PASS === 1'b1 && READY === 1'b1, "pass: DONE and PASS held until EN falls");
@@ -551,7 +551,7 @@ module harcap_seq_tb;
         run_test("range 1 pass", 1'b1, 1'b1);
         check(first_answer === 1'b1 && answers === GoodAnswers,
             $sformatf("range 1 pass: first step %b, answers %b", first_answer, answers));
-        check(done_rise_time - en_time > 3490.0 && done_rise_time - en_time < 3690.0,
+        check(done_rise_time - en_time > 4490.0 && done_rise_time - en_time < 4690.0,
             $sformatf("range 1 pass: DONE %0.0f ns after EN", done_rise_time - en_time));
         wait_edges(40);
         check(DONE === 1'b1 && PASS === 1'b1 && BANK === 1'b1 && INJ2 === 1'b1, "range 1 pass: DONE, PASS, BANK and INJ2 held");
@@ -655,7 +655,7 @@ module harcap_seq_tb;
         clock_run = 1'b1;
         wait_edges(DoneEdgeRange1 - PdEdge - 30 + 2);
         check(done_rise_edge == DoneEdgeRange1, $sformatf("clock held: DONE at edge %0d, expected %0d", done_rise_edge, DoneEdgeRange1));
-        check(done_rise_time - en_time > 4490.0 && done_rise_time - en_time < 4690.0,
+        check(done_rise_time - en_time > 5490.0 && done_rise_time - en_time < 5690.0,
             $sformatf("clock held: DONE %0.0f ns after EN, 1 us later than usual", done_rise_time - en_time));
         check(DONE === 1'b1 && PASS === 1'b1, "clock held: test passed");
         sleep_and_check("clock held");
