@@ -565,3 +565,22 @@ the new devices (29 nA at ff_hot), the charge that the VB tie leaves when BOOST 
 apart out of 470 fF). It did not check range 1 from VB = 0, how long VB takes to drain
 asleep at each temperature, the mode-change bench, mismatch of the new wake, or the
 model bench's CPU time.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - PASS rose at test outputs up to 1.064 V, because the 1.05 V comparison sampled an
+       output still 15 mV low after the plates rejoined it.
+     - serious
+     - Differential comparisons track 6 cycles, common-mode ones 4 and hold 3.
+     - selftest edge rows

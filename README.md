@@ -73,7 +73,7 @@ Every figure below comes from `signoff run signoff/harcap.toml` in `make test`, 
 | Sequencer bench failures | | 0 | 0 | | logic, RTL in Icarus |
 | Sequencer outputs unknown after reset | | 0 | 0 | | logic, RTL in Icarus |
 | Sequencer routed, violations | | 0 | 0 | | flow, routed sequencer |
-| Worst setup and hold slack, slow and fast, 5% derate | | 0 ns or more | 35.6 ns, 0.22 ns | | flow, routed sequencer |
+| Worst setup and hold slack, slow and fast, 5% derate | | 0 ns or more | 35.7 ns, 0.23 ns | | flow, routed sequencer |
 
 The specification's rows are those of range 0, and every range-1 row is the project's, with the specification's limit or its gain window scaled to 2.5. A blank range means that the range does not bear on the row.
 
@@ -110,14 +110,18 @@ The project's own rows are judged in the same run as the specification's.
 | Closed parking switch | | at most 20 kOhm | 6.44 kOhm | ss_cold | switch_leak, extracted |
 | Idle bank plate from VREFCM through the wake and the step | 0 | at most 100 mV | 78.7 mV | ss_cold | wake, whole circuit |
 | Supply current asleep, analog blocks and the bias source's output branch | | at most 0.25 uA | 0.066 uA | ff_hot | sleep, whole circuit |
-| Sequencer's supply current asleep, flow's power report | | at most 2.0 uA | 1.83 uA | ff_100C_1v95 | flow, routed sequencer |
-| Sequencer's supply current asleep, routed netlist on extracted cells | | at most 2.0 uA | 1.95 uA | ff_hot | sleep_logic, routed sequencer |
+| Sequencer's supply current asleep, flow's power report | | at most 2.0 uA | 1.80 uA | ff_100C_1v95 | flow, routed sequencer |
+| Sequencer's supply current asleep, routed netlist on extracted cells | | at most 2.0 uA | 1.98 uA | ff_hot | sleep_logic, routed sequencer |
 | Output common mode settled after the mode changes, from the last rising EN | 1 to 0 | at most 2 us | 0.35 us | ss_cold | modes, whole circuit |
 | | 0 to 1 | at most 2 us | 0.35 us | ss_cold | modes, whole circuit |
 | Gain of a step after the second wake-up | 1 to 0 | 4.90 to 5.05 | 4.962 | ff_hot | modes, whole circuit |
 | | 0 to 1 | 2.45 to 2.525 | 2.489 | ss_cold | modes, whole circuit |
 | Tester mode with THCL and THCH 60 mV up clears PASS | 0 | PASS = 0 | 0 | all | selftest, whole circuit |
 | Tester mode with VREFCM 35 mV down and up keeps PASS | 0 | PASS = 1 | 1 | ss_cold, ss_hot | selftest, whole circuit |
+| Tester mode with VTH - VTL at 0.95 and 1.07 V, test outputs just outside 0.95 to 1.05 V, clears PASS | 0 | PASS = 0 | 0 | all | selftest, whole circuit |
+| | 1 | PASS = 0 | 0 | all | selftest, whole circuit |
+| Tester mode with VTH - VTL at 0.97 and 1.05 V, test outputs just inside, keeps PASS | 0 | PASS = 1 | 1 | all | selftest, whole circuit |
+| | 1 | PASS = 1 | 1 | all | selftest, whole circuit |
 | Test output after the injection | 0 | 0.98 to 1.02 V | 0.990 V | ss_hot | selftest, whole circuit |
 | | 1 | 0.98 to 1.02 V | 0.994 V | ss_hot | selftest, whole circuit |
 | Test output after the first step, C_T alone | 1 | 0.49 to 0.51 V | 0.503 V | ss_hot | selftest, whole circuit |

@@ -14,7 +14,7 @@ The sensor must present its signal as a differential voltage on INP and INN thro
 
 ### Tester mode
 
-Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison (tracking in the cycle after power-down is released and firing two cycles later, four cycles before VX is released), so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. C_T is one 0.3 pF unit of the amplifier's common-centroid array, wired like the units of C_F, so the ratio C_T/C_F holds the wiring as well. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 4 cycles each follow, in the order of the table. Each tracks for 2 cycles, switches over for 1 and fires for 1, and the sequencer reads CQ at the clock edge that ends the firing cycle.
+Raise TM no later than EN. TM passes its own synchroniser and is read once, one cycle after power-down is released, so a TM that follows EN by less than a cycle is still taken, but a marginal EN edge can use up that slack. A change of TM later in the window takes effect at the next wake-up. During the reset the comparator makes one dummy comparison (tracking in the cycle after power-down is released and firing two cycles later, four cycles before VX is released), so its latches are defined. After the release the sequencer switches the test capacitors C_T from VTH to VTL on the P side and the reverse on the N side, which drives the output to 2 C_T (VTH - VTL) / C_F = 1.0 V differential. C_T is one 0.3 pF unit of the amplifier's common-centroid array, wired like the units of C_F, so the ratio C_T/C_F holds the wiring as well. It closes the comparator's tracking switches at the same time and waits 20 cycles for the output to settle. Four comparisons of 8 cycles each follow, in the order of the table. A differential comparison tracks for 6 cycles, switches over for 1 and fires for 1. A common-mode comparison tracks for 4 cycles and holds for 3 before it fires, because its P plate joins OUTP only in the hold. The sequencer reads CQ at the clock edge that ends the firing cycle. The comparator's plates draw charge from the outputs as they join them, which moves the differential output by up to 50 mV, and these counts let the amplifier recover before each sample. Every differential comparison samples OUTP - OUTN within 0.77 mV of its settled value, and every common-mode comparison takes OUTP and OUTN each within 0.71 mV (selftest bench, whole circuit, every row's run at every corner).
 
 | Order | CSEL | Comparison | Comparator answer CQ of a good part |
 |---|---|---|---|
@@ -25,14 +25,14 @@ Raise TM no later than EN. TM passes its own synchroniser and is read once, one 
 
 Every answer differs from the one before it, and the dummy comparison leaves CQ high, so a comparator that stops deciding fails the test.
 
-The differential window of +-50 mV is wide against the comparator's offset (sigma 3.10 mV, comp_os over 30 samples at tt, comparator extracted). The common-mode window of +-40 mV is narrowed by the comparator's trip error in its common-mode setting, -0.52 to +0.31 mV for the THCL comparison over the four corners (copies of the comp_os deck set for that comparison, comparator extracted, no mismatch), and by its offset. In a common-mode comparison the comparator first precharges the P plate from THDLP, near OUTP after the injection, and only then switches it to OUTP, so the plate draws little charge from the output as the comparison is held. With VREFCM moved 35 mV each way PASS stays set at ss_cold and ss_hot (selftest_vrefcm_margin), and with THCL and THCH moved 60 mV up it clears at every corner (selftest_cm_window).
+The differential window of +-50 mV is wide against the comparator's offset (sigma 3.10 mV, comp_os over 30 samples at tt, comparator extracted). Its edges hold in both ranges at every corner: with VTH - VTL at 0.95 V and 1.07 V, which gives test outputs of 0.942 to 0.946 V and 1.057 to 1.064 V, PASS clears, and with 0.97 V and 1.05 V (0.962 to 0.965 V and 1.038 to 1.044 V) it is raised (the selftest_low_outside, selftest_high_outside, selftest_low_inside and selftest_high_inside rows and their range-1 twins). The common-mode window of +-40 mV is narrowed by the comparator's trip error in its common-mode setting, -0.52 to +0.31 mV for the THCL comparison over the four corners (copies of the comp_os deck set for that comparison, comparator extracted, no mismatch), and by its offset. In a common-mode comparison the comparator first precharges the P plate from THDLP, near OUTP after the injection, and only then switches it to OUTP, so the plate draws little charge from the output as the comparison is held. With VREFCM moved 35 mV each way PASS stays set at ss_cold and ss_hot (selftest_vrefcm_margin), and with THCL and THCH moved 60 mV up it clears at every corner (selftest_cm_window).
 
 In range 1 the same injection gives only 0.5 V, and the test runs in two steps, so that a range stuck at 0 or a bank stuck on fails it. The first comparison (differential against 0.95 V) then expects 1, below. The sequencer next moves the second test capacitor C_T2 of each side with INJ2, which brings the output to 2 (C_T + C_T2)(VTH - VTL) / (C_F + C_B) = 1.0 V, closes the tracking switches again, waits 20 cycles and makes the four comparisons of the table. PASS needs all five answers right. The first answer repeats the dummy comparison's high CQ, and a comparator that stops deciding still fails at the next comparison, which expects 0. In range 0, C_T2 never moves.
 
 | Range | Injection | Comparisons | DONE after EN |
 |---|---|---|---|
-| 0 | C_T at count 9 (0.45 us after PD falls) | four | 2.38 us |
-| 1 | C_T at count 9, C_T2 at count 33 | one, then four | 3.58 us |
+| 0 | C_T at count 9 (0.45 us after PD falls) | four | 3.18 us |
+| 1 | C_T at count 9, C_T2 at count 37 | one, then four | 4.58 us |
 
 DONE rises with the last comparison, and PASS rises with it if every answer was as expected. Both hold until EN falls. Outside tester mode the comparator is idle with its input switches open, and DONE and PASS stay low.
 
@@ -224,7 +224,7 @@ The figures come from the model bench of the sign-off run, on the extracted leav
 
 ## Sequencer
 
-The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 159 cells including the clock gate (and 500 fill and tap cells). The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.6 ns and 0.22 ns. Asleep, with CLK running and every other input static, the flow's power report gives 1.83 uA at ff_100C_1v95. The cell library has no Liberty above 100 C, so the sleep_logic bench also simulates the routed netlist on the cells' extracted layouts at every corner. It gives 0.67 to 1.95 uA over the corners, 1.95 uA at ff_hot (125 C, 1.98 V), against the logic's 2.0 uA share, which leaves 52 nA. These figures come from the sign-off run. About 90% of it is the running clock inside EN's first synchroniser stage and the clock gate, so you can bring harcap's sleep current down to about 0.25 uA by stopping CLK while EN is low, once the three cycles after the falling EN have passed, and starting it again before you raise EN.
+The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (`make flow`) at 20 MHz, with 157 cells including the clock gate (and 465 fill and tap cells). The flow repairs timing at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, and the flow bench times the routed design with a 5% derate at those two and at ss_n40C_1v60 and ff_100C_1v95. The routed design has no violation, and its worst setup and hold slacks are 35.7 ns and 0.23 ns. Asleep, with CLK running and every other input static, the flow's power report gives 1.80 uA at ff_100C_1v95. The cell library has no Liberty above 100 C, so the sleep_logic bench also simulates the routed netlist on the cells' extracted layouts at every corner. It gives 0.67 to 1.98 uA over the corners, 1.98 uA at ff_hot (125 C, 1.98 V), against the logic's 2.0 uA share, which leaves 21 nA. These figures come from the sign-off run. About 90% of it is the running clock inside EN's first synchroniser stage and the clock gate, so you can bring harcap's sleep current down to about 0.25 uA by stopping CLK while EN is low, once the three cycles after the falling EN have passed, and starting it again before you raise EN.
 
 ## Layout
 

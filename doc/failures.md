@@ -49,6 +49,11 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **OpenSTA crashes.** `sta::max_fanout_violation_count` segfaults on this design, so the flow bench counts slew and capacitance violations only. Power reported after timing in the same session, with the gate's arc disabled, segfaults in `Power::findActivity`, so each report is its own OpenROAD run.
 - **Slack in seconds.** `sta::worst_slack_cmd` returns seconds, and the first reports printed 0.0000 ns. The script scales to ns.
 - **An asynchronous sleep from EN left the registers unknown.** To let a falling EN act without a clock, the sequencer's gated registers were reset by RSTN and EN together. With EN low from power-up that reset never changes, so Icarus never applied it: the reset test counted 11 unknown outputs, and the whole-circuit benches would have started undefined. The change was withdrawn; a falling EN acts at the third clock edge, and the datasheet asks for CLK to run three cycles after EN falls.
+- **Tester mode passed test outputs up to 1.064 V.** With VTH - VTL at 1.07 V, which gives a test output of 1.057 to 1.060 V in range 0 and 1.062 to 1.064 V in range 1, PASS rose at every corner in range 0 and at ss_cold in range 1 (rows selftest_high_outside and selftest_high_outside_range1, selftest bench, every leaf extracted). The 0.95 V edge and both inside cases held. As a comparison's tracking starts, the comparator's gates return to VREFCM and its plates rejoin OUTP and OUTN from the levels of the comparison before, so the plates draw charge from the outputs and the differential output moves by up to 45 mV (tt). After two cycles of tracking the comparison against 1.05 V sampled it 9.3 to 15.5 mV short of its settled value in range 0 and 2.4 to 5.9 mV short in range 1, where the larger feedback factor recovers faster. The common-mode comparisons sampled OUTP up to 6.0 mV low, one cycle after their P plate joined it in the hold, and OUTN up to 3.9 mV high. The attempts, each judged by every selftest row at ss_hot:
+  1. Every comparison of 8 cycles, tracking for 6, switching over for 1 and firing for 1: the differential samples came within 0.75 mV of the settled output, and every row was met, but the common-mode comparisons still took OUTP 3.5 to 3.9 mV low. The routed sequencer of this version drew 2.0003 uA asleep at ff_hot (sleep_logic) against its 2.0 uA share.
+  2. Common-mode comparisons tracking for 5 cycles and holding for 2: OUTP 1.1 to 1.3 mV low at their firing.
+  3. Common-mode comparisons tracking for 4 cycles and holding for 3, differential ones as in the first attempt: OUTP within 0.55 mV at the firing and OUTN within 0.47 mV at the end of tracking, and every row met at ss_hot. This is the design. Over every selftest run at the four corners the differential samples are within 0.77 mV and the common-mode ones within 0.71 mV of the outputs' settled values, and DONE rises 0.8 us later than before (3.18 us after EN in range 0, 4.58 us in range 1).
+- **The sequencer's sleep current moved with the netlist's mapping.** The same logic, written once with a helper function for the common-mode bit and once without it, went through the flow to two different netlists, which drew 1.998 uA and 1.979 uA asleep at ff_hot (sleep_logic). The second is committed. Changes that alter no synthesised logic, such as comments, give the same netlist. The logic's share has about 20 nA of margin at ff_hot.
 
 ## Second range
 
