@@ -186,7 +186,7 @@ The test capacitors stay on the summing nodes in every mode, C_T and C_T2 each w
 
 ## Supply and ground rejection
 
-Between resets the output common mode is held by the charge on the sense capacitors against VB, which the replica makes from harcap's own supply and ground. The output common mode therefore follows harcap's ground, and part of VDD, not VREFCM. The supply bench (`signoff sim signoff/harcap.toml supply`, every analog leaf extracted, no row, run outside CI on the design of the sign-off run, with `--samples 30` at tt) puts an AC ripple on VDD and then on harcap's ground apart from the bench's, on which the sensor, the loads and the references stay. Rejection is given against the closed-loop gain, so it refers the ripple to the input pins.
+Between resets the output common mode is held by the charge on the sense capacitors against VB, which the replica makes from harcap's own supply and ground and from the bias current. The output common mode therefore follows harcap's ground, not VREFCM, and it follows VDD as far as the bias current does. The supply bench (`signoff sim signoff/harcap.toml supply`, every analog leaf extracted, no row, run outside CI on the design of the sign-off run, with `--samples 30` at tt) puts an AC ripple on VDD and then on harcap's ground apart from the bench's, on which the sensor, the loads and the references stay. Rejection is given against the closed-loop gain, so it refers the ripple to the input pins.
 
 | Figure at 1 kHz | Range | tt, 30 mismatch samples | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -197,9 +197,9 @@ Between resets the output common mode is held by the charge on the sense capacit
 | Differential rejection of ground ripple (dB) | 0 | 65.0 to 94.8 | 99.7 | 88.7 | 75.4 |
 | | 1 | 53.1 to 55.5 | 54.7 | 54.7 | 53.1 |
 
-The common-mode figures hold to 100 kHz and are the same in range 1 within 0.2 dB. The differential figures at tt come from 30 fixed-seed mismatch samples, and those at the other corners from the nominal circuit. In range 1 the differential rejection of ground ripple barely varies over mismatch, so it is set by the circuit and not by matching. Its cause has not been traced.
+The VDD figures, of the common mode and of the differential rejection alike, hold with the benches' bias source, whose output current follows VDD ripple. Its reference branch runs from a supply of its own, while its output device has its source on harcap's VDD and its gate on that reference, so VDD ripple appears across the output device's gate and source and the current into IBIAS moves with it. VDD ripple reaches the outputs through that current, which sets VB and the amplifier's branch currents. harcap's figures with a bias current that does not follow VDD were not simulated. The common-mode figures hold to 100 kHz and are the same in range 1 within 0.2 dB. The differential figures at tt come from 30 fixed-seed mismatch samples, and those at the other corners from the nominal circuit. In range 1 the differential rejection of ground ripple barely varies over mismatch, so it is set by the circuit and not by matching. Its cause has not been traced.
 
-For your system this means that a ripple or a step on harcap's ground moves both outputs together about one to one within a window, and VDD ripple reaches them at about 0.65. A following stage that reads OUTP and OUTN against VREFCM, or against a ground of its own, sees that as common-mode error, so it must reject the common mode (a differential ADC with its own common-mode range) or share harcap's ground and supply. A differential reading rejects both ripples by at least 45 dB referred to the input (30 samples at tt). Every reset returns the common mode to VREFCM.
+For your system this means that a ripple or a step on harcap's ground moves both outputs together about one to one within a window, and, with the benches' bias source, whose current follows VDD, VDD ripple reaches them at about 0.65. A bias current that does not follow VDD takes away that path, so judge your own bias source by how far its current follows VDD. A following stage that reads OUTP and OUTN against VREFCM, or against a ground of its own, sees that as common-mode error, so it must reject the common mode (a differential ADC with its own common-mode range) or share harcap's ground and supply. A differential reading rejects both ripples by at least 45 dB referred to the input (30 samples at tt). Every reset returns the common mode to VREFCM.
 
 ## Model
 
