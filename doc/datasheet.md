@@ -104,8 +104,8 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 | Self-checking sequencer bench around the model, failures | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | Sequencer outputs unknown after reset | at most 0 |  | 0 |  |  |  | RTL in Icarus |
 | Sequencer routed in the stock OpenROAD flow, violations | at most 0 |  | 0 |  |  |  | routed sequencer |
-| Worst setup slack at slow and fast corners with a 5% derate | at least 0 | ns | 35.58 |  |  |  | routed sequencer |
-| Worst hold slack at slow and fast corners with a 5% derate | at least 0 | ns | 0.2151 |  |  |  | routed sequencer |
+| Worst setup slack at slow and fast corners with a 5% derate | at least 0 | ns | 35.73 |  |  |  | routed sequencer |
+| Worst hold slack at slow and fast corners with a 5% derate | at least 0 | ns | 0.2312 |  |  |  | routed sequencer |
 | VX minus VB at the fall of RST, over mismatch (3sigma, 30 samples) | at least -3, at most 3 | mV | 0.01393 to 0.05393 |  |  |  | extracted |
 | Settled VX minus VB after release, over mismatch (3sigma, 30 samples) | at least -6, at most 6 | mV | -4.642 to 4.323 |  |  |  | extracted |
 | VB drift from the opening of the VX gate to the end of the 20 us window | at least -3, at most 3 | mV | 0.0086 | -0.0351 | -0.1714 | -0.0156 | whole circuit |
@@ -116,9 +116,13 @@ The table below holds every row of the sign-off at each corner: tt (1.8 V, 27 C)
 | Closed-loop gain of a step after the second wake-up of the mode-change bench, which changes range 1 to 0 across the sleep | at least 4.9, at most 5.05 |  | 4.965 | 4.965 | 4.963 | 4.962 | whole circuit |
 | Tester mode with THCL and THCH 60 mV above the bench's 0.76 and 0.84 V clears PASS, so the common-mode comparisons can fail a part | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
 | Tester mode with VREFCM 35 mV below and above 0.80 V still raises PASS | at least 1 |  |  | 1 | 1 |  | whole circuit |
-| Sequencer supply current asleep with EN low and the clock running, from the flow's power report at the fast hot and typical libraries; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 1.832 |  |  |  | routed sequencer |
+| Tester mode clears PASS with VTH - VTL = 1.07 V, a test output about 10 mV above the 1.05 V edge | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
+| Tester mode clears PASS with VTH - VTL = 0.95 V, a test output about 7 mV below the 0.95 V edge | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
+| Tester mode raises PASS with VTH - VTL = 1.05 V, a test output about 8 mV below the 1.05 V edge | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
+| Tester mode raises PASS with VTH - VTL = 0.97 V, a test output about 12 mV above the 0.95 V edge | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
+| Sequencer supply current asleep with EN low and the clock running, from the flow's power report at the fast hot and typical libraries; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 1.804 |  |  |  | routed sequencer |
 | C_I/C_F of the model as fitted from AC runs of the amplifier, against the closed-loop gain window | at least 4.9, at most 5.05 |  | 4.992 | 4.993 | 4.992 | 4.99 | model against extracted |
-| Sequencer supply current asleep with EN low and the 20 MHz clock running, routed netlist on the cell library's transistors; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 0.7777 | 0.6693 | 1.342 | 1.948 | routed sequencer, extracted cells |
+| Sequencer supply current asleep with EN low and the 20 MHz clock running, routed netlist on the cell library's transistors; the logic's 2.0 uA share of the 2.25 uA sleep budget | at most 2 | uA | 0.7777 | 0.6688 | 1.342 | 1.979 | routed sequencer, extracted cells |
 | From wake-up, output common mode within 10 mV of its settled value and held there to 20 us, with a 1.0 V differential output step at 2 us, where the input pair switches fully | at most 2 | us | 0.3139 | 0.315 | 0.3345 | 0.3111 | whole circuit |
 | Differential test output after the injection, as the first of the four comparisons fires, 1.0 V within 2% | at least 0.98, at most 1.02 | V | 0.9919 | 0.9915 | 0.9905 | 0.9918 | whole circuit |
 | Closed parking switch with its body on VREFCM | at most 20 | kOhm | 1.138 | 6.439 | 3.584 | 0.7703 | extracted |
@@ -139,6 +143,10 @@ The table holds the range-1 rows of the same run at each corner. The wake bench 
 <!-- range 1 table: begin -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | View |
 |---|---|---|---|---|---|---|---|
+| Range 1: tester mode clears PASS with VTH - VTL = 1.07 V, a test output about 10 mV above the 1.05 V edge | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
+| Range 1: tester mode clears PASS with VTH - VTL = 0.95 V, a test output about 7 mV below the 0.95 V edge | at most 0 |  | 0 | 0 | 0 | 0 | whole circuit |
+| Range 1: tester mode raises PASS with VTH - VTL = 1.05 V, a test output about 8 mV below the 1.05 V edge | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
+| Range 1: tester mode raises PASS with VTH - VTL = 0.97 V, a test output about 12 mV above the 0.95 V edge | at least 1 |  | 1 | 1 | 1 | 1 | whole circuit |
 | Model's 0.1% settling time of a 0.5 V step against the transistors' in range 1 | at least -15, at most 15 | % | -0.1845 | -0.2587 | -0.3544 | -0.1135 | model against extracted |
 | C_I/(C_F + C_B) of the model as fitted from AC runs of the amplifier in range 1, against the range-1 gain window | at least 2.45, at most 2.525 |  | 2.496 | 2.497 | 2.497 | 2.496 | model against extracted |
 | Range 1: closed-loop gain of 2.5 after a wake-up, whole circuit at typical | at least 2.475, at most 2.51 |  | 2.489 |  |  |  | whole circuit |
